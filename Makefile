@@ -1,0 +1,37 @@
+PYTHON ?= .venv/bin/python
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES = ook_mod tail_mirror osc_core cap_bank
+NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
+
+.PHONY: all netlists test pulse-typ step-check tail-fault-record clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+build/rtl/trim_dec.v: rtl/trim_dec.sv rtl/trim_dec.tcl
+	TMPDIR=/tmp yosys -q -c rtl/trim_dec.tcl
+
+build/rtl/trim_dec.spice: build/rtl/trim_dec.v scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pulse-typ: netlists
+	signoff sim signoff/kanrise.toml pulse --corner typ
+
+clean:
+	rm -rf build
+
+step-check: netlists
+	$(PYTHON) scripts/step_check.py
+
+tail-fault-record: netlists
+	scripts/record_tail_fault.sh

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below was worked as a concrete case, and the plan was changed for it. The last column names the row, bench or run that covers the case now. Rows marked pending are listed in ``signoff/pending`` until their part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 30 25
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - R1
+     - serious
+     - A pulse stopped deep in exponential growth moves its swing by a factor of 2 to 3 for 10% of g_m, so codes trimmed at 27 C give 30 to 110 mV at slow_hot.
+     - The pulse is stopped near its current limit, at 70 to 90% of it by the end of t_hi.
+     - Row ``vpp_slow`` (pulse bench at slow_cold and slow_hot with codes trimmed at 27 C); project row ``tail_step`` holds the swing ratio of adjacent TAIL codes under 1.3 at typical.
+   * - R2
+     - serious
+     - A mirror switched at its gates from 10 uA cannot charge the leg gates within the pulse, and a large reservoir makes the swing depend on the preceding data.
+     - Leg gates sit on a static, decoupled bias node and SW2 switches the leg sources. A 0.15 pF capacitor from A returns the channel charge the legs draw at turn-on.
+     - Function bench pattern 1 0 1 1 1 1 0 0 1 0; project row ``swing_flatness`` on the four on-symbols in a row.
+   * - R3
+     - serious
+     - An NMOS SW1 between two nodes at VDD never conducts, so the quench does nothing.
+     - SW1 is a PMOS in series with two rppd resistors, gate on A.
+     - Row ``off_on`` at every corner.
+   * - R4
+     - serious
+     - R_D of 300 ohm widens the 3494.4 MHz pulse and puts its lower edge under 3100 MHz.
+     - R_D near 1 kohm differential, and t_hi fixed at 2.9 ns in the first design.
+     - Rows ``bw_ch1`` and ``f_low_ch1`` at every corner and in the mismatch samples.
+   * - R5
+     - serious
+     - A fine LSB of 1.4% at 4492.8 MHz, with drift and measurement error, reaches 61 to 71 MHz of error.
+     - A separate LSB for each channel near 1.2% of frequency; the trim prints the residual.
+     - Rows ``fc_ch1`` to ``fc_ch3`` at every corner and with mismatch; crossing runs of the passives against the transistors are not run yet and are listed in ``signoff/pending``.
+   * - R6
+     - serious
+     - A TAIL search that only matches t_r to t_f picks low-current codes with small swing.
+     - Only codes reaching 200 mV at the trim conditions are kept, and TAIL is checked again after FINE.
+     - Test ``test_trim.py`` (equal asymmetry, three times the swing, both orders); the pulse bench prints codes and swing at every corner.
+   * - R7
+     - serious
+     - Sleep current read at the VDD pin alone leaves out the 10 uA bias branch.
+     - Sleep counts the bias source with IBIAS removed; a wake-up time of at most 1 us.
+     - Row ``sleep`` at fast_hot; project rows ``wake_swing`` and ``wake_fc`` compare the first pulse 1 us after IBIAS is applied with the third.
+   * - R8
+     - minor
+     - A linear Verilog-A resonator never starts in a noiseless transient.
+     - The model carries the kick and a tanh-limited conductance.
+     - Model bench, pending until the model is built.
+   * - R9
+     - minor
+     - The unclocked decoder gives no slack figure in the flow.
+     - A virtual clock of 100 ns with input and output delays.
+     - Flow bench, pending until the flow script is built.
+   * - R10
+     - minor
+     - The pulse bench took about 8 minutes of CPU a point.
+     - Frequency and band from single pulses of about 8 ns.
+     - The CI log prints the run time; the README records the slowest bench.
+   * - R11
+     - minor
+     - Fast and cold, and the passive corners paired against the MOS ones, are not in the corner list.
+     - Crossing runs outside CI before the corners count as closed.
+     - Pending (``crossings``) until the corners are closed.
+   * - R12
+     - serious
+     - With one RC ramp on the tail, stepping TAIL scales the swing but leaves the normalised envelope unchanged, so no code restores t_r = t_f.
+     - SW2 is switched by A with no shaping network, so the rise is the oscillator's own growth and TAIL sets it. Cc of 0.25 pF a leg keeps R_T at 240 to 310 ohm.
+     - Project rows ``tr_tf_bottom`` and ``tr_tf_top`` (the ratio at the lowest code at least 1, at the highest at most 1, every channel, every corner).
+   * - R13
+     - serious
+     - Trapezoidal integration at 10 to 30 ps reads an LC frequency 30 to 115 MHz low, and trim and measurement share the error.
+     - Frequency and band come from single pulses with a maximum step of 2 ps.
+     - ``make step-check`` halves the steps once and records the shifts in ``doc/step_check.rst``.
+   * - R14
+     - serious (model)
+     - The model's conductance saturates at twice the current a cross-coupled pair can drive.
+     - i = (I_T/2)·tanh(g_m·v/I_T) with I_T measured, and the model's swing compared with the transistors.
+     - Project row ``model_swing``, pending until the model is built.
+   * - R15
+     - serious
+     - With the tail off, the kick still rings the tank at every on-symbol, so symbol_errors stays 0 and the old start-up definition passes.
+     - An on-symbol is also wrong below 120 mV peak-to-peak, and start-up is timed to 30 mV.
+     - Planted fault ``tests/faults/tail_open.patch``, caught by ``function_typ``; the tail-disabled run is recorded in ``doc/tail_fault_run.txt``.
+   * - R16
+     - serious
+     - The bandwidth falls one for one with PCLK's high time, which had no tolerance at the pin.
+     - t_hi is 2.9 ns with ±0.2 ns at the pin.
+     - Project rows ``bw_long_ch1`` to ``bw_long_ch3`` (t_hi + 0.2 ns) and ``f_low_short_ch1`` (t_hi − 0.2 ns) at every corner.
+   * - R17
+     - serious
+     - The 10 to 90% rise of a pulse stopped near its limit is set by the approach to the limit and never brackets t_f over the codes.
+     - t_r and t_f are ln 9 over the exponential rates fitted between 10% and 50% of the peak.
+     - The pulse bench prints both definitions at every code; rows ``tr_tf_bottom`` and ``tr_tf_top``.
+   * - R18
+     - serious
+     - A slow kick edge filters the kick, and start-up at slow_hot missed 2.5 ns.
+     - The kick capacitors have their own inverters in ook_mod, with a transmission gate matching the two paths.
+     - Rows ``startup`` and ``vpp_slow`` at the slow corners; the function bench at every corner.
+   * - R19
+     - serious
+     - A 2 ps step in every ringing run puts CI near 29 minutes before the model and layout.
+     - 2 ps only for single pulses; the function, 3-period and wake runs use the trapezoidal rule at 10 ps.
+     - ``make step-check``; CI time printed by ``.ci/run``.
+   * - R20
+     - minor
+     - A nominal bandwidth at either end of 540 to 620 MHz leaves the t_hi window.
+     - t_hi chosen with the mid-code loop gain.
+     - Rows ``bw_long_ch1`` to ``bw_long_ch3`` and ``f_low_short_ch1``.

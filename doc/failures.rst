@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each failure met while the first transistor design was sized, with its cause and the fix now in the circuit. The figures come from single-pulse transients at typical, 1.2 V and 27 C, unless a corner is named.
+
+Tail current half of the mirror ratio
+-------------------------------------
+
+The first mirror (legs at L = 0.3 um, reference switch as wide as its leg share would need) gave 2.1 mA where 4.0 mA was set. The legs ran near threshold, so the 40 mV across SW2 under their sources cut their current by two thirds. The legs now run at L = 0.5 um with 0.5 um fingers and a higher overdrive.
+
+Bias node droop at turn-on
+--------------------------
+
+With SW2 under the leg sources, the bias node fell by 46 mV when the pulse started, because the legs draw their channel charge from it, and the tail current was 25% low for the whole pulse. A capacitor from A into the bias node returned that charge, but see the next entry.
+
+First pulse after an idle period
+--------------------------------
+
+With SW2 under the leg sources, the first pulse 1 us after the bias current was applied came out 4.2% smaller than the third at slow_cold (6.3 pF of decoupling), and 5.4% smaller with 4 pF. Between pulses the leg sources float and charge up towards the gate voltage, so the charge kick at turn-on depends on how long the macro was idle. SW2 now sits between each leg's drain and the tail node. An idle leg stays in triode with its drain at 0 V, every pulse starts from the same state, and four pulses from the operating point agree within 0.1%. The legs release channel charge at turn-on in this arrangement, so the compensating capacitor (73 fF) is now driven from B.
+
+Slow growth on the 3494.4 MHz channel
+-------------------------------------
+
+With a 128 um pair the pulse on 3494.4 MHz stayed in exponential growth: 66 to 178 mV peak-to-peak over the fine codes and t_r/t_f from 1.26 to 3.45 over the TAIL codes, so no code brought t_r to t_f. That channel has the lowest R_T and the largest C. The pair is now 256 um wide, about 24 mS at 2 mA a side, and the kick capacitors are 18 fF.
+
+Bandwidth at the longest PCLK high time
+---------------------------------------
+
+With t_hi = 3.5 ns the 3993.6 MHz pulse had 528 MHz of bandwidth, which leaves nothing for t_hi + 0.2 ns. The bandwidth falls by about 22 MHz for each 0.1 ns of t_hi. t_hi was set to 3.0 ns, which gave about 625 MHz nominal and 580 MHz at 3.2 ns on that channel. After the kick drive was sharpened (next entry) the pulse limited earlier, and the 4492.8 MHz channel had only 507 MHz at 3.2 ns at typical. t_hi is now 2.9 ns.
+
+Slow kick edges
+---------------
+
+The first kick drive, one inverter of 2 um PMOS and 1 um NMOS behind each path, gave K and KB edges of 190 ps (10 to 90%) at ss, 1.08 V and 0 C, against 50 ps wanted, because the NAND output that fed them also drives the large enable inverter. Each kick path now has three stages (the KB path a transmission gate and two inverters, the gate matching the first inverter), ending in a 12 um PMOS and 6 um NMOS. The edges are 45 ps at ss, 1.08 V and 0 C, 32 ps at typical and 25 ps at ff, 1.32 V and 70 C, with under 5 ps of skew.
+
+Planted fault that did not disable the tail
+-------------------------------------------
+
+The first planted fault tied the base leg's SW2 gate to B. The base leg then ran between pulses, and with SW1 closed the tank still has a loop gain above 1, so the oscillator ran continuously and the off-symbols failed instead. That fault did not show what a dead oscillator does, so it was replaced by a mirror output wired to a misspelt net (``tests/faults/tail_open.patch``), which leaves only the kick.
+
+Swing step between TAIL codes (open)
+------------------------------------
+
+The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typical on 3494.4 MHz (TAIL 1 to 2, a current step of 1.25), against 1.3. That channel has the lowest R_T and the largest C, so its pulse ends short of the current limit and keeps part of the exponential sensitivity. A larger kick (30 fF instead of 18 fF) moved the swing on that channel by under 2%, so the kick does not set it. A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel has only 524 MHz of bandwidth at t_hi + 0.2 ns. The row stays listed as unmet.

@@ -1,0 +1,60 @@
+import os
+import re
+import subprocess
+
+from . import MeasurementError
+from .waveform import read_table
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class Simulator:
+    """Runs decks built on the sign-off header and cell netlist in one run folder."""
+
+    def __init__(self, run_dir, header, netlist, root, timeout=1800):
+        self.run_dir = run_dir
+        self.root = root
+        self.timeout = timeout
+        self.count = 0
+        with open(header) as handle:
+            lines = handle.read().splitlines()
+
+        # supply and temperature are set by each deck
+        self.header = [line for line in lines
+                       if not re.match(r"\s*\.temp\b", line, re.I)
+                       and not re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
+        self.netlist = os.path.abspath(netlist)
+        self._write_spiceinit()
+
+    def _write_spiceinit(self):
+        models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        lines += [f"osdi {os.path.join(models, name)}" for name in OSDI]
+        with open(os.path.join(self.run_dir, ".spiceinit"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def include(self, path):
+        return f".include {os.path.join(self.root, path)}"
+
+    def run(self, name, body, columns):
+        """Writes NAME.sp from the header, the cells and body, runs it and returns its table."""
+        self.count += 1
+        deck = os.path.join(self.run_dir, f"{name}.sp")
+        table = f"{name}.txt"
+        text = [f"{name}", *self.header, f".include {self.netlist}", body.replace("@TABLE@", table), ".end", ""]
+        with open(deck, "w") as handle:
+            handle.write("\n".join(text))
+        path = os.path.join(self.run_dir, table)
+        if os.path.exists(path):
+            os.remove(path)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=self.run_dir, capture_output=True,
+                                  text=True, timeout=self.timeout)
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"{name}: ngspice ran past {self.timeout} s") from None
+        with open(os.path.join(self.run_dir, f"{name}.log"), "w") as handle:
+            handle.write(done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"^\s*error\b|simulation\(s\) aborted|timestep too small",
+                                              done.stdout + done.stderr, re.I | re.M):
+            raise MeasurementError(f"{name}: ngspice failed, see {name}.log")
+        return read_table(path, columns)
