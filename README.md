@@ -18,9 +18,39 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-The figures below are from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's models. Each comes from the `signoff run signoff/kanrise.toml` run of CI named in the last column, at the typical corner (tt, 1.2 V, 27 C) after the production trim, unless the row says otherwise. The full table of every corner and mismatch sample is written to `spec/table.md` by each run.
+The figures below are from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's models. Each comes from one `signoff run signoff/kanrise.toml` of `.ci/run` on a clean clone of the circuits and benches in this revision, from the bench named in the last column. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the mismatch samples are 8 fixed seeds at typical. Each run writes the full table of every corner and mismatch sample to `build/signoff/kanrise/spec/table.md`.
 
-RESULTS_TABLE
+| Figure | Specification | Typical | Worst over the corners | Bench |
+|---|---|---|---|---|
+| Symbol errors, pattern 1 0 1 1 1 1 0 0 1 0, 3993.6 MHz, untrimmed | 0 | 0 | 0 | function |
+| Start-up, PCLK to 30 mV | at most 2.5 ns | 0.93 ns | 1.32 ns (slow_hot) | function |
+| Start-up with mismatch, 8 samples | at most 2.5 ns | | 0.94 ns (sample 8) | function |
+| Centre frequency error, 3494.4 MHz | within 60 MHz | 5.5 MHz | 16.2 MHz (slow_hot) | pulse |
+| Centre frequency error, 3993.6 MHz | within 60 MHz | -16.9 MHz | -16.9 MHz (typ) | pulse |
+| Centre frequency error, 4492.8 MHz | within 60 MHz | -24.1 MHz | -24.1 MHz (typ) | pulse |
+| Centre frequency error with mismatch, worst channel | within 60 MHz | | -28.8 MHz (4492.8 MHz, sample 2) | pulse |
+| -10 dB bandwidth, 3494.4 MHz | at least 500 MHz | 596 MHz | 593 MHz (fast_hot) | pulse |
+| -10 dB bandwidth, 3993.6 MHz | at least 500 MHz | 574 MHz | 569 MHz (fast_hot) | pulse |
+| -10 dB bandwidth, 4492.8 MHz | at least 500 MHz | 561 MHz | 561 MHz (typ) | pulse |
+| -10 dB bandwidth with mismatch, worst channel | at least 500 MHz | | 559 MHz (4492.8 MHz, sample 7) | pulse |
+| Lower -10 dB edge, 3494.4 MHz | above 3100 MHz | 3202 MHz | 3193 MHz (sample 2) | pulse |
+| Energy per pulse, worst channel | at most 30 pJ | 15.4 pJ | | pulse |
+| Output, smallest channel, slow corners | at least 120 mV pp | 264 mV pp | 234 mV pp (slow_hot) | pulse |
+| Off symbol against on pulse, worst channel | at most -30 dB | -116 dB | -115 dB (slow_hot) | pulse |
+| Sleep current, fast_hot | at most 1 uA | | 0.34 uA (fast_hot) | sleep |
+| Sidelobe rejection (model) | at least 15 dB, stretch 20 dB | not built | | |
+| t_r/t_f at the lowest TAIL code, smallest channel | at least 1 (project) | 1.21 | 1.11 (fast_hot) | pulse |
+| t_r/t_f at the highest TAIL code, largest channel | at most 1 (project) | 0.84 | 0.85 (slow_cold) | pulse |
+| Swing step to the neighbouring TAIL codes | at most 1.3 (project) | 1.46, unmet | | pulse |
+| Bandwidth at t_hi + 0.2 ns, worst channel | at least 500 MHz (project) | 524 MHz | 524 MHz (4492.8 MHz, typ) | pulse |
+| Lower edge at t_hi - 0.2 ns, 3494.4 MHz | above 3100 MHz (project) | 3189 MHz | 3183 MHz (slow_hot) | pulse |
+| Swing spread over four on-symbols in a row | at most 5% (project) | 0.04% | 0.04% (slow_hot) | function |
+| First pulse after wake-up against the third, swing | at most 5% (project) | 0.07% | 0.56% (slow_hot) | wake |
+| First pulse after wake-up against the third, centre | at most 10 MHz (project) | 0.22 MHz | 0.22 MHz (typ) | wake |
+
+Each bench ran once a corner and sample in that CI run. The slowest is the pulse bench at 600 to 620 s a corner (trim and 40 runs), against 5 minutes planned, and the function bench took 205 to 230 s a run against 2 minutes planned. The whole of `.ci/run` took 1357 s on 8 cores.
+
+A plot of the three trimmed pulses and their energy spectra at the typical corner is in `doc/pulses_typ.png`, drawn by `scripts/plot_pulses.py` from the typical folder of the pulse bench in that run.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
