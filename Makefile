@@ -3,7 +3,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES = ook_mod tail_mirror osc_core cap_bank
 NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
 
-.PHONY: all netlists test pulse-typ step-check tail-fault-record clean
+.PHONY: all netlists test pulse-typ step-check rd-sweep tail-fault-record clean
 
 all: netlists
 
@@ -35,3 +35,6 @@ step-check: netlists
 
 tail-fault-record: netlists
 	scripts/record_tail_fault.sh
+
+rd-sweep: netlists
+	$(PYTHON) scripts/rd_sweep.py

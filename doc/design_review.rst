@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - An NMOS SW1 between two nodes at VDD never conducts, so the quench does nothing.
      - SW1 is a PMOS in series with two rppd resistors, gate on A.
-     - Row ``off_on`` at every corner.
+     - Row ``off_on`` at every corner; ``make rd-sweep`` records the fall time against the resistor in ``doc/rd_sweep.rst``.
    * - R4
      - serious
      - R_D of 300 ohm widens the 3494.4 MHz pulse and puts its lower edge under 3100 MHz.

@@ -41,4 +41,6 @@ The first planted fault tied the base leg's SW2 gate to B. The base leg then ran
 Swing step between TAIL codes (open)
 ------------------------------------
 
-The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typical on 3494.4 MHz (TAIL 1 to 2, a current step of 1.25), against 1.3. That channel has the lowest R_T and the largest C, so its pulse ends short of the current limit and keeps part of the exponential sensitivity. A larger kick (30 fF instead of 18 fF) moved the swing on that channel by under 2%, so the kick does not set it. A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel has only 524 MHz of bandwidth at t_hi + 0.2 ns. The row stays listed as unmet.
+The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typical, on 3993.6 MHz between TAIL 0 and 1, against 1.3. That step raises the tail current by 1.33 times, and because the pulses end short of their current limit, the swing grows as the current to the power 1.15 to 1.3 (the TAIL scans of the pulse bench at typical). Even a fully limited pulse would give 1.33 on that step, so the row needs both smaller code steps and a pulse nearer its limit. A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel has only 524 MHz of bandwidth at t_hi + 0.2 ns.
+
+Two attempts were run at typical with single pulses and are not in the design. A larger kick (30 fF instead of 18 fF) moved the swing on 3494.4 MHz by under 2%. A wider pair (320 um instead of 256 um) moved the ratio on 3494.4 MHz from 1.37 to 1.35 between TAIL 1 and 2, and took t_r/t_f at the lowest code on 4492.8 MHz at ff down to 1.05, close to losing the bracket. The row stays listed as unmet.

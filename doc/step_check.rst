@@ -17,21 +17,21 @@ frequency and 2% for energy, swing and start-up.
      - Start-up shift (%)
    * - 3494.4 MHz
      - 3, 2
-     - +0.38
-     - +0.00
-     - +0.31
+     - +0.42
+     - -0.02
+     - +0.40
      - -0.33
    * - 3993.6 MHz
      - 4, 1
-     - +0.62
-     - +0.00
-     - +0.44
+     - +0.55
+     - +0.03
+     - +0.30
      - -0.45
    * - 4492.8 MHz
      - 4, 1
-     - +0.84
-     - +0.04
-     - +0.19
+     - +0.87
+     - -0.01
+     - +0.54
      - -1.00
 
 Every shift is within its limit.

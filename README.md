@@ -5,14 +5,14 @@ Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low
 The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/Pulse OOK CMOS Transmitter for Multiband UWB Impulse Radio" (IEEE Microwave and Wireless Components Letters, 2007), Section III. SW2 gates the tail current of an NMOS cross-coupled pair, and SW1 shorts the tank through R_D to quench it. The pulse rises by the oscillator's own growth and falls with the quench, and a 2-bit tail trim sets the rise against the fall.
 
 ```
-                 +---------+  A, B: pulse enable   +-----------------------------------+
-  DATA --------->| ook_mod |--------------------->| tx_core                           |
-  PCLK --------->|         |  K, KB: kick drive -->|   tail_mirror  legs, SW2 on A      |
-                 +---------+                      |   osc_core     pair, SW1 + R_D,    |---> OUTP
-  BAND[1:0] ---->+----------+ CB[1:0] FE[8:0]     |                kick, Cc            |---> OUTN
-  FINE[2:0] ---->| trim_dec |-------------------->|   cap_bank     coarse, 3 x 3 fine  |   100 ohm
-  TAIL[1:0] ---->|          | TE[1:0]             +-----------------------------------+   antenna
-                 +----------+                       ^ IBIAS           TP | | TN
+                 +---------+  A, B: enable       +-------------------------------------+
+  DATA --------->| ook_mod |-------------------->| tx_core                             |
+  PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A       |
+                 +---------+                     |   osc_core     pair, SW1 and R_D,   |---> OUTP
+  BAND[1:0] ---->+----------+  CB[1:0] FE[8:0]   |                kick, Cc             |---> OUTN
+  FINE[2:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 3 fine   |   100 ohm
+  TAIL[1:0] ---->|          |  TE[1:0]           +-------------------------------------+   antenna
+                 +----------+                       ^ IBIAS            TP |  | TN
                                                                      coil, centre tap to VDD
 ```
 
@@ -41,7 +41,7 @@ The figures below are from the schematic (no layout is drawn yet), simulated in 
 | Sidelobe rejection (model) | at least 15 dB, stretch 20 dB | not built | | |
 | t_r/t_f at the lowest TAIL code, smallest channel | at least 1 (project) | 1.21 | 1.11 (fast_hot) | pulse |
 | t_r/t_f at the highest TAIL code, largest channel | at most 1 (project) | 0.84 | 0.85 (slow_cold) | pulse |
-| Swing step to the neighbouring TAIL codes | at most 1.3 (project) | 1.46, unmet | | pulse |
+| Swing step to the neighbouring TAIL codes | at most 1.3 (project) | 1.46 (3993.6 MHz), unmet | | pulse |
 | Bandwidth at t_hi + 0.2 ns, worst channel | at least 500 MHz (project) | 524 MHz | 524 MHz (4492.8 MHz, typ) | pulse |
 | Lower edge at t_hi - 0.2 ns, 3494.4 MHz | above 3100 MHz (project) | 3189 MHz | 3183 MHz (slow_hot) | pulse |
 | Swing spread over four on-symbols in a row | at most 5% (project) | 0.04% | 0.04% (slow_hot) | function |
@@ -61,7 +61,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | DATA | in | OOK bit, stable from 1 ns before PCLK rises until PCLK falls |
 | PCLK | in | 10 MHz pulse clock, high time 2.9 ns ± 0.2 ns at the pin, edges 100 ps |
-| IBIAS | in | 10 uA sunk from a source on VDD, removed in sleep; wake-up 1 us |
+| IBIAS | in | 10 uA sunk from a source on VDD, removed in sleep, wake-up within 1 us |
 | BAND[1:0] | in, static | 00 3494.4 MHz, 01 3993.6 MHz, 10 4492.8 MHz, 11 decoded as 01 |
 | FINE[2:0] | in, static | fine code of the selected channel, a higher code lowers the frequency |
 | TAIL[1:0] | in, static | tail current code, 240, 320, 400 and 480 times IBIAS by the mirror ratio |
@@ -81,7 +81,7 @@ The tests of the measurement code:
 
     make test
 
-`make step-check` halves the simulation steps once and writes `doc/step_check.rst`, and `make tail-fault-record` reruns the function bench with the planted tail fault and writes `doc/tail_fault_run.txt`. Neither runs in CI.
+`make step-check` halves the simulation steps once and writes `doc/step_check.rst`, `make rd-sweep` records the fall time against SW1's resistors in `doc/rd_sweep.rst`, and `make tail-fault-record` reruns the function bench with the planted tail fault and writes `doc/tail_fault_run.txt`. None of them runs in CI.
 
 ## Sign-off
 
