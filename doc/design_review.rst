@@ -20,7 +20,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R2
      - serious
      - A mirror switched at its gates from 10 uA cannot charge the leg gates within the pulse, and a large reservoir makes the swing depend on the preceding data.
-     - Leg gates sit on a static, decoupled bias node and SW2 switches the leg sources. A 0.15 pF capacitor from A returns the channel charge the legs draw at turn-on.
+     - Leg gates sit on a static, decoupled bias node, and SW2 sits in series with each leg between its drain and the tail node, so an idle leg rests in triode at 0 V and every pulse starts from the same state. A 73 fF capacitor from B cancels the channel charge the legs release at turn-on.
      - Function bench pattern 1 0 1 1 1 1 0 0 1 0; project row ``swing_flatness`` on the four on-symbols in a row.
    * - R3
      - serious
