@@ -4,9 +4,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from kanrise import MeasurementError, run_bench
+from kanrise import run_bench
 from kanrise.symbols import classify, peak_to_peak, startup_time, window_energy
-from kanrise.waveform import crossings, read_table
+from kanrise.waveform import read_run
 
 PATTERN = [1, 0, 1, 1, 1, 1, 0, 0, 1, 0]
 PERIOD = 100e-9
@@ -14,14 +14,7 @@ RUN_OF_ONS = [2, 3, 4, 5]
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    table = read_table(os.path.join(run, "function.txt"), ["vout", "v(xfix.pclk)"])
-    time, vout = table["time"], table["vout"]
-
-    edges = crossings(time, table["v(xfix.pclk)"], vdd / 2, rising=True)
-    if len(edges) != len(PATTERN):
-        raise MeasurementError(f"{len(edges)} pclk edges, expected {len(PATTERN)}")
+    time, vout, edges = read_run("function.txt", len(PATTERN))
 
     on_energy, on_vpp, off_energy, startups = [], [], [], []
     for k, (bit, edge) in enumerate(zip(PATTERN, edges)):

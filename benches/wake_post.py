@@ -2,10 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from kanrise import MeasurementError, run_bench
+from kanrise import run_bench
 from kanrise.spectrum import band_edges, energy_spectrum
 from kanrise.symbols import peak_to_peak
-from kanrise.waveform import crossings, read_table
+from kanrise.waveform import read_run
 
 
 def pulse(time, vout, edge):
@@ -15,13 +15,7 @@ def pulse(time, vout, edge):
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    table = read_table(os.path.join(run, "wake.txt"), ["vout", "v(xfix.pclk)"])
-    time, vout = table["time"], table["vout"]
-    edges = crossings(time, table["v(xfix.pclk)"], vdd / 2, rising=True)
-    if len(edges) != 3:
-        raise MeasurementError(f"{len(edges)} pclk edges, expected 3")
+    time, vout, edges = read_run("wake.txt", 3)
 
     first_vpp, first_fc = pulse(time, vout, edges[0])
     third_vpp, third_fc = pulse(time, vout, edges[2])

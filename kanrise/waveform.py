@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -92,3 +93,14 @@ def crossings(time, value, level, rising=True):
     idx = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
     frac = (level - a[idx]) / (b[idx] - a[idx])
     return time[idx] + frac * (time[idx + 1] - time[idx])
+
+
+def read_run(table_name, edge_count):
+    """Reads OUTP-OUTN and the PCLK edges at the pin from a deck's table in $SIGNOFF_DIR."""
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    table = read_table(os.path.join(run, table_name), ["vout", "v(xfix.pclk)"])
+    edges = crossings(table["time"], table["v(xfix.pclk)"], vdd / 2, rising=True)
+    if len(edges) != edge_count:
+        raise MeasurementError(f"{len(edges)} pclk edges, expected {edge_count}")
+    return table["time"], table["vout"], edges
