@@ -25,7 +25,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 pulse-typ: netlists
-	signoff sim signoff/kanrise.toml pulse --corner typ
+	signoff sim signoff/kanrise.toml pulse --corner typ --samples 0
 
 clean:
 	rm -rf build

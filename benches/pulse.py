@@ -10,8 +10,8 @@ from kanrise.envelope import edge_times, envelope
 from kanrise.ngspice import Simulator
 from kanrise.spectrum import band_edges, energy_spectrum
 from kanrise.symbols import off_on_db, peak_to_peak, startup_time, window_energy
-from kanrise.waveform import crossings
 from kanrise.trim import choose_tail, search_fine, worst_abs, worst_min
+from kanrise.waveform import crossings
 
 CHANNELS = {1: 3494.4e6, 2: 3993.6e6, 3: 4492.8e6}
 BAND = {1: 0, 2: 1, 3: 2}
