@@ -48,7 +48,7 @@ The figures below are from the schematic (no layout is drawn yet), simulated in 
 | First pulse after wake-up against the third, swing | at most 5% (project) | 0.07% | 0.56% (slow_hot) | wake |
 | First pulse after wake-up against the third, centre | at most 10 MHz (project) | 0.22 MHz | 0.22 MHz (typ) | wake |
 
-Each bench ran once a corner and sample in that CI run. The slowest is the pulse bench at 600 to 620 s a corner (trim and 40 runs), against 5 minutes planned, and the function bench took 205 to 230 s a run against 2 minutes planned. The whole of `.ci/run` took 1357 s on 8 cores.
+Each bench ran once a corner and sample in that CI run. The slowest is the pulse bench at 580 to 600 s a corner (trim and 40 runs), against 5 minutes planned, and the function bench took 205 to 240 s a run against 2 minutes planned. The whole of `.ci/run` took 1269 s on 8 cores.
 
 A plot of the three trimmed pulses and their energy spectra at the typical corner is in `doc/pulses_typ.png`, drawn by `scripts/plot_pulses.py` from the typical folder of the pulse bench in that run.
 
