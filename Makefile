@@ -21,20 +21,27 @@ build/rtl/trim_dec.v: rtl/trim_dec.sv rtl/trim_dec.tcl
 build/rtl/trim_dec.spice: build/rtl/trim_dec.v scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $@
 
-test:
+VENV = .venv/installed
+
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	@touch $@
+
+test: $(VENV) netlists
 	$(PYTHON) -m pytest -q tests
 
-pulse-typ: netlists
+pulse-typ: $(VENV) netlists
 	signoff sim signoff/kanrise.toml pulse --corner typ --samples 0
 
 clean:
 	rm -rf build
 
-step-check: netlists
+step-check: $(VENV) netlists
 	$(PYTHON) scripts/step_check.py
 
-tail-fault-record: netlists
+tail-fault-record: $(VENV) netlists
 	scripts/record_tail_fault.sh
 
-rd-sweep: netlists
+rd-sweep: $(VENV) netlists
 	$(PYTHON) scripts/rd_sweep.py

@@ -20,7 +20,8 @@ VPCLK PCLK_SRC 0 PULSE(0 {vdd} 19.95n 100p 100p {thi-100p} 100n)
 XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture
 
 .control
-tran 10p 1.01u 0 10p
+option trtol=1
+tran 50p 1.01u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

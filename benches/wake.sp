@@ -19,7 +19,8 @@ XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture
 
 .control
 save v(outp) v(outn) v(xfix.pclk)
-tran 10p 1.225u 0 10p
+option trtol=1
+tran 50p 1.225u 0 50p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

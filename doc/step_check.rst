@@ -1,10 +1,12 @@
 Step check
 ==========
 
-Made by ``make step-check`` (scripts/step_check.py) at typical, 1.2 V and 27 C, on the schematic.
-Each channel runs one single pulse (maximum step 2 ps, then 1 ps) and one three-period run
-(trapezoidal rule at 10 ps, then 5 ps) at the codes below. The limits are 5 MHz for the centre
-frequency and 2% for energy, swing and start-up.
+Made by ``make step-check`` (scripts/step_check.py) with ``signoff sim`` at the typical corner,
+1.2 V and 27 C, on the netlists that the sign-off configuration names. Each channel runs one
+single pulse (maximum step 2 ps, then 1 ps) and one three-period run (truncation error control
+with trtol 1 and a 50 ps ceiling, then trtol 0.5 and 25 ps) at its nominal codes. The function
+and wake benches run once as committed and once with trtol and the ceiling halved. The limits
+are 5 MHz for the centre frequency and 2% for energy, swing and start-up.
 
 .. list-table::
    :header-rows: 1
@@ -17,21 +19,53 @@ frequency and 2% for energy, swing and start-up.
      - Start-up shift (%)
    * - 3494.4 MHz
      - 3, 2
-     - +0.42
-     - -0.02
      - +0.40
-     - -0.33
+     - -0.03
+     - +0.53
+     - -0.48
    * - 3993.6 MHz
      - 4, 1
-     - +0.55
+     - +0.50
      - +0.03
-     - +0.30
-     - -0.45
+     - +0.74
+     - -0.41
    * - 4492.8 MHz
      - 4, 1
-     - +0.87
+     - +0.90
      - -0.01
-     - +0.54
-     - -1.00
+     - +0.21
+     - -0.30
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Committed step
+     - Halved
+     - Shift
+   * - function
+     - startup_ns
+     - 0.9306
+     - 0.9268
+     - -0.41 %
+   * - function
+     - vpp_min_mv
+     - 288.3
+     - 290.5
+     - +0.74 %
+   * - wake
+     - swing_change_pct
+     - 0.272
+     - 0.104
+     - -0.168
+   * - wake
+     - fc_change_mhz
+     - 0.21
+     - 0.104
+     - -0.106
+
+The wake bench's figures are differences between two pulses of one run, so their shift is
+given as a difference and has no limit of its own.
 
 Every shift is within its limit.

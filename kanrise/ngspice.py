@@ -11,10 +11,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 class Simulator:
     """Runs decks built on the sign-off header and cell netlist in one run folder."""
 
-    def __init__(self, run_dir, header, netlist, root, timeout=1800):
+    def __init__(self, run_dir, header, netlist, root):
         self.run_dir = run_dir
         self.root = root
-        self.timeout = timeout
         self.count = 0
         with open(header) as handle:
             lines = handle.read().splitlines()
@@ -47,11 +46,7 @@ class Simulator:
         path = os.path.join(self.run_dir, table)
         if os.path.exists(path):
             os.remove(path)
-        try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=self.run_dir, capture_output=True,
-                                  text=True, timeout=self.timeout)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{name}: ngspice ran past {self.timeout} s") from None
+        done = subprocess.run(["ngspice", "-b", deck], cwd=self.run_dir, capture_output=True, text=True)
         with open(os.path.join(self.run_dir, f"{name}.log"), "w") as handle:
             handle.write(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"^\s*error\b|simulation\(s\) aborted|timestep too small",

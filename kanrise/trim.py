@@ -1,6 +1,14 @@
 import math
 
+import numpy as np
+
 from . import MeasurementError
+
+# design values, used only until the die's own pulses give a fit
+LSB = 0.012
+TAIL_UNITS = (240, 320, 400, 480)
+RATIO_SLOPE = -1.0
+SWING_SLOPE = 1.3
 
 
 def _get(c, key):
@@ -27,31 +35,104 @@ def choose_tail(candidates, min_vpp=0.200):
     return _get(min(ok, key=key), "code"), True
 
 
-def search_fine(measure, target, bits=3):
-    """Binary search of the fine code (0..2**bits-1) whose frequency is nearest target.
-    measure(code) -> frequency, falling as code rises; at most bits+2 calls, cached.
-    Returns (code, frequency, {code: frequency for every code measured})."""
-    seen = {}
-
-    def f(code):
-        if code not in seen:
-            seen[code] = float(measure(code))
-            if not math.isfinite(seen[code]):
-                raise MeasurementError(f"code {code}: frequency {seen[code]}")
-        return seen[code]
-
-    lo, hi = 0, 2 ** bits - 1  # invariant: the nearest code lies in [lo, hi]
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if f(mid) >= target:
-            lo = mid  # all codes below mid are even higher in frequency
-        else:
-            hi = mid  # all codes above mid are even lower
-    code = min((lo, hi), key=lambda c: abs(f(c) - target))
+def _check_falling(seen):
     codes = sorted(seen)
-    if any(seen[a] < seen[b] for a, b in zip(codes, codes[1:])):
+    for code in codes:
+        if not (math.isfinite(seen[code]) and seen[code] > 0):
+            raise MeasurementError(f"code {code}: frequency {seen[code]}")
+    if any(seen[a] <= seen[b] for a, b in zip(codes, codes[1:])):
         raise MeasurementError(f"frequency does not fall with the fine code: {seen}")
-    return code, seen[code], dict(sorted(seen.items()))
+
+
+def fit_fine(seen, slope=None, lsb=LSB):
+    """Line 1/f^2 = a + b*code through the measured codes (least squares from two on).
+    One code alone takes slope b if given, else the design LSB. Returns (a, b)."""
+    codes = sorted(seen)
+    inverse = [1.0 / seen[c] ** 2 for c in codes]
+    if len(codes) >= 2:
+        b, a = np.polyfit(codes, inverse, 1)
+        return float(a), float(b)
+    if slope is None:
+        slope = 2 * lsb * inverse[0]
+    return inverse[0] - slope * codes[0], slope
+
+
+def search_fine(measure, target, start, bits=3, slope=None, limit=4):
+    """Fine code nearest target, predicted from the pulses so far and confirmed.
+
+    f falls as (C_0 + n*C_LSB)^(-1/2), so 1/f^2 is a line in the code n. A code is taken once
+    it is nearer the target than the fitted frequency of its neighbour towards the target, or
+    that neighbour is measured and farther, or the target lies beyond that end of the span. A slope from an earlier fit on the same die lets one pulse settle it; the design
+    LSB alone never does. measure(code) -> frequency. Returns (code, frequency, seen, slope), the slope None
+    where one pulse at an end of the span settled it."""
+    top = 2 ** bits - 1
+    seen = {}
+    code = start
+    for _ in range(limit):
+        seen[code] = float(measure(code))
+        _check_falling(seen)
+        a, b = fit_fine(seen, slope)
+        best = min(seen, key=lambda c: abs(seen[c] - target))
+        toward = best + (1 if seen[best] > target else -1)
+        fitted = b if len(seen) >= 2 or slope is not None else None
+        if not 0 <= toward <= top or toward in seen:
+            return best, seen[best], dict(sorted(seen.items())), fitted
+        if fitted is not None and abs(seen[best] - target) <= abs((a + b * toward) ** -0.5 - target):
+            return best, seen[best], dict(sorted(seen.items())), fitted
+        code = int(min(max(round((1.0 / target ** 2 - a) / b), 0), top))
+        if code in seen:
+            code = toward
+    raise MeasurementError(f"fine code not settled in {limit} pulses: {seen}")
+
+
+def predict_tail(measured, units=TAIL_UNITS):
+    """Candidates for every TAIL code: measured codes as they are, the others with ln(t_r/t_f)
+    and ln(vpp) interpolated in ln(I_T) between the nearest measured codes, or extrapolated
+    along the two nearest (the design slopes where only one is measured).
+    measured: {code: dict with vpp, t_r, t_f}."""
+    if not measured:
+        raise MeasurementError("no measured tail code")
+    x = {c: math.log(units[c]) for c in range(len(units))}
+    known = sorted(measured)
+    ratio = {c: math.log(measured[c]["t_r"] / measured[c]["t_f"]) for c in known}
+    swing = {c: math.log(measured[c]["vpp"]) for c in known}
+
+    def along(values, prior, code):
+        below = [c for c in known if c < code]
+        above = [c for c in known if c > code]
+        if below and above:
+            pair = (below[-1], above[0])
+        elif len(known) >= 2:
+            pair = tuple(known[:2]) if above else tuple(known[-2:])
+        else:
+            return values[known[0]] + prior * (x[code] - x[known[0]])
+        c0, c1 = pair
+        return values[c0] + (values[c1] - values[c0]) * (x[code] - x[c0]) / (x[c1] - x[c0])
+
+    candidates = []
+    for code in range(len(units)):
+        if code in measured:
+            m = measured[code]
+            candidates.append({"code": code, "vpp": m["vpp"], "t_r": m["t_r"], "t_f": m["t_f"], "measured": True})
+        else:
+            candidates.append({"code": code, "vpp": math.exp(along(swing, SWING_SLOPE, code)),
+                               "t_r": math.exp(along(ratio, RATIO_SLOPE, code)), "t_f": 1.0, "measured": False})
+    return candidates
+
+
+def search_tail(measure, measured, limit=2):
+    """TAIL code by choose_tail over the measured and predicted codes, measuring a predicted
+    choice to confirm it. measure(code) -> dict with vpp, t_r, t_f.
+    Returns (code, reached, measured)."""
+    measured = dict(measured)
+    for extra in range(limit + 1):
+        code, reached = choose_tail(predict_tail(measured))
+        if code in measured:
+            return code, reached, measured
+        if extra == limit:
+            break
+        measured[code] = measure(code)
+    raise MeasurementError(f"tail code not settled: measured {sorted(measured)}")
 
 
 def _values(values):
@@ -59,12 +140,6 @@ def _values(values):
     if not vals:
         raise MeasurementError("empty list of values")
     return vals
-
-
-def brackets_one(ratios):
-    """True when min(ratios) <= 1 <= max(ratios)."""
-    vals = _values(ratios)
-    return min(vals) <= 1.0 <= max(vals)
 
 
 def worst_abs(values):

@@ -1,71 +1,132 @@
 #!/usr/bin/env python3
 import os
+import re
+import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pulse
+from kanrise import run_bench
 from kanrise.ngspice import Simulator
 
-MODELS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                        "sg13g2_stdcell.spice")
-CELLS = ["build/xschem/ook_mod.spice", "build/rtl/trim_dec.spice", "spice/tx_core.spice",
-         "build/xschem/tail_mirror.spice", "build/xschem/osc_core.spice", "build/xschem/cap_bank.spice"]
-CODES = {1: (3, 2), 2: (4, 1), 3: (4, 1)}
+FOLDER = os.path.join("build", "step_check")
+CONFIG = os.path.join(FOLDER, "check.toml")
+DECKS = {"function": ("benches/function.sp", "function_post"), "wake": ("benches/wake.sp", "wake_post")}
+FIGURES = {"function": ["startup_ns", "vpp_min_mv"], "wake": ["swing_change_pct", "fc_change_mhz"]}
+LIMITS = {"fc": 5.0, "relative": 2.0}
 
 
-def prepare(folder):
-    os.makedirs(folder, exist_ok=True)
-    header = os.path.join(folder, "header.spice")
-    with open(header, "w") as handle:
-        for name, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
-                              ("cornerCAP.lib", "cap_typ")):
-            handle.write(f".lib {os.path.join(MODELS, name)} {section}\n")
-        handle.write(f".include {STDCELLS}\n.option seed=1\n")
-    netlist = os.path.join(folder, "cells.spice")
-    with open(netlist, "w") as handle:
-        for path in CELLS:
-            with open(os.path.join(ROOT, path)) as cell:
-                handle.write(cell.read() + "\n")
-    return header, netlist
+def halve_deck(path):
+    """The deck with its step ceiling and trtol halved."""
+    with open(os.path.join(ROOT, path)) as handle:
+        text = handle.read()
+    text, options = re.subn(r"option trtol=1\b", "option trtol=0.5", text)
+    text, steps = re.subn(r"tran 50p (\S+) 0 50p", r"tran 25p \1 0 25p", text)
+    if options != 1 or steps != 1:
+        raise SystemExit(f"{path}: no single 'option trtol=1' and 'tran 50p ... 0 50p' to halve")
+    return text
 
 
-def measure(job):
-    channel, scale = job
-    folder = os.path.join(ROOT, "build", "step_check", f"ch{channel}_x{scale:g}")
-    header, netlist = prepare(folder)
-    bench = pulse.PulseBench(Simulator(folder, header, netlist, ROOT), 1.2, 27.0, step_scale=scale)
-    fine, tail = CODES[channel]
-    single = bench.single(channel, fine, tail)
-    periods = bench.periods(channel, fine, tail)
-    return channel, scale, single["fc"], periods["energy"], periods["vpp"], periods["startup"]
+def write_config():
+    os.makedirs(os.path.join(ROOT, FOLDER), exist_ok=True)
+    lines = ['include = "signoff/kanrise.toml"', 'name = "kanrise_step"', ""]
+    for channel in pulse.CHANNELS:
+        lines += ["[[bench]]", f'name = "step_pulse_ch{channel}"',
+                  f'command = "env STEP_CHANNEL={channel} .venv/bin/python scripts/step_check.py pulse"',
+                  'cell = ["ook_mod", "trim_dec", "tx_core"]', ""]
+    for bench, (deck, post) in DECKS.items():
+        half = os.path.join(FOLDER, f"{bench}_half.sp")
+        with open(os.path.join(ROOT, half), "w") as handle:
+            handle.write(halve_deck(deck))
+        lines += ["[[bench]]", f'name = "{bench}_half"', f'deck = "{half}"',
+                  f'post = ".venv/bin/python benches/{post}.py"', ""]
+    with open(os.path.join(ROOT, CONFIG), "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def simulate(config, bench):
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "typ", "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
+    first = done.stdout.splitlines()[0]
+    if not first.startswith(f"{bench} typ:"):
+        raise SystemExit(f"signoff sim {bench}: unexpected first line {first!r}")
+    figures = {}
+    for item in first.split(":", 1)[1].split(","):
+        name, value = item.strip().split("=")
+        figures[name] = float(value)
+    return figures
+
+
+def measure_channel():
+    """Inside signoff: one channel at its nominal codes, at the benches' steps and at half."""
+    channel = int(os.environ["STEP_CHANNEL"])
+    simulator = Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT)
+    fine, tail = pulse.NOMINAL[channel]
+    for label, scale in (("base", 1.0), ("half", 0.5)):
+        bench = pulse.PulseBench(simulator, pulse.TRIM_VDD, pulse.TRIM_TEMP, step_scale=scale)
+        single = bench.single(channel, fine, tail)
+        periods = bench.periods(channel, fine, tail)
+        print(f"{label}_fc_mhz = {single['fc'] / 1e6:.4f}")
+        print(f"{label}_energy_pj = {periods['energy'] * 1e12:.5f}")
+        print(f"{label}_vpp_mv = {periods['vpp'] * 1e3:.4f}")
+        print(f"{label}_startup_ns = {periods['startup'] * 1e9:.5f}")
+
+
+def shift(base, half):
+    return 100 * (half - base) / base
 
 
 def main():
-    jobs = [(channel, scale) for channel in CODES for scale in (1.0, 0.5)]
-    with ProcessPoolExecutor(max_workers=int(os.environ.get("JOBS", "6"))) as pool:
-        results = {(r[0], r[1]): r[2:] for r in pool.map(measure, jobs)}
+    write_config()
+    jobs = [(CONFIG, f"step_pulse_ch{c}") for c in pulse.CHANNELS]
+    jobs += [("signoff/kanrise.toml", bench) for bench in DECKS] + [(CONFIG, f"{bench}_half") for bench in DECKS]
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "6"))) as pool:
+        results = dict(zip([bench for _, bench in jobs], pool.map(lambda job: simulate(*job), jobs)))
+
+    rows, worst = [], 0.0
+    for channel in pulse.CHANNELS:
+        r = results[f"step_pulse_ch{channel}"]
+        fc = r["half_fc_mhz"] - r["base_fc_mhz"]
+        others = [shift(r[f"base_{k}"], r[f"half_{k}"]) for k in ("energy_pj", "vpp_mv", "startup_ns")]
+        worst = max(worst, abs(fc) / LIMITS["fc"], *(abs(x) / LIMITS["relative"] for x in others))
+        fine, tail = pulse.NOMINAL[channel]
+        rows.append([f"{pulse.CHANNELS[channel] / 1e6:.1f} MHz", f"{fine}, {tail}", f"{fc:+.2f}"]
+                    + [f"{x:+.2f}" for x in others])
+    deck_rows = []
+    for bench in DECKS:
+        for figure in FIGURES[bench]:
+            base, half = results[bench][figure], results[f"{bench}_half"][figure]
+            relative = figure.endswith(("_ns", "_mv"))
+            value = shift(base, half) if relative else half - base
+            if relative:
+                worst = max(worst, abs(value) / LIMITS["relative"])
+            deck_rows.append([bench, figure, f"{base:.4g}", f"{half:.4g}",
+                              f"{value:+.2f} %" if relative else f"{value:+.3g}"])
 
     lines = ["Step check", "==========", "",
-             "Made by ``make step-check`` (scripts/step_check.py) at typical, 1.2 V and 27 C, on the schematic.",
-             "Each channel runs one single pulse (maximum step 2 ps, then 1 ps) and one three-period run",
-             "(trapezoidal rule at 10 ps, then 5 ps) at the codes below. The limits are 5 MHz for the centre",
-             "frequency and 2% for energy, swing and start-up.", "",
+             "Made by ``make step-check`` (scripts/step_check.py) with ``signoff sim`` at the typical corner,",
+             "1.2 V and 27 C, on the netlists that the sign-off configuration names. Each channel runs one",
+             "single pulse (maximum step 2 ps, then 1 ps) and one three-period run (truncation error control",
+             "with trtol 1 and a 50 ps ceiling, then trtol 0.5 and 25 ps) at its nominal codes. The function",
+             "and wake benches run once as committed and once with trtol and the ceiling halved. The limits",
+             "are 5 MHz for the centre frequency and 2% for energy, swing and start-up.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Channel", "     - FINE, TAIL", "     - Centre shift (MHz)", "     - Energy shift (%)",
              "     - Swing shift (%)", "     - Start-up shift (%)"]
-    worst = 0.0
-    for channel in CODES:
-        base, half = results[(channel, 1.0)], results[(channel, 0.5)]
-        fc_shift = (half[0] - base[0]) / 1e6
-        shifts = [100 * (h - b) / b for b, h in zip(base[1:], half[1:])]
-        worst = max(worst, abs(fc_shift) / 5, *(abs(x) / 2 for x in shifts))
-        lines += [f"   * - {pulse.CHANNELS[channel] / 1e6:.1f} MHz", f"     - {CODES[channel][0]}, {CODES[channel][1]}",
-                  f"     - {fc_shift:+.2f}"] + [f"     - {x:+.2f}" for x in shifts]
-    lines += ["", "Every shift is within its limit." if worst <= 1 else
+    for row in rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - Bench", "     - Figure", "     - Committed step", "     - Halved", "     - Shift"]
+    for row in deck_rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    lines += ["", "The wake bench's figures are differences between two pulses of one run, so their shift is",
+              "given as a difference and has no limit of its own.", "",
+              "Every shift is within its limit." if worst <= 1 else
               "At least one shift exceeds its limit, so the steps of the benches must be reviewed.", ""]
     with open(os.path.join(ROOT, "doc", "step_check.rst"), "w") as handle:
         handle.write("\n".join(lines))
@@ -73,4 +134,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["pulse"]:
+        run_bench(measure_channel, "step check")
+    else:
+        main()

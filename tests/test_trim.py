@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.trim import brackets_one, choose_tail, search_fine, worst_abs, worst_min
+from kanrise.trim import choose_tail, predict_tail, search_fine, search_tail, worst_abs, worst_min
 
 
 def cand(code, vpp, t_r, t_f):
@@ -38,47 +40,118 @@ def test_choose_tail_none_reaches_min_vpp():
         choose_tail([])
 
 
-def table(f0=4.2e9, k=0.02, bits=3):
-    return {c: f0 / np.sqrt(1 + k * c) for c in range(2 ** bits)}
+def table(f0=4.2e9, lsb=0.012, bits=3):
+    # 1/f^2 a line in the code, each code about lsb lower in frequency
+    return {c: f0 / np.sqrt(1 + 2 * lsb * c) for c in range(2 ** bits)}
 
 
-@pytest.mark.parametrize("bits", [1, 2, 3, 4])
-def test_search_fine_nearest_everywhere(bits):
-    tab = table(bits=bits)
-    fs = np.array(list(tab.values()))
-    targets = list(fs) + list((fs[:-1] + fs[1:]) / 2 + 1e3) + list((fs[:-1] + fs[1:]) / 2 - 1e3)
-    targets += [fs[0] * 1.1, fs[-1] * 0.9]  # outside the span at both ends
-    for target in targets:
+def nearest(tab, target):
+    return min(tab, key=lambda c: abs(tab[c] - target))
+
+
+@pytest.mark.parametrize("lsb", [0.006, 0.012, 0.024])
+@pytest.mark.parametrize("start", [0, 4, 7])
+def test_search_fine_known_answer_with_the_design_lsb_off_by_two_either_way(lsb, start):
+    tab = table(lsb=lsb)
+    fs = sorted(tab.values())
+    targets = fs + [(a + b) / 2 * (1 + s) for a, b in zip(fs, fs[1:]) for s in (-1e-4, 1e-4)]
+    for target in targets + [fs[-1] * 1.1, fs[0] * 0.9]:
         calls = []
 
         def measure(code):
             calls.append(code)
             return tab[code]
 
-        code, f, seen = search_fine(measure, target, bits=bits)
-        best = int(np.argmin(np.abs(fs - target)))
-        assert code == best, (target, code, best)
-        assert f == tab[code]
-        assert len(calls) <= bits + 2 and len(calls) == len(set(calls))
-        assert seen == {c: tab[c] for c in calls}
-    assert search_fine(tab.get, fs[0] * 1.1, bits=bits)[0] == 0
-    assert search_fine(tab.get, fs[-1] * 0.9, bits=bits)[0] == 2 ** bits - 1
+        code, f, seen, slope = search_fine(measure, target, start)
+        assert code == nearest(tab, target), (lsb, start, target, code)
+        assert f == tab[code] and seen == {c: tab[c] for c in calls}
+        assert len(calls) <= 4 and len(calls) == len(set(calls))
+        if len(calls) == 1:
+            assert slope is None and code in (0, 7)
+        else:
+            assert slope * tab[0] ** 2 == pytest.approx(2 * lsb, rel=1e-6)
 
 
-def test_search_fine_rejects_rising_frequency():
+def test_search_fine_takes_one_pulse_with_a_slope_from_the_same_die():
+    tab = table()
+    slope = 2 * 0.012 / tab[0] ** 2
+    calls = []
+    code, _, _, _ = search_fine(lambda c: calls.append(c) or tab[c], tab[5] * 1.001, 5, slope=slope)
+    assert (code, calls) == (5, [5])
+
+    # one pulse on the design LSB alone never settles
+    calls = []
+    search_fine(lambda c: calls.append(c) or tab[c], tab[5] * 1.001, 5)
+    assert len(calls) == 2
+
+
+def test_search_fine_rejects_rising_or_folded_responses():
     tab = table()
     with pytest.raises(MeasurementError):
-        search_fine(lambda c: tab[7 - c], 4.1e9)
-
-
-def test_brackets_one():
-    assert brackets_one([0.8, 1.3])
-    assert brackets_one([1.0])
-    assert brackets_one({"ch1": 1.1, "ch2": 0.95, "ch3": 1.05})
-    assert not brackets_one([1.1, 1.3])
-    assert not brackets_one([0.7, 0.9])
+        search_fine(lambda c: tab[7 - c], tab[2], 4)
+    folded = dict(tab)
+    folded[6] = tab[3]
     with pytest.raises(MeasurementError):
-        brackets_one([])
+        search_fine(folded.get, tab[6] * 0.999, 4)
+
+
+def test_search_fine_fails_on_a_garbled_frequency():
+    with pytest.raises(MeasurementError):
+        search_fine(lambda c: float("nan"), 4e9, 4)
+    with pytest.raises(MeasurementError):
+        search_fine(lambda c: 0.0, 4e9, 4)
+
+
+def test_search_fine_stops_at_its_pulse_count():
+    tab = table()
+    with pytest.raises(MeasurementError):
+        search_fine(tab.get, tab[7] * 1.001, 0, limit=1)
+
+
+def tail_response(slope_ratio, slope_swing, ratio0=1.4, vpp0=0.25):
+    units = (240, 320, 400, 480)
+    return {c: {"vpp": vpp0 * (units[c] / 240) ** slope_swing, "t_r": ratio0 * (units[c] / 240) ** slope_ratio,
+                "t_f": 1.0} for c in range(4)}
+
+
+@pytest.mark.parametrize("slope", [-1.2, 1.2])
+def test_predict_tail_interpolates_power_laws_exactly(slope):
+    response = tail_response(slope, 1.3)
+    for known in ((0, 3), (1, 3), (0, 2)):
+        predicted = predict_tail({c: response[c] for c in known})
+        for c in range(4):
+            ratio = predicted[c]["t_r"] / predicted[c]["t_f"]
+            assert ratio == pytest.approx(response[c]["t_r"], rel=1e-9)
+            assert predicted[c]["vpp"] == pytest.approx(response[c]["vpp"], rel=1e-9)
+            assert predicted[c]["measured"] == (c in known)
+
+
+def test_predict_tail_one_code_uses_the_design_slopes():
+    response = tail_response(-1.0, 1.3)
+    predicted = predict_tail({1: response[1]})
+    assert predicted[3]["t_r"] == pytest.approx(response[3]["t_r"], rel=1e-9)
+    assert predicted[0]["vpp"] == pytest.approx(response[0]["vpp"], rel=1e-9)
+    with pytest.raises(MeasurementError):
+        predict_tail({})
+
+
+@pytest.mark.parametrize("slope", [-1.2, 1.2])
+def test_search_tail_known_answer_both_slopes(slope):
+    # ratio 1 lies between codes 1 and 2, nearer 2 in ln(I) for the falling case
+    ratio0 = (360 / 240) ** -slope
+    response = tail_response(slope, 1.3, ratio0=ratio0, vpp0=0.3)
+    best = min(range(4), key=lambda c: abs(math.log(response[c]["t_r"])))
+    calls = []
+    code, reached, measured = search_tail(lambda c: calls.append(c) or response[c],
+                                          {0: response[0], 3: response[3]})
+    assert (code, reached) == (best, True)
+    assert calls == [best] and set(measured) == {0, 3, best}
+
+
+def test_search_tail_skips_codes_under_200_mv():
+    response = tail_response(-1.2, 1.3, ratio0=1.0, vpp0=0.15)
+    code, reached, _ = search_tail(response.get, {0: response[0], 3: response[3]})
+    assert reached and code == 1
 
 
 def test_worst_abs_and_min():
