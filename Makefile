@@ -3,9 +3,12 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES = ook_mod tail_mirror osc_core cap_bank
 NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
 
-.PHONY: all netlists test pulse-typ step-check rd-sweep tail-fault-record clean
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT = layout/build.tcl layout/tx_core.tcl layout/tail_mirror.tcl layout/osc_core.tcl layout/cap_bank.tcl
 
-all: netlists
+.PHONY: all netlists layout extracted test pulse-typ step-check crossings rd-sweep tail-fault-record clean
+
+all: netlists extracted
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,23 @@ build/rtl/trim_dec.spice: build/rtl/trim_dec.v scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $@
 
 VENV = .venv/installed
+
+layout: build/layout/tx_core.gds
+
+extracted: build/extracted/tx_core_merged.spice
+
+# magic leaves EXTBlock off the rppd bodies, so extblock.py adds it
+build/layout/tx_core.gds: $(LAYOUT) layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl </dev/null > magic.log 2>&1
+	@grep "tx_core box" build/layout/magic.log
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+# signoff extract refuses a configuration whose extracted netlist is not there yet, so it reads a copy without that key
+build/extracted/tx_core_merged.spice: build/layout/tx_core.gds scripts/merge_fingers.py $(NETLISTS) spice/tx_core.spice signoff/tx_core.toml
+	grep -v '^extracted = ' signoff/tx_core.toml > build/layout/extract.toml
+	signoff extract build/layout/extract.toml tx_core
+	python3 scripts/merge_fingers.py build/extracted/tx_core.spice $@
 
 $(VENV): requirements.txt
 	python3 -m venv .venv

@@ -3,10 +3,4 @@
 XMIRROR IBIAS TAIL A B TE1 TE0 VDD VSS tail_mirror
 XCORE TP TN TAIL A K KB OUTP OUTN VDD VSS osc_core
 XBANK TP TN CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 VDD VSS cap_bank
-
-* estimated wire loads
-CWTP TP VSS 15f
-CWTN TN VSS 15f
-CWTAIL TAIL VSS 20f
-CWA A VSS 25f
 .ends

@@ -1,6 +1,5 @@
 import importlib.util
 import os
-import shutil
 
 import numpy as np
 import pytest
@@ -13,6 +12,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 def load(name):
     spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "scripts", f"{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -143,7 +149,6 @@ def test_pulse_periods_energy_and_off_symbol():
     assert result["vpp"] == pytest.approx(burst_vpp(3993.6e6, 0.2, 1.5e-9, 1.5e-9), rel=0.01)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_simulator_runs_a_known_rc(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     header = tmp_path / "header.spice"
@@ -168,7 +173,6 @@ wrdata @TABLE@ v(out)
     assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_simulator_fails_on_a_broken_deck(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("\n")
@@ -177,3 +181,41 @@ def test_simulator_fails_on_a_broken_deck(tmp_path):
     simulator = Simulator(str(tmp_path), str(header), str(cells), ROOT)
     with pytest.raises(MeasurementError):
         simulator.run("broken", "X1 A B nosuchcell\n.control\ntran 1n 10n\nwrdata @TABLE@ v(a)\n.endc\n", ["v(a)"])
+
+
+def core_table(path, peak, delay):
+    time = np.arange(0, 30e-9, 5e-12)
+    enable = np.where((time >= 20e-9) & (time < 22.9e-9), 1.2, 0.0)
+    vout = burst(time, 20e-9 + delay, 3993.6e6, peak, 2e-9, 1e-9)
+    write_table(path, time, {"vout": vout, "v(en)": enable})
+
+
+def test_core_startup_and_swing(tmp_path, capsys, monkeypatch):
+    core = load("core_post")
+    core_table(tmp_path / "core.txt", 0.15, 0.3e-9)
+    figures = run_post(core, tmp_path, capsys, monkeypatch)
+    # 30 mV is a fifth of the way up the 2 ns rise, within half a carrier period
+    assert 0.7 <= figures["startup_ns"] <= 0.7 + 1e9 / 3993.6e6 / 2
+    assert figures["vpp_mv"] == pytest.approx(1e3 * burst_vpp(3993.6e6, 0.15, 2e-9, 1e-9), rel=0.01)
+
+
+def test_core_dead_tank_and_missing_file_fail(tmp_path, capsys, monkeypatch):
+    core = load("core_post")
+    with pytest.raises(MeasurementError):
+        run_post(core, tmp_path, capsys, monkeypatch)
+    core_table(tmp_path / "core.txt", 0.02, 0.3e-9)
+    with pytest.raises(MeasurementError, match="30 mV"):
+        run_post(core, tmp_path, capsys, monkeypatch)
+
+
+def test_crossing_stress_figures_pick_the_worst_node():
+    crossings = load_script("crossings")
+    tank, sw1, plates = ["tp", "tn"], ["xa", "xb"], ["f0p", "f0n"]
+    peaks = {"tp": (0.70, 1.70), "tn": (0.75, 1.65), "xa": (1.0, 1.45), "xb": (1.0, 1.35),
+             "f0p": (-0.10, 1.25), "f0n": (-0.05, 1.30)}
+    assert crossings.stress_figures(1.2, peaks, tank, sw1, plates) == pytest.approx((1.70, 0.70, 0.25, 0.10))
+    swapped = {"tp": peaks["tn"], "tn": peaks["tp"], "xa": peaks["xb"], "xb": peaks["xa"],
+               "f0p": peaks["f0n"], "f0n": peaks["f0p"]}
+    assert crossings.stress_figures(1.2, swapped, tank, sw1, plates) == pytest.approx((1.70, 0.70, 0.25, 0.10))
+    with pytest.raises(KeyError):
+        crossings.stress_figures(1.2, {"tp": (0.7, 1.7)}, tank, sw1, plates)
