@@ -1,4 +1,5 @@
 PYTHON ?= .venv/bin/python
+PYTHON_EXE ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES = ook_mod tail_mirror osc_core cap_bank
 NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
@@ -6,7 +7,7 @@ NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT = layout/build.tcl layout/tx_core.tcl layout/tail_mirror.tcl layout/osc_core.tcl layout/cap_bank.tcl
 
-.PHONY: all netlists layout extracted test pulse-typ step-check crossings rd-sweep tail-fault-record clean
+.PHONY: all netlists layout extracted test pulse-typ step-check crossings layout-plot rd-sweep tail-fault-record clean
 
 all: netlists extracted
 
@@ -51,14 +52,21 @@ $(VENV): requirements.txt
 test: $(VENV) netlists
 	$(PYTHON) -m pytest -q tests
 
-pulse-typ: $(VENV) netlists
+pulse-typ: $(VENV) netlists extracted
 	signoff sim signoff/kanrise.toml pulse --corner typ --samples 0
 
 clean:
 	rm -rf build
 
-step-check: $(VENV) netlists
+step-check: $(VENV) netlists extracted
 	$(PYTHON) scripts/step_check.py
+
+crossings: $(VENV) netlists extracted
+	$(PYTHON) scripts/crossings.py
+
+# KLayout's Python module is in the kit's tool environment, not in the venv
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 tail-fault-record: $(VENV) netlists
 	scripts/record_tail_fault.sh

@@ -23,7 +23,7 @@ TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 TRIM_PULSES = 6
 
 # typical trimmed codes (FINE, TAIL), where every die's search starts
-NOMINAL = {1: (3, 2), 2: (4, 1), 3: (4, 1)}
+NOMINAL = {1: (3, 2), 2: (3, 1), 3: (3, 1)}
 
 # one deck for every run of a die: only parameters, .temp and the stop time change
 DECK = """

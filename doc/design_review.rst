@@ -105,10 +105,40 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R19
      - serious
      - A 2 ps step in every ringing run puts CI near 29 minutes before the model and layout.
-     - 2 ps only for single pulses; the function, 3-period and wake runs use the trapezoidal rule at 10 ps.
+     - 2 ps only for single pulses. The function, 3-period and wake runs first used the trapezoidal rule at a fixed 10 ps and now use truncation-error control (R26).
      - ``make step-check``; CI time printed by ``.ci/run``.
    * - R20
      - minor
      - A nominal bandwidth at either end of 540 to 620 MHz leaves the t_hi window.
      - t_hi chosen with the mid-code loop gain.
      - Rows ``bw_long_ch1`` to ``bw_long_ch3`` and ``f_low_short_ch1``.
+   * - R21
+     - serious
+     - Magic extracts every gate finger as its own device, so the extracted tx_core holds 1,065 MOSFETs against 77 in the schematic and every extracted run costs about five times as much. The stage 2 and 3 runs then exceed half the CPU time of the first CI.
+     - ``scripts/merge_fingers.py`` merges the parallel fingers of the sign-off command's own extraction into one instance each, and the result is the cell's ``extracted`` netlist. Mismatch samples start their trim at the nominal codes and run only their own rows.
+     - The build prints the instance count (1,065 merged into 77); ``.ci/run`` prints its wall and CPU seconds, compared with the first design's CI in the README.
+   * - R22
+     - serious
+     - The cap_cmim corners move the ideal fine code on 3494.4 MHz by about 6.3 codes, and the extraction (pre_layout=0, drawn wiring, the off-state load of the coarse bits) moves every channel by up to 4 codes.
+     - The fixed and coarse capacitors were re-sized from pulse-bench runs of the extracted core at typ, slow_cold and fast_hot, placing the midpoint of the slow and fast ideal codes near 3.5 on each channel.
+     - Rows ``fc_ch1`` to ``fc_ch3`` and their mismatch rows on the extracted core; the pulse bench prints each channel's code and residual; ``doc/crossings.rst``.
+   * - R23
+     - serious
+     - A model bench that trims on transistors needs about 27 transistor runs a corner.
+     - The model bench characterises tx_core with block runs and trims the model.
+     - Pending: the model and its bench are not built yet.
+   * - R24
+     - serious
+     - A ring-down with the tail off misses the pair's inversion charge, so a one-capacitor model runs 5 to 9% high in frequency while the pulse grows.
+     - The model gets separate growth and decay capacitances under one smooth enable.
+     - Pending: the model and its bench are not built yet.
+   * - R25
+     - serious
+     - Sidelobes taken beyond one bandwidth from the centre cannot fail for a sharp-peaked pulse.
+     - Sidelobe rejection is taken beyond the first spectral minimum on each side, with the rule used printed.
+     - Pending: the model and its bench are not built yet.
+   * - R26
+     - serious
+     - A fixed 10 ps step in every 1 us run puts the first design's CI at 80 to 125 minutes on 2 cores.
+     - The function, wake and three-period runs use truncation-error control with trtol = 1 and a 50 ps ceiling, and the trim predicts its codes from at most six single pulses a channel.
+     - ``make step-check`` (``doc/step_check.rst``) for every changed run kind; ``.ci/run`` prints its CPU seconds.

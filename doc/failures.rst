@@ -38,6 +38,16 @@ Planted fault that did not disable the tail
 
 The first planted fault tied the base leg's SW2 gate to B. The base leg then ran between pulses, and with SW1 closed the tank still has a loop gain above 1, so the oscillator ran continuously and the off-symbols failed instead. That fault did not show what a dead oscillator does, so it was replaced by a mirror output wired to a misspelt net (``tests/faults/tail_open.patch``), which leaves only the kick.
 
+Channels moved by the extraction
+--------------------------------
+
+The first pulse-bench runs on the extracted core (``signoff sim`` of the pulse bench at typ, slow_cold and fast_hot, before the bank was re-sized) trimmed 3494.4 MHz to fine codes 0, 2 and 6, 3993.6 MHz to 0, 1 and 4, and 4492.8 MHz to 0, 0 and 2. On 4492.8 MHz even code 0 sat 93 MHz low at slow, so the row fc_ch3 missed at slow_cold with -99 MHz. The extraction takes out the kit's pre-layout overlap allowance on the pair, which raises every channel, but it also adds the wiring of the bank's switched plates, whose load stays on the tank through the series capacitors while a bit is off. On 4492.8 MHz both coarse bits are off, so that channel fell by about four codes while 3993.6 MHz rose by three. The fixed capacitor went from 12.2 um to 10.35 um square and the coarse pairs from 17.3 and 21.4 um to 18.2 and 21.8 um, in two steps from the ideal codes of those runs, so that the slow and fast ideal codes of each channel sit either side of code 3.5.
+
+Planted tail fault outside the simulated netlist
+-----------------------------------------------
+
+The first planted tail fault changed only ``spice/tx_core.spice``. Once the core was drawn, every row simulates the extraction of the layout, so that patch no longer reached the simulation and the fault would not have been caught. The fault now carries the same slip into the layout, as a designer who draws to a wrong schematic would: the mirror output on a misspelt net and no Via2 between the mirror's TAIL stripe and the core. LVS stays clean and the extracted pair gets no tail current.
+
 Swing step between TAIL codes (open)
 ------------------------------------
 

@@ -2,11 +2,11 @@ namespace eval cap_bank {
     # capacitor sizes in um, w along x and l along y, by schematic instance
     variable size
     array set size {
-        XCF   {12.2 12.2}
-        XCC0P {17.3 17.3}
-        XCC0N {17.3 17.3}
-        XCC1P {21.4 21.4}
-        XCC1N {21.4 21.4}
+        XCF   {10.35 10.35}
+        XCC0P {18.2 18.2}
+        XCC0N {18.2 18.2}
+        XCC1P {21.8 21.8}
+        XCC1N {21.8 21.8}
         XCF0P {6.6 6.6}
         XCF0N {6.6 6.6}
         XCF1P {6.6 13.2}

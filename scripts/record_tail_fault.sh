@@ -9,7 +9,7 @@ git -C "$root" ls-files -z | (cd "$root" && xargs -0 cp --parents -t "$copy")
 ln -s "$root/.venv" "$copy/.venv"
 cd "$copy"
 patch -p1 < tests/faults/tail_open.patch
-make netlists >/dev/null
+make extracted >/dev/null
 signoff sim signoff/kanrise.toml function --corner typ --samples 0 > sim.log 2>&1 || true
 run=build/signoff/kanrise.sim.function/spec/function/typ
 {

@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {fixed} -90 0 0 0 0.5 0.5 {}
-T {sets the 4492.8 MHz channel with its fine code
-near mid-scale} -90 40 0 0 0.3 0.3 {}
+T {fixed and coarse sizes from the extracted core,
+centring the slow and fast trims of each channel
+near fine code 3.5} -90 40 0 0 0.3 0.3 {}
 T {coarse} -90 400 0 0 0.5 0.5 {}
 T {each switched pair is two cap_cmim in series
 through an nmos, pulled to vss when on and to
@@ -300,8 +301,8 @@ C {devices/iopin.sym} -500 520 0 0 {name=p14 lab=VDD}
 C {devices/iopin.sym} -500 560 0 0 {name=p15 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF
 model=cap_cmim
-w=12.2u
-l=12.2u
+w=10.35u
+l=10.35u
 m=1
 spiceprefix=X
 }
@@ -309,8 +310,8 @@ C {devices/lab_pin.sym} 0 150 2 0 {name=l1 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 0 250 2 0 {name=l2 sig_type=std_logic lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=CC0P
 model=cap_cmim
-w=17.3u
-l=17.3u
+w=18.2u
+l=18.2u
 m=1
 spiceprefix=X
 }
@@ -318,8 +319,8 @@ C {devices/lab_pin.sym} 0 590 2 0 {name=l3 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 0 690 2 0 {name=l4 sig_type=std_logic lab=C0P}
 C {sg13g2_pr/cap_cmim.sym} 280 640 0 0 {name=CC0N
 model=cap_cmim
-w=17.3u
-l=17.3u
+w=18.2u
+l=18.2u
 m=1
 spiceprefix=X
 }
@@ -387,8 +388,8 @@ C {devices/lab_pin.sym} 1700 690 2 0 {name=l25 sig_type=std_logic lab=C0N}
 C {devices/lab_pin.sym} 1760 640 2 0 {name=l26 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 0 820 0 0 {name=CC1P
 model=cap_cmim
-w=21.4u
-l=21.4u
+w=21.8u
+l=21.8u
 m=1
 spiceprefix=X
 }
@@ -396,8 +397,8 @@ C {devices/lab_pin.sym} 0 770 2 0 {name=l27 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 0 870 2 0 {name=l28 sig_type=std_logic lab=C1P}
 C {sg13g2_pr/cap_cmim.sym} 280 820 0 0 {name=CC1N
 model=cap_cmim
-w=21.4u
-l=21.4u
+w=21.8u
+l=21.8u
 m=1
 spiceprefix=X
 }
