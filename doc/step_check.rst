@@ -20,21 +20,21 @@ are 5 MHz for the centre frequency and 2% for energy, swing and start-up.
    * - 3494.4 MHz
      - 3, 2
      - +0.40
-     - -0.03
-     - +0.53
-     - -0.48
+     - -0.02
+     - +0.36
+     - -0.37
    * - 3993.6 MHz
-     - 4, 1
-     - +0.50
-     - +0.03
-     - +0.74
-     - -0.41
+     - 3, 1
+     - +0.60
+     - +0.00
+     - -0.20
+     - -0.35
    * - 4492.8 MHz
-     - 4, 1
+     - 3, 1
      - +0.90
      - -0.01
-     - +0.21
-     - -0.30
+     - -0.23
+     - -0.39
 
 .. list-table::
    :header-rows: 1
@@ -46,24 +46,24 @@ are 5 MHz for the centre frequency and 2% for energy, swing and start-up.
      - Shift
    * - function
      - startup_ns
-     - 0.9306
-     - 0.9268
-     - -0.41 %
+     - 0.9336
+     - 0.9301
+     - -0.37 %
    * - function
      - vpp_min_mv
-     - 288.3
-     - 290.5
-     - +0.74 %
+     - 290.6
+     - 289.5
+     - -0.37 %
    * - wake
      - swing_change_pct
-     - 0.272
-     - 0.104
-     - -0.168
+     - 0.131
+     - 0.402
+     - +0.271
    * - wake
      - fc_change_mhz
-     - 0.21
-     - 0.104
-     - -0.106
+     - 0.326
+     - 0.255
+     - -0.071
 
 The wake bench's figures are differences between two pulses of one run, so their shift is
 given as a difference and has no limit of its own.

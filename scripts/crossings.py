@@ -132,7 +132,8 @@ def bench():
 
 
 def simulate(bench_name, corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, bench_name, "--corner", corner, "--samples", "0"],
+    out = os.path.join(FOLDER, f"{bench_name}_{corner}")
+    done = subprocess.run(["signoff", "sim", CONFIG, bench_name, "--corner", corner, "--samples", "0", "--out", out],
                           cwd=ROOT, capture_output=True, text=True)
     lines = done.stdout.splitlines()
     if done.returncode != 0 or not lines or not lines[0].startswith(f"{bench_name} {corner}:"):

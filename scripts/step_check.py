@@ -48,8 +48,8 @@ def write_config():
 
 
 def simulate(config, bench):
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "typ", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "typ", "--samples", "0",
+                           "--out", os.path.join(FOLDER, bench)], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
     first = done.stdout.splitlines()[0]

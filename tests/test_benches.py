@@ -219,3 +219,30 @@ def test_crossing_stress_figures_pick_the_worst_node():
     assert crossings.stress_figures(1.2, swapped, tank, sw1, plates) == pytest.approx((1.70, 0.70, 0.25, 0.10))
     with pytest.raises(KeyError):
         crossings.stress_figures(1.2, {"tp": (0.7, 1.7)}, tank, sw1, plates)
+
+
+def test_crossing_tank_nets_of_schematic_and_extraction(tmp_path):
+    crossings = load_script("crossings")
+    plates = [f"{kind}{bit}{side}" for kind, bits in (("c", 2), ("f", 9)) for bit in range(bits) for side in "pn"]
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text("\n".join([
+        ".subckt tx_core TP TN VDD VSS", "XCORE TP TN TAIL osc_core", "XBANK TP TN cap_bank", ".ends",
+        ".subckt cap_bank TP TN", *(f"XC{n} TP {n} cap_cmim w=5u l=5u" for n in plates), ".ends", ""]))
+    tank, sw1, found = crossings.tank_nets(str(schematic))
+    assert tank == ["xfix.xdut.tp", "xfix.xdut.tn"]
+    assert sw1 == ["xfix.xdut.xcore.xcore.xa", "xfix.xdut.xcore.xcore.xb"]
+    assert found == sorted(f"xfix.xdut.xcore.xbank.{n}" for n in plates)
+
+    flat = tmp_path / "flat.spice"
+    flat.write_text("\n".join([
+        ".subckt tx_core TP TN VDD VSS", "XM0 xcore_xa A xcore_xb VDD sg13_lv_pmos w=8u l=0.13u",
+        *(f"X{k} TP xbank_{n} cap_cmim l=5u w=5u" for k, n in enumerate(plates)), ".ends", ""]))
+    _, sw1, found = crossings.tank_nets(str(flat))
+    assert sw1 == ["xfix.xdut.xcore.xcore_xa", "xfix.xdut.xcore.xcore_xb"]
+    assert len(found) == 22 and found[0] == "xfix.xdut.xcore.xbank_c0n"
+
+    flat.write_text(".subckt tx_core TP TN\nXM0 xcore_xa A TP VDD sg13_lv_pmos\n.ends\n")
+    with pytest.raises(MeasurementError):
+        crossings.tank_nets(str(flat))
+    with pytest.raises(FileNotFoundError):
+        crossings.tank_nets(str(tmp_path / "nothing.spice"))

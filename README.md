@@ -69,32 +69,51 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 
 ## Use
 
-Set-up, from a clean clone (installs the Python packages and builds the netlists from the xschem schematics and the decoder's RTL):
+On a clean clone, two commands do all set-up. Each builds the Python environment, the netlists, the layout of tx_core and its extraction when they are missing.
 
-    python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && make netlists
-
-The main job, the production trim and the pulse measurements of all three channels at the typical corner:
+The main job, the production trim and the pulse measurements of all three channels at the typical corner, on the extracted core:
 
     make pulse-typ
 
-The tests of the measurement code:
+The tests of the measurement and build code:
 
     make test
 
-`make step-check` halves the simulation steps once and writes `doc/step_check.rst`, `make rd-sweep` records the fall time against SW1's resistors in `doc/rd_sweep.rst`, and `make tail-fault-record` reruns the function bench with the planted tail fault and writes `doc/tail_fault_run.txt`. None of them runs in CI.
+Longer runs that CI does not make are make targets that write their record into `doc/`:
+
+| Target | Record |
+|---|---|
+| `make step-check` | `doc/step_check.rst`, every run kind with its step or trtol halved once |
+| `make crossings` | `doc/crossings.rst`, function, sleep and trimmed pulses at the crossings, with peak tank voltages and junction forward bias |
+| `make rd-sweep` | `doc/rd_sweep.rst`, fall time against SW1's resistors (schematic) |
+| `make tail-fault-record` | `doc/tail_fault_run.txt`, the function bench with the planted tail fault |
+| `make layout-plot` | `doc/tx_core_layout.png`, drawn with KLayout's Python module (`PYTHON_EXE`) |
+
+## Layout
+
+tx_core (mirror, core and bank) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and TP and TN leave at the top edge on TopMetal2 for the coil.
+
+`make extracted` runs `signoff extract` and merges the parallel gate fingers of its netlist into one instance each (`scripts/merge_fingers.py`), which turns 1,065 extracted MOSFETs into 77 and keeps every wiring capacitor. That netlist is the `extracted` view of tx_core in both configurations.
 
 ## Sign-off
 
 The project needs the `signoff` tool, which CI runs on every configuration in `signoff/` (`.ci/run`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The limits in `signoff/kanrise.limits.toml` are the specification's and are copied unchanged.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| `signoff/kanrise.toml` | models | every row of the specification, with ook_mod and trim_dec as schematics and tx_core as its merged extraction |
+| `signoff/tx_core.toml` | analog | DRC, LVS and extraction of the drawn core, and its start-up on its own (bench `core`) at typ, slow_hot and fast_cold |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: ook_mod, tail_mirror, osc_core, cap_bank |
+| `layout/` | the Magic Tcl layout of tx_core, one file a block, and the EXTBlock step |
 | `spice/` | tx_core, the top level kanrise_tx and the coil model |
 | `rtl/` | trim_dec in SystemVerilog and its Yosys script |
 | `benches/` | ngspice decks and the pulse bench |
 | `kanrise/` | spectrum, envelope, symbol and trim measurements |
-| `tests/` | tests of the measurement code, and the planted faults |
+| `scripts/` | finger merging, records outside CI and plots |
+| `tests/` | tests of the measurement and build code, test inputs in `tests/cases/`, and the planted faults |
 | `doc/` | design review, design failures and recorded runs |
