@@ -48,6 +48,11 @@ Planted tail fault outside the simulated netlist
 
 The first planted tail fault changed only ``spice/tx_core.spice``. Once the core was drawn, every row simulates the extraction of the layout, so that patch no longer reached the simulation and the fault would not have been caught. The fault now carries the same slip into the layout, as a designer who draws to a wrong schematic would: the mirror output on a misspelt net and no Via2 between the mirror's TAIL stripe and the core. LVS stays clean and the extracted pair gets no tail current.
 
+Junction forward bias on the tank (open)
+----------------------------------------
+
+SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, and they follow the tank nodes, which swing about VDD. Such a junction is therefore forward-biased by the node's amplitude. In ``make crossings`` (``doc/crossings.rst``) the trimmed codes give 0.24 to 0.31 V, highest on SW1's drain on 4492.8 MHz, and the highest TAIL code gives up to 0.49 V. Only one case passes the 0.3 V set for a mend: ff with res and cap wcs, held at 1.32 V, at 0.312 V. The CI corner fast_hot gives 0.286 V. Neither a split switch nor a well tied to a switch terminal lowers the bias, because every such node still swings by the same amplitude, so a mend needs a smaller swing on the tank or no p+ diffusion on it. The case is listed in ``signoff/pending``.
+
 Swing step between TAIL codes (open)
 ------------------------------------
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pulse
 from kanrise import MeasurementError, run_bench
 from kanrise.ngspice import Simulator
+from kanrise.records import signoff_sim
 
 FOLDER = os.path.join("build", "crossings")
 CONFIG = os.path.join(FOLDER, "check.toml")
@@ -132,17 +132,10 @@ def bench():
 
 
 def simulate(bench_name, corner):
-    out = os.path.join(FOLDER, f"{bench_name}_{corner}")
-    done = subprocess.run(["signoff", "sim", CONFIG, bench_name, "--corner", corner, "--samples", "0", "--out", out],
-                          cwd=ROOT, capture_output=True, text=True)
-    lines = done.stdout.splitlines()
-    if done.returncode != 0 or not lines or not lines[0].startswith(f"{bench_name} {corner}:"):
-        return None, (done.stdout + done.stderr).strip().splitlines()[-3:]
-    figures = {}
-    for item in lines[0].split(":", 1)[1].split(","):
-        name, value = item.strip().split("=")
-        figures[name] = float(value)
-    return figures, []
+    try:
+        return signoff_sim(ROOT, CONFIG, bench_name, corner, os.path.join(FOLDER, f"{bench_name}_{corner}")), []
+    except MeasurementError as error:
+        return None, [str(error)]
 
 
 def main():

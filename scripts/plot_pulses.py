@@ -41,7 +41,7 @@ def main():
     spectrum.set_ylim(-50, 3)
     spectrum.axhline(-10, color="grey", lw=0.5)
     spectrum.legend(loc="upper right", fontsize=8)
-    figure.suptitle("Single pulses after trim, typical corner, schematic", fontsize=10)
+    figure.suptitle("Single pulses after trim, typical corner, extracted core", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "pulses_typ.png"), dpi=80)
 

@@ -7,12 +7,31 @@ from concurrent.futures import ProcessPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import pulse
 from kanrise.ngspice import Simulator
-from step_check import prepare
 
+MODELS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                        "sg13g2_stdcell.spice")
+CELLS = ["build/xschem/ook_mod.spice", "build/rtl/trim_dec.spice", "spice/tx_core.spice",
+         "build/xschem/tail_mirror.spice", "build/xschem/osc_core.spice", "build/xschem/cap_bank.spice"]
 LENGTHS = [0.7, 1.4, 2.8, 5.6]
+
+
+def prepare(folder):
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        for name, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+                              ("cornerCAP.lib", "cap_typ")):
+            handle.write(f".lib {os.path.join(MODELS, name)} {section}\n")
+        handle.write(f".include {STDCELLS}\n.option seed=1\n")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for path in CELLS:
+            with open(os.path.join(ROOT, path)) as cell:
+                handle.write(cell.read() + "\n")
+    return header, netlist
 
 
 def measure(length):
@@ -21,7 +40,7 @@ def measure(length):
     with open(netlist) as handle:
         text = handle.read()
 
-    # only the quench resistors change; the bench and codes stay as in step_check
+    # only the quench resistors change
     text, count = re.subn(r"(XR[12] \S+ \S+ VSS rppd w=1u) l=1.4u", rf"\1 l={length}u", text)
     if count != 2:
         raise SystemExit(f"found {count} quench resistors, expected 2")

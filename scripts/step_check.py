@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pulse
 from kanrise import run_bench
 from kanrise.ngspice import Simulator
+from kanrise.records import signoff_sim
 
 FOLDER = os.path.join("build", "step_check")
 CONFIG = os.path.join(FOLDER, "check.toml")
@@ -48,18 +48,7 @@ def write_config():
 
 
 def simulate(config, bench):
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", "typ", "--samples", "0",
-                           "--out", os.path.join(FOLDER, bench)], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
-    first = done.stdout.splitlines()[0]
-    if not first.startswith(f"{bench} typ:"):
-        raise SystemExit(f"signoff sim {bench}: unexpected first line {first!r}")
-    figures = {}
-    for item in first.split(":", 1)[1].split(","):
-        name, value = item.strip().split("=")
-        figures[name] = float(value)
-    return figures
+    return signoff_sim(ROOT, config, bench, "typ", os.path.join(FOLDER, bench))
 
 
 def measure_channel():

@@ -1,0 +1,33 @@
+import subprocess
+
+from . import MeasurementError
+
+
+def summary_figures(stdout, bench, corner):
+    """Figures of the first line that signoff sim prints for a bench, 'BENCH CORNER: a=1, b=2'."""
+    lines = stdout.splitlines()
+    head = f"{bench} {corner}:"
+    if not lines or not lines[0].startswith(head):
+        raise MeasurementError(f"signoff sim printed no figures for {bench} at {corner}")
+    figures = {}
+    for item in lines[0][len(head):].split(","):
+        name, equals, value = item.strip().partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{bench} at {corner}: unreadable figure {item.strip()!r}") from None
+        if not (equals and name):
+            raise MeasurementError(f"{bench} at {corner}: unreadable figure {item.strip()!r}")
+    return figures
+
+
+def signoff_sim(root, config, bench, corner, out):
+    """Runs one bench at one corner in its own folder and returns its figures. A missed row
+    still returns them, since the records judge their own limits."""
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out],
+                          cwd=root, capture_output=True, text=True)
+    try:
+        return summary_figures(done.stdout, bench, corner)
+    except MeasurementError as error:
+        tail = " / ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
+        raise MeasurementError(f"{error}: {tail}") from None

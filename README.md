@@ -18,39 +18,59 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-The figures below are from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's models. Each comes from one `signoff run signoff/kanrise.toml` of `.ci/run` on a clean clone of the circuits and benches in this revision, from the bench named in the last column. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the mismatch samples are 8 fixed seeds at typical. Each run writes the full table of every corner and mismatch sample to `build/signoff/kanrise/spec/table.md`.
+Every figure below was simulated in ngspice 45 with the kit's models on the drawn core: tx_core is the merged extraction of its layout (capacitance only), and ook_mod and trim_dec are schematics. Each comes from one `.ci/run` on a clean clone of this revision, from the bench named in the last column. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the mismatch samples are 8 fixed seeds at typical. Each run writes the full table of every corner and mismatch sample to `build/signoff/kanrise/spec/table.md`.
 
 | Figure | Specification | Typical | Worst over the corners | Bench |
 |---|---|---|---|---|
 | Symbol errors, pattern 1 0 1 1 1 1 0 0 1 0, 3993.6 MHz, untrimmed | 0 | 0 | 0 | function |
-| Start-up, PCLK to 30 mV | at most 2.5 ns | 0.93 ns | 1.32 ns (slow_hot) | function |
-| Start-up with mismatch, 8 samples | at most 2.5 ns | | 0.94 ns (sample 8) | function |
-| Centre frequency error, 3494.4 MHz | within 60 MHz | 5.5 MHz | 16.2 MHz (slow_hot) | pulse |
-| Centre frequency error, 3993.6 MHz | within 60 MHz | -16.9 MHz | -16.9 MHz (typ) | pulse |
-| Centre frequency error, 4492.8 MHz | within 60 MHz | -24.1 MHz | -24.1 MHz (typ) | pulse |
-| Centre frequency error with mismatch, worst channel | within 60 MHz | | -28.8 MHz (4492.8 MHz, sample 2) | pulse |
-| -10 dB bandwidth, 3494.4 MHz | at least 500 MHz | 596 MHz | 593 MHz (fast_hot) | pulse |
-| -10 dB bandwidth, 3993.6 MHz | at least 500 MHz | 574 MHz | 569 MHz (fast_hot) | pulse |
-| -10 dB bandwidth, 4492.8 MHz | at least 500 MHz | 561 MHz | 561 MHz (typ) | pulse |
-| -10 dB bandwidth with mismatch, worst channel | at least 500 MHz | | 559 MHz (4492.8 MHz, sample 7) | pulse |
-| Lower -10 dB edge, 3494.4 MHz | above 3100 MHz | 3202 MHz | 3193 MHz (sample 2) | pulse |
+| Start-up, PCLK to 30 mV | at most 2.5 ns | 0.93 ns | 1.34 ns (slow_hot) | function |
+| Start-up with mismatch, 8 samples | at most 2.5 ns | | 0.95 ns (sample 6) | function |
+| Centre frequency error, 3494.4 MHz | within 60 MHz | 8.0 MHz | -11.5 MHz (fast_hot) | pulse |
+| Centre frequency error, 3993.6 MHz | within 60 MHz | 10.4 MHz | -16.0 MHz (slow_hot) | pulse |
+| Centre frequency error, 4492.8 MHz | within 60 MHz | 23.8 MHz | 23.8 MHz (typ) | pulse |
+| Centre frequency error with mismatch, worst channel | within 60 MHz | | 26.3 MHz (4492.8 MHz, sample 5) | pulse |
+| -10 dB bandwidth, 3494.4 MHz | at least 500 MHz | 590 MHz | 586 MHz (fast_hot) | pulse |
+| -10 dB bandwidth, 3993.6 MHz | at least 500 MHz | 568 MHz | 563 MHz (fast_hot) | pulse |
+| -10 dB bandwidth, 4492.8 MHz | at least 500 MHz | 556 MHz | 556 MHz (typ) | pulse |
+| -10 dB bandwidth with mismatch, worst channel | at least 500 MHz | | 554 MHz (4492.8 MHz, sample 3) | pulse |
+| Lower -10 dB edge, 3494.4 MHz | above 3100 MHz | 3208 MHz | 3190 MHz (fast_hot) | pulse |
 | Energy per pulse, worst channel | at most 30 pJ | 15.4 pJ | | pulse |
-| Output, smallest channel, slow corners | at least 120 mV pp | 264 mV pp | 234 mV pp (slow_hot) | pulse |
-| Off symbol against on pulse, worst channel | at most -30 dB | -116 dB | -115 dB (slow_hot) | pulse |
-| Sleep current, fast_hot | at most 1 uA | | 0.34 uA (fast_hot) | sleep |
+| Output, smallest channel, slow corners | at least 120 mV pp | 263 mV pp | 230 mV pp (slow_hot) | pulse |
+| Off symbol against on pulse, worst channel | at most -30 dB | -118 dB | -116 dB (slow_hot) | pulse |
+| Sleep current, fast_hot | at most 1 uA | | 0.33 uA (fast_hot) | sleep |
 | Sidelobe rejection (model) | at least 15 dB, stretch 20 dB | not built | | |
-| t_r/t_f at the lowest TAIL code, smallest channel | at least 1 (project) | 1.21 | 1.11 (fast_hot) | pulse |
-| t_r/t_f at the highest TAIL code, largest channel | at most 1 (project) | 0.84 | 0.85 (slow_cold) | pulse |
-| Swing step to the neighbouring TAIL codes | at most 1.3 (project) | 1.46 (3993.6 MHz), unmet | | pulse |
-| Bandwidth at t_hi + 0.2 ns, worst channel | at least 500 MHz (project) | 524 MHz | 524 MHz (4492.8 MHz, typ) | pulse |
-| Lower edge at t_hi - 0.2 ns, 3494.4 MHz | above 3100 MHz (project) | 3189 MHz | 3183 MHz (slow_hot) | pulse |
-| Swing spread over four on-symbols in a row | at most 5% (project) | 0.04% | 0.04% (slow_hot) | function |
-| First pulse after wake-up against the third, swing | at most 5% (project) | 0.07% | 0.56% (slow_hot) | wake |
-| First pulse after wake-up against the third, centre | at most 10 MHz (project) | 0.22 MHz | 0.22 MHz (typ) | wake |
+| Start-up of tx_core alone, 3993.6 MHz | at most 2.5 ns (project) | 0.94 ns | 1.64 ns (slow_hot) | core |
+| t_r/t_f at the lowest TAIL code, smallest channel | at least 1 (project) | 1.17 | 1.10 (fast_hot) | pulse |
+| t_r/t_f at the highest TAIL code, largest channel | at most 1 (project) | 0.82 | 0.83 (slow_cold) | pulse |
+| Swing step to the neighbouring TAIL codes | at most 1.3 (project) | 1.45 (3993.6 MHz), unmet | | pulse |
+| Bandwidth at t_hi + 0.2 ns, worst channel | at least 500 MHz (project) | 521 MHz | 521 MHz (4492.8 MHz, typ) | pulse |
+| Lower edge at t_hi - 0.2 ns, 3494.4 MHz | above 3100 MHz (project) | 3194 MHz | 3175 MHz (slow_hot) | pulse |
+| Swing spread over four on-symbols in a row | at most 5% (project) | 0.05% | 0.15% (slow_hot) | function |
+| First pulse after wake-up against the third, swing | at most 5% (project) | 0.13% | 0.28% (slow_cold) | wake |
+| First pulse after wake-up against the third, centre | at most 10 MHz (project) | 0.33 MHz | 0.33 MHz (typ) | wake |
 
-Each bench ran once a corner and sample in that CI run. The slowest is the pulse bench at 580 to 600 s a corner (trim and 40 runs), against 5 minutes planned, and the function bench took 205 to 240 s a run against 2 minutes planned. The whole of `.ci/run` took 1269 s on 8 cores.
+The core row comes from `signoff/tx_core.toml` at typ, slow_hot (ss, 1.08 V, 70 C) and fast_cold (ff, 1.32 V, 0 C). The production trim picked these FINE codes (TAIL in brackets) in that run, with the residual at the trim conditions:
 
-A plot of the three trimmed pulses and their energy spectra at the typical corner is in `doc/pulses_typ.png`, drawn by `scripts/plot_pulses.py` from the typical folder of the pulse bench in that run.
+| Process | 3494.4 MHz | 3993.6 MHz | 4492.8 MHz |
+|---|---|---|---|
+| tt | 3 (2), +8.0 MHz | 3 (1), +10.4 MHz | 3 (1), +23.8 MHz |
+| ss, res and cap wcs | 0 (2), +10.2 MHz | 1 (1), -6.5 MHz | 2 (1), -6.7 MHz |
+| ff, res and cap bcs | 7 (2), -9.0 MHz | 6 (1), +3.2 MHz | 5 (0), +8.4 MHz |
+
+The crossing runs (`doc/crossings.rst`) stay within 26.2 MHz of every channel and meet every row there. The one figure over its threshold is the forward bias of SW1's drain, 0.312 V at ff with cap wcs held at 1.32 V, which is listed in `signoff/pending`.
+
+## CI time
+
+`.ci/run` prints its wall time and the CPU seconds of its children. In this session, on one 8-core machine, the `.ci/run` of the first design (16f3c97) and that of this revision gave:
+
+| Revision | Wall | CPU (user and system) |
+|---|---|---|
+| 16f3c97, schematic core | 1441 s | 8163 s |
+| this revision, extracted core | 412 s | 2418 s |
+
+This revision takes 0.30 of the first design's CPU seconds. The slowest bench is pulse, 230 to 240 s a corner (the trim takes 4 or 5 single pulses a channel) and about 58 s a mismatch sample. The function bench takes 49 to 64 s a run and the wake bench about 53 s.
+
+A plot of the three trimmed pulses and their energy spectra at the typical corner is in `doc/pulses_typ.png`, drawn by `scripts/plot_pulses.py` from the typical folder of the pulse bench in that run, and the layout is in `doc/tx_core_layout.png`.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
