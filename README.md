@@ -89,7 +89,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 
 ## Use
 
-On a clean clone, two commands do all set-up. Each builds the Python environment, the netlists, the layout of tx_core and its extraction when they are missing.
+On a clean clone, two commands do all set-up. Each builds what it needs when it is missing: the Python environment and the netlists for both, and the layout of tx_core and its extraction for the main job.
 
 The main job, the production trim and the pulse measurements of all three channels at the typical corner, on the extracted core:
 
