@@ -62,9 +62,10 @@ def search_fine(measure, target, start, bits=3, slope=None, limit=4):
 
     f falls as (C_0 + n*C_LSB)^(-1/2), so 1/f^2 is a line in the code n. A code is taken once
     it is nearer the target than the fitted frequency of its neighbour towards the target, or
-    that neighbour is measured and farther, or the target lies beyond that end of the span. A slope from an earlier fit on the same die lets one pulse settle it; the design
-    LSB alone never does. measure(code) -> frequency. Returns (code, frequency, seen, slope), the slope None
-    where one pulse at an end of the span settled it."""
+    that neighbour is measured and farther, or the target lies beyond that end of the span.
+    A slope from an earlier fit on the same die lets one pulse settle it; the design LSB alone
+    never does. measure(code) -> frequency. Returns (code, frequency, seen, slope), the slope
+    None where one pulse at an end of the span settled it."""
     top = 2 ** bits - 1
     seen = {}
     code = start
