@@ -145,6 +145,7 @@ class PulseBench:
             fine, _, _, _ = search_fine(fine_at(tail), target, fine, slope=slope)
 
         pulses = self.sim.count - first
+        print(f"* ch{channel}: trim took {pulses} pulses")
         if pulses > TRIM_PULSES:
             raise MeasurementError(f"channel {channel}: trim took {pulses} pulses, more than {TRIM_PULSES}")
         return fine, tail, reached, measured, scanned
@@ -168,10 +169,8 @@ def main():
 
     errors, widths, widths_long, vpps, energies, off_ons, bottoms, tops, steps = {}, {}, {}, {}, {}, {}, {}, {}, {}
     for channel, target in CHANNELS.items():
-        first = bench.sim.count
         fine, tail, reached, measured, scanned = bench.trim(channel, full=not sample)
         residual = bench.single(channel, fine, tail, trim=True)["fc"] - target
-        print(f"* ch{channel}: trim took {bench.sim.count - first} pulses")
         print(f"trim_ch{channel}_fine = {fine}")
         print(f"trim_ch{channel}_tail = {tail}")
         print(f"trim_ch{channel}_residual_mhz = {residual / 1e6:.2f}")
