@@ -103,8 +103,7 @@ def bench():
     probes = tank + sw1 + plates
     run = pulse.PulseBench(Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], netlist, ROOT),
                            vdd, float(os.environ["SIGNOFF_TEMP"]))
-    worst = None
-    worst_top = None
+    trimmed, topped = [], []
     for channel, target in pulse.CHANNELS.items():
         fine, tail, _, _, _ = run.trim(channel)
         single = run.single(channel, fine, tail)
@@ -120,15 +119,14 @@ def bench():
         print(f"* ch{channel} trimmed: tank {figures[1]:.3f} to {figures[0]:.3f} V, p+ forward {figures[2]:.3f} V, "
               f"n+ forward {figures[3]:.3f} V; TAIL 3: tank up to {top[0]:.3f} V, p+ forward {top[2]:.3f} V, "
               f"n+ forward {top[3]:.3f} V")
-        worst = figures if worst is None else tuple(max(a, b) if i != 1 else min(a, b)
-                                                    for i, (a, b) in enumerate(zip(worst, figures)))
-        worst_top = top if worst_top is None else tuple(max(a, b) for a, b in zip(worst_top, top))
-    print(f"tank_max_v = {worst[0]:.3f}")
-    print(f"tank_min_v = {worst[1]:.3f}")
-    print(f"pwell_forward_v = {worst[2]:.3f}")
-    print(f"nsub_forward_v = {worst[3]:.3f}")
-    print(f"tank_max_top_v = {worst_top[0]:.3f}")
-    print(f"pwell_forward_top_v = {worst_top[2]:.3f}")
+        trimmed.append(figures)
+        topped.append(top)
+    print(f"tank_max_v = {max(f[0] for f in trimmed):.3f}")
+    print(f"tank_min_v = {min(f[1] for f in trimmed):.3f}")
+    print(f"pwell_forward_v = {max(f[2] for f in trimmed):.3f}")
+    print(f"nsub_forward_v = {max(f[3] for f in trimmed):.3f}")
+    print(f"tank_max_top_v = {max(f[0] for f in topped):.3f}")
+    print(f"pwell_forward_top_v = {max(f[2] for f in topped):.3f}")
 
 
 def simulate(bench_name, corner):
