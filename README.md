@@ -18,7 +18,7 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-Every figure below was simulated in ngspice 45 with the kit's models on the drawn core: tx_core is the merged extraction of its layout (capacitance only), and ook_mod and trim_dec are schematics. Each comes from one `.ci/run` on a clean clone of the circuits and benches in this revision (the commits after that run changed only scripts for the records, tests and documents), from the bench named in the last column. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the mismatch samples are 8 fixed seeds at typical. Each run writes the full table of every corner and mismatch sample to `build/signoff/kanrise/spec/table.md`.
+Every figure below was simulated in ngspice 45 with the kit's models on the drawn core: tx_core is the merged extraction of its layout (capacitance only), and ook_mod and trim_dec are schematics. Each comes from one `.ci/run` on a clean clone of this revision, from the bench named in the last column. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the mismatch samples are 8 fixed seeds at typical. Each run writes the full table of every corner and mismatch sample to `build/signoff/kanrise/spec/table.md`.
 
 | Figure | Specification | Typical | Worst over the corners | Bench |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The crossing runs (`doc/crossings.rst`) stay within 26.2 MHz of every channel an
 | Revision | Wall | CPU (user and system) |
 |---|---|---|
 | 16f3c97, schematic core | 1441 s | 8163 s |
-| this revision, extracted core | 412 s | 2418 s |
+| this revision, extracted core | 429 s | 2484 s |
 
 This revision takes 0.30 of the first design's CPU seconds. The slowest bench is pulse, 230 to 240 s a corner (the trim takes 4 or 5 single pulses a channel) and about 58 s a mismatch sample. The function bench takes 49 to 64 s a run and the wake bench about 53 s.
 
