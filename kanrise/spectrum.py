@@ -3,11 +3,27 @@ from collections import namedtuple
 
 import numpy as np
 from scipy.fft import next_fast_len, rfft, rfftfreq
+from scipy.ndimage import uniform_filter1d
+from scipy.signal import welch
 
 from . import MeasurementError
 from .waveform import uniform
 
 Band = namedtuple("Band", "f_low f_high centre bandwidth f_peak")
+Sidelobes = namedtuple("Sidelobes", "rejection_db low_rule high_rule f_low_minimum f_high_minimum worst_frequency")
+
+# sidelobe rule
+SIDELOBE_BAND = (1.0e9, 10.6e9)
+SMOOTHING_BINS = 5
+PROMINENCE_DB = 3.0
+FLOOR_DB = 60.0
+
+# pulse trains
+WELCH_OVERLAP = 0.75
+WELCH_MIN_SEGMENTS = 4
+
+# FCC indoor UWB mask, dBm/MHz EIRP from each lower edge up
+FCC_INDOOR_MASK = ((0.96e9, -75.3), (1.61e9, -53.3), (1.99e9, -51.3), (3.1e9, -41.3), (10.6e9, -51.3))
 
 
 def energy_spectrum(time, value, step=1e-12, resolution=1e6):
@@ -66,19 +82,173 @@ def band_edges(f, density, level_db=-10.0):
     return Band(lo, hi, 0.5 * (lo + hi), hi - lo, f[ip])
 
 
-def sidelobe_rejection_db(f, psd, centre, bandwidth, f_min=1e9, f_max=10.6e9):
-    """Peak of psd over the largest psd with |f - centre| > bandwidth and f_min <= f <= f_max, in dB."""
-    f = np.asarray(f, dtype=float)
-    psd = np.asarray(psd, dtype=float)
-    if f.shape != psd.shape or not np.all(np.isfinite(psd)):
-        raise MeasurementError("sidelobe_rejection_db needs matching finite f and psd arrays")
-    if not bandwidth > 0:
-        raise MeasurementError(f"bandwidth must be positive, got {bandwidth}")
-    region = (np.abs(f - centre) > bandwidth) & (f >= f_min) & (f <= f_max)
-    if not np.any(region):
-        raise MeasurementError("no spectrum bin more than one bandwidth from the centre in the band")
-    side = psd[region].max()
-    peak = psd.max()
-    if not (side > 0 and peak > 0):
-        raise MeasurementError("zero spectrum outside the band, rejection undefined")
-    return 10.0 * math.log10(peak / side)
+def _check_spectrum(f, psd):
+    try:
+        f = np.asarray(f, dtype=float)
+        psd = np.asarray(psd, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("frequency or PSD is not numeric") from None
+    if f.ndim != 1 or f.shape != psd.shape:
+        raise MeasurementError(f"frequency and PSD shapes differ: {f.shape} vs {psd.shape}")
+    if f.size < 2 * SMOOTHING_BINS:
+        raise MeasurementError(f"only {f.size} frequency bins")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))):
+        raise MeasurementError("spectrum contains NaN or inf")
+    if np.any(np.diff(f) <= 0):
+        raise MeasurementError("frequency is not strictly increasing")
+    if np.any(psd < 0):
+        raise MeasurementError("negative PSD")
+    if not psd.max() > 0:
+        raise MeasurementError("spectrum is zero")
+    return f, psd
+
+
+def _first_minimum(smooth, floor, start, stop, direction):
+    """Index of the first valley met walking from start towards stop, or None.
+
+    A valley counts once the PSD has risen PROMINENCE_DB above its lowest point
+    so far, or above the floor if that is higher, before stop is passed.
+    """
+    rise = 10 ** (PROMINENCE_DB / 10)
+    lowest = start
+    for i in range(start, stop + direction, direction):
+        if smooth[i] < smooth[lowest]:
+            lowest = i
+        elif smooth[i] >= rise * max(smooth[lowest], floor):
+            return lowest
+    return None
+
+
+def sidelobe_rejection(f, psd):
+    """Main-lobe peak over the highest PSD beyond the first spectral minimum on
+    each side, within SIDELOBE_BAND. Returns Sidelobes.
+
+    Works on an energy spectral density or a PSD. The spectrum is first averaged
+    over SMOOTHING_BINS bins. On each side the search for a minimum starts at
+    the -10 dB edge of band_edges, and a valley must rise again by PROMINENCE_DB
+    above its own depth or FLOOR_DB below the peak, whichever is higher. A side
+    without a minimum in the band (rule "bandwidth") is taken from one -10 dB
+    bandwidth off the centre, otherwise (rule "minimum") from the minimum.
+    A rejection beyond FLOOR_DB fails as undefined.
+    """
+    f, psd = _check_spectrum(f, psd)
+    f_min, f_max = SIDELOBE_BAND
+    smooth = uniform_filter1d(psd, SMOOTHING_BINS, mode="nearest")
+    band = band_edges(f, smooth)
+    if not f_min <= band.f_peak <= f_max:
+        raise MeasurementError(f"spectral peak at {band.f_peak / 1e9:.3f} GHz is outside "
+                               f"{f_min / 1e9:g} to {f_max / 1e9:g} GHz")
+    peak = smooth.max()
+    floor = peak * 10 ** (-FLOOR_DB / 10)
+    inside = np.nonzero((f >= f_min) & (f <= f_max))[0]
+    first, last = int(inside[0]), int(inside[-1])
+
+    # low side
+    start = int(np.searchsorted(f, band.f_low)) - 1
+    low = _first_minimum(smooth, floor, start, first, -1) if start >= first else None
+    if low is None:
+        low_rule, f_low_minimum = "bandwidth", None
+        low_edge = band.centre - band.bandwidth
+    else:
+        low_rule, f_low_minimum = "minimum", float(f[low])
+        low_edge = f_low_minimum
+
+    # high side
+    start = int(np.searchsorted(f, band.f_high, side="right"))
+    high = _first_minimum(smooth, floor, start, last, +1) if start <= last else None
+    if high is None:
+        high_rule, f_high_minimum = "bandwidth", None
+        high_edge = band.centre + band.bandwidth
+    else:
+        high_rule, f_high_minimum = "minimum", float(f[high])
+        high_edge = f_high_minimum
+
+    # candidates beyond each edge, the edges themselves included by interpolation
+    region = (f >= f_min) & (f <= f_max) & ((f < low_edge) | (f > high_edge))
+    freq = list(f[region])
+    value = list(smooth[region])
+    for edge in (low_edge, high_edge):
+        if f_min <= edge <= f_max and f[0] <= edge <= f[-1]:
+            freq.append(edge)
+            value.append(float(np.interp(edge, f, smooth)))
+    if not freq:
+        raise MeasurementError("no sidelobe region inside the band")
+    worst = int(np.argmax(value))
+    if not value[worst] >= floor:
+        raise MeasurementError(f"PSD beyond the main lobe is more than {FLOOR_DB:g} dB down, rejection undefined")
+    return Sidelobes(10.0 * math.log10(peak / value[worst]), low_rule, high_rule,
+                     f_low_minimum, f_high_minimum, float(freq[worst]))
+
+
+def welch_psd(time, value, segment=100e-9, step=10e-12):
+    """One-sided PSD of a long trace in V^2/Hz by Welch's method with a Hann window.
+
+    Returns (f, psd), with bins 1/segment apart.
+    """
+    if not (segment > 0 and step > 0):
+        raise MeasurementError(f"segment and step must be positive, got {segment} and {step}")
+    samples = round(segment / step)
+    if samples < 16 or abs(samples * step - segment) > 1e-6 * segment:
+        raise MeasurementError(f"segment {segment} s is not a whole number of {step} s steps")
+    _, v = uniform(time, value, step)
+    if v.size < WELCH_MIN_SEGMENTS * samples:
+        raise MeasurementError(f"trace of {v.size * step:.3g} s is shorter than "
+                               f"{WELCH_MIN_SEGMENTS} segments of {segment:.3g} s")
+
+    # one pulse-clock period a segment puts the lines of the train's mean exactly on bins.
+    # three-quarter overlap, not half, keeps the sum of the squared Hann windows constant,
+    # so the level does not swing by up to 3 dB with where the pulses sit in the segments
+    overlap = round(WELCH_OVERLAP * samples)
+    return welch(v, fs=1.0 / step, window="hann", nperseg=samples, noverlap=overlap,
+                 detrend=False, scaling="density")
+
+
+def prbs7(length=127, seed=0x7F):
+    """Bits of the x^7 + x^6 + 1 maximal-length sequence (period 127) from a nonzero 7-bit seed."""
+    if not (isinstance(seed, int) and 0 < seed < 128):
+        raise MeasurementError(f"seed must be 1 to 127, got {seed!r}")
+    if not (isinstance(length, int) and length >= 0):
+        raise MeasurementError(f"length must be a non-negative integer, got {length!r}")
+    state = seed
+    bits = []
+    for _ in range(length):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def fcc_indoor_mask_dbm_mhz(f):
+    """FCC indoor UWB limit in dBm/MHz EIRP at frequency f (Hz), nan below 0.96 GHz.
+
+    A frequency on an edge between two limits takes the lower one.
+    """
+    try:
+        f = np.asarray(f, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("frequency is not numeric") from None
+    if not np.all(np.isfinite(f)):
+        raise MeasurementError("frequency contains NaN or inf")
+    limit = np.full(f.shape, np.nan)
+    for edge, value in FCC_INDOOR_MASK:
+        limit = np.where(f > edge, value, np.where(f == edge, np.fmin(limit, value), limit))
+    return limit[()]
+
+
+def psd_dbm_mhz(psd_v2_hz, resistance=100.0):
+    """A differential voltage PSD across the antenna resistance in dBm/MHz.
+
+    This is the power delivered to the antenna, which equals the EIRP only for a 0 dBi antenna.
+    """
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise MeasurementError(f"resistance must be positive, got {resistance}")
+    try:
+        psd = np.asarray(psd_v2_hz, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("PSD is not numeric") from None
+    if not np.all(np.isfinite(psd)):
+        raise MeasurementError("PSD contains NaN or inf")
+    if np.any(psd < 0):
+        raise MeasurementError("negative PSD")
+    with np.errstate(divide="ignore"):
+        return (10.0 * np.log10(psd / resistance * 1e6 / 1e-3))[()]

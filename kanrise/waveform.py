@@ -8,8 +8,11 @@ from . import MeasurementError
 
 def check_trace(time, value):
     """Return (time, value) as float arrays; fail unless equal length, >= 2 finite points, time increasing."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    try:
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("time or value is not numeric") from None
     if time.ndim != 1 or time.shape != value.shape:
         raise MeasurementError(f"time and value shapes differ: {time.shape} vs {value.shape}")
     if time.size < 2:

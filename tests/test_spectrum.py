@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from kanrise import MeasurementError
-from kanrise.spectrum import band_edges, energy_spectrum, sidelobe_rejection_db
+from kanrise.spectrum import band_edges, energy_spectrum
 
 STEP = 1e-12
 
@@ -65,30 +65,3 @@ def test_band_edges_fails_when_edge_outside():
         band_edges(f, 10 ** (db / 10))
     with pytest.raises(MeasurementError, match="upper"):
         band_edges(f, 10 ** (db[::-1] / 10))
-
-
-def rejection(shape, T, f0=3993.6e6):
-    t, v = burst(f0, T, shape)
-    f, d = energy_spectrum(t, v)
-    b = band_edges(f, d)
-    return sidelobe_rejection_db(f, d, b.centre, b.bandwidth)
-
-
-@pytest.mark.parametrize("f0", [3494.4e6, 3993.6e6, 4492.8e6])
-def test_sidelobes_rectangular_vs_triangular(f0):
-    # long enough pulses that the negative-frequency image barely disturbs the sidelobe
-    rect = rejection("rect", 10e-9, f0)
-    tri = rejection("tri", 4e-9, f0)
-    assert rect == pytest.approx(13.3, abs=1.0)
-    assert tri == pytest.approx(26.5, abs=1.0)
-    assert rect < tri
-
-
-def test_sidelobe_region_empty_fails():
-    f = np.linspace(0, 20e9, 2001)
-    d = np.exp(-((f - 4e9) / 0.1e9) ** 2)
-    with pytest.raises(MeasurementError):
-        sidelobe_rejection_db(f, d, 4e9, 0.5e9, f_min=3.6e9, f_max=4.4e9)
-    # a known sidelobe: 1e-2 at 6 GHz -> 20 dB
-    d[600] = 1e-2  # f = 6 GHz
-    assert sidelobe_rejection_db(f, d, 4e9, 0.5e9) == pytest.approx(20.0)
