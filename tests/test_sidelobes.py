@@ -102,6 +102,17 @@ def test_lorentzian_with_welch_noise_finds_no_minimum():
     assert s.rejection_db == pytest.approx(10 * math.log10(37), abs=0.5)
 
 
+def test_lorentzian_with_a_short_welch_estimate_finds_no_minimum():
+    # 25 averages a bin leave 20 % scatter, which fakes valleys unless smoothed
+    f = np.arange(0.0, 12e9, 10e6)
+    d = 1 / (1 + ((f - 5e9) / 100e6) ** 2)
+    for seed in range(5):
+        noise = np.random.default_rng(seed).chisquare(50, f.size) / 50
+        s = sidelobe_rejection(f, d * noise)
+        assert (s.low_rule, s.high_rule) == ("bandwidth", "bandwidth")
+        assert s.rejection_db == pytest.approx(10 * math.log10(37), abs=1.5)
+
+
 @pytest.mark.parametrize("ripple_db,rule", [(1.0, "bandwidth"), (2.5, "minimum")])
 def test_ripple_on_the_skirt_against_prominence(ripple_db, rule):
     # a +-1 dB ripple never rises 3 dB on the falling skirt, a +-2.5 dB ripple does
