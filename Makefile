@@ -7,9 +7,11 @@ NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT = layout/build.tcl layout/tx_core.tcl layout/tail_mirror.tcl layout/osc_core.tcl layout/cap_bank.tcl
 
-.PHONY: all netlists layout extracted test pulse-typ step-check crossings layout-plot rd-sweep tail-fault-record clean
+MODEL = build/model/kanrise_resonator.osdi
 
-all: netlists extracted
+.PHONY: all netlists model layout extracted test pulse-typ step-check crossings layout-plot rd-sweep tail-fault-record clean
+
+all: netlists extracted model
 
 netlists: $(NETLISTS)
 
@@ -24,6 +26,12 @@ build/rtl/trim_dec.v: rtl/trim_dec.sv rtl/trim_dec.tcl
 
 build/rtl/trim_dec.spice: build/rtl/trim_dec.v scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $@
+
+model: $(MODEL)
+
+$(MODEL): model/kanrise_resonator.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 VENV = .venv/installed
 
@@ -49,27 +57,27 @@ $(VENV): requirements.txt
 	.venv/bin/pip install -q -r requirements.txt
 	@touch $@
 
-test: $(VENV) netlists
+test: $(VENV) netlists $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-pulse-typ: $(VENV) netlists extracted
+pulse-typ: $(VENV) netlists extracted $(MODEL)
 	signoff sim signoff/kanrise.toml pulse --corner typ --samples 0
 
 clean:
 	rm -rf build
 
-step-check: $(VENV) netlists extracted
+step-check: $(VENV) netlists extracted $(MODEL)
 	$(PYTHON) scripts/step_check.py
 
-crossings: $(VENV) netlists extracted
+crossings: $(VENV) netlists extracted $(MODEL)
 	$(PYTHON) scripts/crossings.py
 
 # KLayout's Python module is in the kit's tool environment, not in the venv
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
-tail-fault-record: $(VENV) netlists
+tail-fault-record: $(VENV) netlists $(MODEL)
 	scripts/record_tail_fault.sh
 
-rd-sweep: $(VENV) netlists
+rd-sweep: $(VENV) netlists $(MODEL)
 	$(PYTHON) scripts/rd_sweep.py

@@ -1,6 +1,5 @@
 * bench fixture: pin drivers on their own supply, static codes and the antenna model
-.subckt kanrise_fixture DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV VSS
-* pin drivers
+.subckt kanrise_pins DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS
 XDBUF DATA DATA_SRC VDRV VSS sg13g2_buf_2
 XPBUF PCLK PCLK_SRC VDRV VSS sg13g2_buf_2
 
@@ -19,8 +18,11 @@ XBF1 FINE1 F1_SRC VDRV VSS sg13g2_buf_1
 XBF0 FINE0 F0_SRC VDRV VSS sg13g2_buf_1
 XBT1 TAIL1 T1_SRC VDRV VSS sg13g2_buf_1
 XBT0 TAIL0 T0_SRC VDRV VSS sg13g2_buf_1
+.ends
 
-XDUT DATA PCLK IBIAS BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN VDD VSS kanrise_tx
+.subckt kanrise_fixture DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV VSS
+XPINS DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS kanrise_pins
+XDUT DATA PCLK IBIAS BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDD VSS kanrise_tx
 
 * antenna model
 RANT OUTP OUTN 100

@@ -10,7 +10,7 @@ from kanrise.envelope import edge_times, envelope
 from kanrise.ngspice import Simulator
 from kanrise.spectrum import band_edges, energy_spectrum
 from kanrise.symbols import off_on_db, peak_to_peak, startup_time, window_energy
-from kanrise.trim import search_fine, search_tail, worst_abs, worst_min
+from kanrise.trim import production_trim, worst_abs, worst_min
 from kanrise.waveform import crossings
 
 CHANNELS = {1: 3494.4e6, 2: 3993.6e6, 3: 4492.8e6}
@@ -21,6 +21,7 @@ PERIOD = 100e-9
 EDGE = 0.45e-9
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 TRIM_PULSES = 6
+SPECTRUM_TOP = 12e9
 
 # typical trimmed codes (FINE, TAIL), where every die's search starts
 NOMINAL = {1: (3, 2), 2: (3, 1), 3: (3, 1)}
@@ -92,7 +93,8 @@ class PulseBench:
         band = band_edges(f, density)
         t, env = envelope(time, vout)
         edges = edge_times(t, env)
-        return {"fc": band.centre, "bw": band.bandwidth, "f_low": band.f_low,
+        kept = f <= SPECTRUM_TOP
+        return {"fc": band.centre, "bw": band.bandwidth, "f_low": band.f_low, "spectrum": (f[kept], density[kept]),
                 "vpp": float(vout.max() - vout.min()), "t_r": edges.t_r, "t_f": edges.t_f,
                 "ratio": edges.ratio, "rise_10_90": edges.rise_10_90, "fall_90_10": edges.fall_90_10}
 
@@ -124,31 +126,15 @@ class PulseBench:
         return self._run("periods", channel, fine, tail, T_HIGH, self.vdd, self.temp)
 
     def trim(self, channel, full=True):
-        """Production trim at 1.2 V and 27 C from the nominal codes: FINE at the nominal TAIL,
-        then TAIL from the ends of its span (full) or from the nominal code alone, then FINE
-        again where TAIL moved. Returns (fine, tail, reached, measured TAIL codes, FINE code at which
-        they were measured)."""
-        target = CHANNELS[channel]
-        start_fine, start_tail = NOMINAL[channel]
+        """Production trim of one channel at 1.2 V and 27 C, see kanrise.trim.production_trim."""
         first = self.sim.count
-
-        def fine_at(tail):
-            return lambda code: self.single(channel, code, tail, trim=True)["fc"]
-
-        fine, _, _, slope = search_fine(fine_at(start_tail), target, start_fine)
-        measured = {start_tail: self.single(channel, fine, start_tail, trim=True)}
-        if full:
-            measured.update({code: self.single(channel, fine, code, trim=True) for code in (0, 3)})
-        tail, reached, measured = search_tail(lambda code: self.single(channel, fine, code, trim=True), measured)
-        scanned = fine
-        if tail != start_tail:
-            fine, _, _, _ = search_fine(fine_at(tail), target, fine, slope=slope)
-
+        result = production_trim(lambda fine, tail: self.single(channel, fine, tail, trim=True),
+                                 CHANNELS[channel], NOMINAL[channel], full)
         pulses = self.sim.count - first
         print(f"* ch{channel}: trim took {pulses} pulses")
         if pulses > TRIM_PULSES:
             raise MeasurementError(f"channel {channel}: trim took {pulses} pulses, more than {TRIM_PULSES}")
-        return fine, tail, reached, measured, scanned
+        return result
 
 
 def describe(channel, fine, code, entry):

@@ -16,6 +16,7 @@ Sidelobes = namedtuple("Sidelobes", "rejection_db low_rule high_rule f_low_minim
 SIDELOBE_BAND = (1.0e9, 10.6e9)
 SMOOTHING_BINS = 5
 PROMINENCE_DB = 3.0
+MINIMUM_REACH = 2.0
 FLOOR_DB = 60.0
 
 # pulse trains
@@ -126,9 +127,10 @@ def sidelobe_rejection(f, psd):
     Works on an energy spectral density or a PSD. The spectrum is first averaged
     over SMOOTHING_BINS bins. On each side the search for a minimum starts at
     the -10 dB edge of band_edges, and a valley must rise again by PROMINENCE_DB
-    above its own depth or FLOOR_DB below the peak, whichever is higher. A side
-    without a minimum in the band (rule "bandwidth") is taken from one -10 dB
-    bandwidth off the centre, otherwise (rule "minimum") from the minimum.
+    above its own depth or FLOOR_DB below the peak, whichever is higher, and must
+    lie within MINIMUM_REACH bandwidths of the centre. A side without such a
+    minimum (rule "bandwidth") is taken from one -10 dB bandwidth off the centre,
+    otherwise (rule "minimum") from the minimum.
     A rejection beyond FLOOR_DB fails as undefined.
     """
     f, psd = _check_spectrum(f, psd)
@@ -146,7 +148,7 @@ def sidelobe_rejection(f, psd):
     # low side
     start = int(np.searchsorted(f, band.f_low)) - 1
     low = _first_minimum(smooth, floor, start, first, -1) if start >= first else None
-    if low is None:
+    if low is None or f[low] < band.centre - MINIMUM_REACH * band.bandwidth:
         low_rule, f_low_minimum = "bandwidth", None
         low_edge = band.centre - band.bandwidth
     else:
@@ -156,7 +158,7 @@ def sidelobe_rejection(f, psd):
     # high side
     start = int(np.searchsorted(f, band.f_high, side="right"))
     high = _first_minimum(smooth, floor, start, last, +1) if start <= last else None
-    if high is None:
+    if high is None or f[high] > band.centre + MINIMUM_REACH * band.bandwidth:
         high_rule, f_high_minimum = "bandwidth", None
         high_edge = band.centre + band.bandwidth
     else:

@@ -136,6 +136,26 @@ def search_tail(measure, measured, limit=2):
     raise MeasurementError(f"tail code not settled: measured {sorted(measured)}")
 
 
+def production_trim(single, target, start, full=True):
+    """FINE at the starting TAIL, then TAIL from the ends of its span (full) or from the starting
+    code alone, then FINE again where TAIL moved. single(fine, tail) -> dict with fc, vpp, t_r, t_f.
+    Returns (fine, tail, reached, measured TAIL codes, FINE code at which they were measured)."""
+    start_fine, start_tail = start
+
+    def fine_at(tail):
+        return lambda code: single(code, tail)["fc"]
+
+    fine, _, _, slope = search_fine(fine_at(start_tail), target, start_fine)
+    measured = {start_tail: single(fine, start_tail)}
+    if full:
+        measured.update({code: single(fine, code) for code in (0, len(TAIL_UNITS) - 1)})
+    tail, reached, measured = search_tail(lambda code: single(fine, code), measured)
+    scanned = fine
+    if tail != start_tail:
+        fine, _, _, _ = search_fine(fine_at(tail), target, fine, slope=slope)
+    return fine, tail, reached, measured, scanned
+
+
 def _values(values):
     vals = list(values.values()) if isinstance(values, dict) else list(values)
     if not vals:

@@ -84,7 +84,7 @@ def tank_nets(netlist):
         prefix = {**{n: "xfix.xdut.xcore.xcore." + n for n in sw1}, **{n: "xfix.xdut.xcore.xbank." + n for n in plates}}
     if len(sw1) != 2 or len(plates) != 22:
         raise MeasurementError(f"expected SW1's two nets and 22 plates, found {sw1} and {len(plates)} plates")
-    return ["xfix.xdut.tp", "xfix.xdut.tn"], [prefix[n] for n in sw1], [prefix[n] for n in plates]
+    return ["xfix.tp", "xfix.tn"], [prefix[n] for n in sw1], [prefix[n] for n in plates]
 
 
 def stress_figures(vdd, peaks, tank, sw1, plates):

@@ -229,7 +229,7 @@ def test_crossing_tank_nets_of_schematic_and_extraction(tmp_path):
         ".subckt tx_core TP TN VDD VSS", "XCORE TP TN TAIL osc_core", "XBANK TP TN cap_bank", ".ends",
         ".subckt cap_bank TP TN", *(f"XC{n} TP {n} cap_cmim w=5u l=5u" for n in plates), ".ends", ""]))
     tank, sw1, found = crossings.tank_nets(str(schematic))
-    assert tank == ["xfix.xdut.tp", "xfix.xdut.tn"]
+    assert tank == ["xfix.tp", "xfix.tn"]
     assert sw1 == ["xfix.xdut.xcore.xcore.xa", "xfix.xdut.xcore.xcore.xb"]
     assert found == sorted(f"xfix.xdut.xcore.xbank.{n}" for n in plates)
 

@@ -123,6 +123,18 @@ def test_ripple_on_the_skirt_against_prominence(ripple_db, rule):
     assert (s.low_rule, s.high_rule) == (rule, rule)
 
 
+@pytest.mark.parametrize("mirror", [False, True])
+def test_distant_minimum_falls_back_to_one_bandwidth(mirror):
+    # a Lorentzian lobe whose skirt dips only 3.5 bandwidths out, on one side: the shoulder
+    # before the dip is no main lobe, so that side takes the bandwidth rule
+    f = np.arange(0.0, 12e9, 1e6)
+    x = (f - 5e9) / 100e6 * (-1 if mirror else 1)
+    notch = 1 - 0.9 * np.exp(-(((x - 21) / 1.5) ** 2))
+    s = sidelobe_rejection(f, notch / (1 + x * x))
+    assert (s.low_rule, s.high_rule) == ("bandwidth", "bandwidth")
+    assert s.rejection_db == pytest.approx(10 * math.log10(37), abs=0.05)
+
+
 @pytest.mark.parametrize("low,high", [(1e-2, 1e-3), (1e-3, 1e-2)])
 def test_unequal_sidelobes_give_the_worse_side(low, high):
     f = np.arange(0.0, 12e9, 1e6)
@@ -136,18 +148,18 @@ def test_unequal_sidelobes_give_the_worse_side(low, high):
 
 @pytest.mark.parametrize("mirror", [False, True])
 def test_one_side_by_minimum_the_other_by_bandwidth(mirror):
-    # Lorentzian main lobe (1/37 at one bandwidth) and a bump of 0.05 at 1.5 GHz on one side
+    # Lorentzian main lobe (1/37 at one bandwidth of 300 MHz) and a bump of 0.05 at 600 MHz on one side
     f = np.arange(0.0, 12e9, 1e6)
     offset = (5e9 - f) if mirror else (f - 5e9)
-    d = 1 / (1 + (offset / 50e6) ** 2) + 0.05 * gaussian(offset, 1.5e9, 0.1e9)
+    d = 1 / (1 + (offset / 50e6) ** 2) + 0.05 * gaussian(offset, 0.6e9, 0.1e9)
     s = sidelobe_rejection(f, d)
     rules = ("minimum", "bandwidth") if mirror else ("bandwidth", "minimum")
     assert (s.low_rule, s.high_rule) == rules
     minimum = s.f_low_minimum if mirror else s.f_high_minimum
-    assert minimum == pytest.approx(5e9 + (-1 if mirror else 1) * 1.2e9, abs=0.3e9)
+    assert minimum == pytest.approx(5e9 + (-1 if mirror else 1) * 0.4e9, abs=0.1e9)
     assert (s.f_high_minimum if mirror else s.f_low_minimum) is None
-    assert s.rejection_db == pytest.approx(-10 * math.log10(0.05 + 1 / 901), abs=0.05)
-    assert s.worst_frequency == pytest.approx(3.5e9 if mirror else 6.5e9, abs=5e6)
+    assert s.rejection_db == pytest.approx(-10 * math.log10(0.05 + 1 / 145), abs=0.05)
+    assert s.worst_frequency == pytest.approx(4.4e9 if mirror else 5.6e9, abs=5e6)
 
 
 # pulse trains
