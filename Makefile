@@ -9,7 +9,7 @@ LAYOUT = layout/build.tcl layout/tx_core.tcl layout/tail_mirror.tcl layout/osc_c
 
 MODEL = build/model/kanrise_resonator.osdi
 
-.PHONY: all netlists model layout extracted test pulse-typ step-check crossings layout-plot rd-sweep tail-fault-record clean
+.PHONY: all netlists model layout extracted test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record clean
 
 all: netlists extracted model
 
@@ -68,6 +68,10 @@ clean:
 
 step-check: $(VENV) netlists extracted $(MODEL)
 	$(PYTHON) scripts/step_check.py
+
+# reruns the decks of a model bench run (default: CI's typical folder)
+model-step: $(VENV) $(MODEL)
+	$(PYTHON) scripts/model_step.py $(RUN)
 
 crossings: $(VENV) netlists extracted $(MODEL)
 	$(PYTHON) scripts/crossings.py

@@ -34,7 +34,7 @@ TRANSIENTS = 6
 DESIGN = {"cg_share": 0.043, "cd_share": 0.015, "rd": 930.0, "ck": 19e-15, "cc": 131e-15, "quench": 0.1e-9,
           "spread": 0.4e-9}
 SPREADS = tuple(k * 0.15e-9 for k in range(11))
-PRBS_STEP, PRBS_TRTOL = 50e-12, 0.3
+PRBS_STEP, PRBS_TRTOL = 50e-12, 0.15
 
 # tx_core with its pin drivers, coil and antenna, the tank reached from outside
 BLOCK = """

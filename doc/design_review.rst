@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - A fine LSB of 1.4% at 4492.8 MHz, with drift and measurement error, reaches 61 to 71 MHz of error.
      - A separate LSB for each channel near 1.2% of frequency; the trim prints the residual.
-     - Rows ``fc_ch1`` to ``fc_ch3`` at every corner and with mismatch; crossing runs of the passives against the transistors are not run yet and are listed in ``signoff/pending``.
+     - Rows ``fc_ch1`` to ``fc_ch3`` at every corner and with mismatch; the crossing runs of the passives against the transistors in ``doc/crossings.rst``.
    * - R6
      - serious
      - A TAIL search that only matches t_r to t_f picks low-current codes with small swing.
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - A linear Verilog-A resonator never starts in a noiseless transient.
      - The model carries the kick and a tanh-limited conductance.
-     - Model bench, pending until the model is built.
+     - Model bench at every corner (``benches/model.py``), which prints the kick capacitance and the tail current of each channel; ``tests/test_resonator.py`` checks that the kick scales with its capacitor and that the limit is (2/π)·I_T·R_T.
    * - R9
      - minor
      - The unclocked decoder gives no slack figure in the flow.
@@ -81,7 +81,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious (model)
      - The model's conductance saturates at twice the current a cross-coupled pair can drive.
      - i = (I_T/2)·tanh(g_m·v/I_T) with I_T measured, and the model's swing compared with the transistors.
-     - Project row ``model_swing``, pending until the model is built.
+     - Project row ``model_swing`` at every corner; ``tests/test_resonator.py`` holds the limited amplitude to (2/π)·I_T·R_T within 5%, which a limit of I_T would double. The planted fault ``tests/faults/feed_on_a.patch`` makes the pulse's tail current depart from the operating point's and is caught by ``model_swing``.
    * - R15
      - serious
      - With the tail off, the kick still rings the tank at every on-symbol, so symbol_errors stays 0 and the old start-up definition passes.
@@ -125,18 +125,18 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R23
      - serious
      - A model bench that trims on transistors needs about 27 transistor runs a corner.
-     - The model bench characterises tx_core with block runs and trims the model.
-     - Pending: the model and its bench are not built yet.
+     - The model bench characterises tx_core with small-signal runs and one block pulse a channel, trims the model with the production search and runs one transistor pulse a channel at the model's codes, six transistor transients a corner in all.
+     - Model rows ``sidelobe`` and ``model_bw`` and project rows ``model_swing``, ``model_fc`` and ``model_sidelobe`` at every corner; the bench fails past six transistor transients.
    * - R24
      - serious
      - A ring-down with the tail off misses the pair's inversion charge, so a one-capacitor model runs 5 to 9% high in frequency while the pulse grows.
-     - The model gets separate growth and decay capacitances under one smooth enable.
-     - Pending: the model and its bench are not built yet.
+     - The model gets separate growth and decay capacitances under one smooth enable. At large swing the growing pulse was found to run about 2% above the small-signal growth frequency and above the decaying one, so C_G is the small-signal value less the share that a block pulse shows at large swing (``doc/failures.rst``).
+     - Project rows ``model_fc`` and ``model_swing`` and row ``model_bw`` at every corner.
    * - R25
      - serious
      - Sidelobes taken beyond one bandwidth from the centre cannot fail for a sharp-peaked pulse.
-     - Sidelobe rejection is taken beyond the first spectral minimum on each side, with the rule used printed.
-     - Pending: the model and its bench are not built yet.
+     - Sidelobe rejection is taken beyond the first spectral minimum on each side, within two bandwidths of the centre, else from one bandwidth off the centre, with the rule used printed. The model's enable follows A's edges, moved to the quench and spread until its fall time matches the block pulse's.
+     - Rows ``sidelobe`` and ``sidelobe_stretch`` and project row ``model_sidelobe``; ``tests/test_sidelobes.py`` (triangular envelope at 26.5 dB, Lorentzian without a minimum, swapped sides, distant minimum, bad input).
    * - R26
      - serious
      - A fixed 10 ps step in every 1 us run puts the first design's CI at 80 to 125 minutes on 2 cores.

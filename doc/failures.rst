@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first transistor design was sized, with its cause and the fix now in the circuit. The figures come from single-pulse transients at typical, 1.2 V and 27 C, unless a corner is named.
+Each failure met while the design, its layout and its model were built, with its cause and the fix now in place. The figures come from single-pulse transients at typical, 1.2 V and 27 C, unless a corner is named.
 
 Tail current half of the mirror ratio
 -------------------------------------
@@ -47,6 +47,26 @@ Planted tail fault outside the simulated netlist
 -----------------------------------------------
 
 The first planted tail fault changed only ``spice/tx_core.spice``. Once the core was drawn, every row simulates the extraction of the layout, so that patch no longer reached the simulation and the fault would not have been caught. The fault now carries the same slip into the layout, as a designer who draws to a wrong schematic would: the mirror output on a misspelt net and no Via2 between the mirror's TAIL stripe and the core. LVS stays clean and the extracted pair gets no tail current.
+
+Model growth capacitance at the balanced pair
+---------------------------------------------
+
+The first model took its growth-phase capacitance from the small-signal tank with the pair balanced at I_T/2 a side. On 3993.6 MHz at typical its pulse came out 100 MHz below the transistors' (3993 MHz against 4094 MHz at FINE 1, TAIL 2), so its trim picked FINE 1 where the transistors need FINE 3. Zero crossings of the transistor pulse showed the growing oscillation at 4082 to 4095 MHz once it is large and the decay at 4048 MHz, while the small-signal tank with the tail on resonates at 3989 MHz. At large swing each pair device spends much of the cycle cut off or in triode, and its gate capacitance is then below the saturated value of the balanced point. The growth-phase capacitance is now the small-signal value less the share that one transistor pulse of tx_core shows above half its peak, about 4% at typical.
+
+Model decay taken over the quench
+---------------------------------
+
+The decay rate fitted from 0.15 to 1.0 ns after A falls gave the model a t_f of 1.17 ns on 3494.4 MHz at slow_hot, against 1.03 ns on the transistors. The transistor envelope decays at half its final rate for the first 100 to 200 ps after A falls, because the pair keeps its current for a while, so that window mixed two rates. The decay is now fitted between half and a tenth of the peak, where t_f is measured, and the model's enable falls at the quench delay and over a spread fitted to the block pulse's 90 to 10% fall. With a sharp fall at the quench, the model's sidelobe rejection ran 1.5 to 2.5 dB below the transistors' at the slow corners.
+
+Model enable complement from B
+------------------------------
+
+The first model put R_D under the complement taken from B. B follows A through an inverter and reaches its midpoint 130 to 215 ps after A, while SW1 is driven by A, so the model quenched late and its t_f was 10 to 13% long at the slow corners. R_D now sits under the complement of the enable from A, and B's edges are only printed.
+
+Sidelobe minimum far from the centre
+------------------------------------
+
+With the first spectral minimum taken wherever the PSD rose again by 3 dB, the model's pulse on 4492.8 MHz at slow_cold gave 52.6 dB against 21.2 dB for the transistors, on spectra that differ by under 1 dB. The model's skirt has a shoulder near -22 dB with a shallow dip, and the first minimum that qualified lay 2 GHz from the centre, so the shoulder counted as main lobe. A minimum now counts only within two -10 dB bandwidths of the centre (the first null of a triangular envelope lies 1.25 bandwidths out), and a side without one takes the one-bandwidth rule.
 
 Junction forward bias on the tank (open)
 ----------------------------------------
