@@ -4,10 +4,16 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES = ook_mod tail_mirror osc_core cap_bank
 NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
 
+# port order of trim_dec's instance in spice/kanrise_tx.spice
+TRIM_DEC_PORTS = BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 VDD VSS
+FLOW_WORK = build/flow
+FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/trim_dec/base
+FLOW_SOURCES = rtl/trim_dec.sv $(addprefix flow/trim_dec/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl corner_slack.tcl)
+
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT = layout/build.tcl layout/tx_core.tcl layout/tail_mirror.tcl layout/osc_core.tcl layout/cap_bank.tcl
 
-.PHONY: all netlists layout extracted test pulse-typ step-check crossings layout-plot rd-sweep tail-fault-record clean
+.PHONY: all netlists flow layout extracted test pulse-typ step-check crossings layout-plot rd-sweep tail-fault-record clean
 
 all: netlists extracted
 
@@ -19,11 +25,24 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-build/rtl/trim_dec.v: rtl/trim_dec.sv rtl/trim_dec.tcl
-	TMPDIR=/tmp yosys -q -c rtl/trim_dec.tcl
+flow: $(FLOW_WORK)/flow.done
 
-build/rtl/trim_dec.spice: build/rtl/trim_dec.v scripts/netlist_spice.py
-	python3 scripts/netlist_spice.py $< $@
+# the stock flow does not track its configuration, so every change starts it afresh
+$(FLOW_WORK)/flow.done: $(FLOW_SOURCES)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/trim_dec/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+		finish > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	touch $@
+
+build/rtl/trim_dec.cdl: $(FLOW_WORK)/flow.done flow/trim_dec/write_cdl.tcl
+	@mkdir -p build/rtl
+	FINAL_ODB=$(FLOW_RESULTS)/6_final.odb CDL=$@ openroad -no_init -exit flow/trim_dec/write_cdl.tcl \
+		> build/rtl/write_cdl.log 2>&1 || { cat build/rtl/write_cdl.log; rm -f $@; exit 1; }
+
+build/rtl/trim_dec.spice: build/rtl/trim_dec.cdl scripts/cdl_subckt.py
+	python3 scripts/cdl_subckt.py $< $@ --ports "$(TRIM_DEC_PORTS)"
 
 VENV = .venv/installed
 
