@@ -89,7 +89,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 
 ## Use
 
-On a clean clone, two commands do all set-up. Each builds what it needs when it is missing: the Python environment and the netlists for both, and the layout of tx_core and its extraction for the main job.
+On a clean clone, two commands do all set-up. Each builds what it needs when it is missing: the Python environment and the netlists for both, and the layout of tx_core and its extraction for the main job. The netlist of trim_dec comes from its routed design, so the netlists include a run of the OpenROAD flow (`make flow`, about a minute, described in `doc/decoder.rst`).
 
 The main job, the production trim and the pulse measurements of all three channels at the typical corner, on the extracted core:
 
@@ -121,7 +121,7 @@ The project needs the `signoff` tool, which CI runs on every configuration in `s
 
 | Configuration | Kind | Holds |
 |---|---|---|
-| `signoff/kanrise.toml` | models | every row of the specification, with ook_mod and trim_dec as schematics and tx_core as its merged extraction |
+| `signoff/kanrise.toml` | models | every row of the specification, with ook_mod as a schematic, trim_dec as its routed netlist and tx_core as its merged extraction |
 | `signoff/tx_core.toml` | analog | DRC, LVS and extraction of the drawn core, and its start-up on its own (bench `core`) at typ, slow_hot and fast_cold |
 
 ## Layout of the repository
@@ -131,9 +131,10 @@ The project needs the `signoff` tool, which CI runs on every configuration in `s
 | `xschem/` | leaf schematics and symbols: ook_mod, tail_mirror, osc_core, cap_bank |
 | `layout/` | the Magic Tcl layout of tx_core, one file a block, and the EXTBlock step |
 | `spice/` | tx_core, the top level kanrise_tx and the coil model |
-| `rtl/` | trim_dec in SystemVerilog and its Yosys script |
-| `benches/` | ngspice decks and the pulse bench |
+| `rtl/` | trim_dec in SystemVerilog |
+| `flow/` | the OpenROAD flow configuration of trim_dec, its constraints and the CDL step |
+| `benches/` | ngspice decks, the pulse bench, and the logic and flow benches of trim_dec |
 | `kanrise/` | spectrum, envelope, symbol and trim measurements |
 | `scripts/` | finger merging, records outside CI and plots |
 | `tests/` | tests of the measurement and build code, test inputs in `tests/cases/`, and the planted faults |
-| `doc/` | design review, design failures and recorded runs |
+| `doc/` | design review, design failures, the trim decoder and recorded runs |
