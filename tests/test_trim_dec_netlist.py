@@ -30,7 +30,8 @@ def test_routed_netlist_decodes_in_ngspice(tmp_path):
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
     cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                          "sg13g2_stdcell.spice")
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi {os.path.join(models, 'osdi', name)}\n" for name in OSDI))
+    init = ["set num_threads=1", *(f"osdi {os.path.join(models, 'osdi', name)}" for name in OSDI)]
+    (tmp_path / ".spiceinit").write_text("\n".join(init) + "\n")
 
     deck = ["trim_dec routed netlist at four codes",
             f".lib {os.path.join(models, 'models', 'cornerMOSlv.lib')} mos_tt",
