@@ -22,6 +22,7 @@ export CORE_AREA = 18 18 82 82
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# decap cells are clean only when placed before detailed routing, and the stock flow fills after it
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # timing-driven placement removes the buffers from TAIL to TE first, which leaves two ports on one net

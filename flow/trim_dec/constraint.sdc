@@ -1,6 +1,7 @@
 current_design trim_dec
 
 # the pins are static, so a virtual clock times them against each other
+# the platform takes synthesis's period from the clk_period line
 set clk_period 100
 set io_delay 20
 
