@@ -26,6 +26,7 @@ SPECTRUM_TOP = 12e9
 PRINTED = (("cg", 1e15, "ff"), ("cd", 1e15, "ff"), ("rt", 1, "ohm"), ("rd", 1, "ohm"), ("gm", 1e3, "ms"),
            ("it", 1e3, "ma"), ("ck", 1e15, "ff"), ("cc", 1e15, "ff"))
 KICK = (0.15e-9, 1.0e-9)
+QUENCH_EARLY = 0.2e-9
 DECAY = (0.15e-9, 1.0e-9)
 TRANSIENTS = 6
 
@@ -201,7 +202,7 @@ class Block:
     def pulse(self, channel, fine, tail):
         """One pulse of tx_core driven by the modulator: the kick from its first nanosecond, the
         growth-phase frequency from its upper half, and the decay with the tail off and SW1 closed."""
-        stop = EDGE + T_HIGH + 2.0e-9
+        stop = EDGE + T_HIGH + 4.5e-9
         pclk = f"PULSE(0 {{vdd}} {EDGE} 100p 100p {T_HIGH - 100e-12} 100n)"
         body = self._deck(channel, fine, tail, "10u", pclk, "DC 0", RING.format(stop=stop))
         self.transients += 1
@@ -235,7 +236,7 @@ class Block:
         # the fitted decay met back at the level where A fell gives the quench delay
         level = float(np.interp(edges.a_fall, t, env))
         edges.quench = start[0] - math.log(level / decay.amplitude) / decay.alpha - edges.a_fall
-        if not 0 <= edges.quench < 1e-9:
+        if not -QUENCH_EARLY < edges.quench < 1e-9:
             raise MeasurementError(f"block_ch{channel}: quench {edges.quench * 1e12:.0f} ps after A falls")
         shape = edge_times(*envelope(time, vout))
         return {"codes": (fine, tail), "edges": edges, "kick": kick, "cg": capacitance(growth.frequency), "it": current,

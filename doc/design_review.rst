@@ -56,7 +56,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - The unclocked decoder gives no slack figure in the flow.
      - A virtual clock of 100 ns with input and output delays.
-     - Flow bench, pending until the flow script is built.
+     - Flow bench (``benches/flow.py``) prints the setup and hold slack of real paths at the slow and fast corners with the derate, and fails on a corner without one; rows ``flow_setup`` and ``flow_hold`` (``doc/decoder.rst``).
    * - R10
      - minor
      - The pulse bench took about 8 minutes of CPU a point.

@@ -68,6 +68,11 @@ Sidelobe minimum far from the centre
 
 With the first spectral minimum taken wherever the PSD rose again by 3 dB, the model's pulse on 4492.8 MHz at slow_cold gave 52.6 dB against 21.2 dB for the transistors, on spectra that differ by under 1 dB. The model's skirt has a shoulder near -22 dB with a shallow dip, and the first minimum that qualified lay 2 GHz from the centre, so the shoulder counted as main lobe. A minimum now counts only within two -10 dB bandwidths of the centre (the first null of a triangular envelope lies 1.25 bandwidths out), and a side without one takes the one-bandwidth rule.
 
+Planted model fault that broke the leg switches
+-----------------------------------------------
+
+The first model fault wired the mirror's B pin to A at the top level of the layout, to drive the feed capacitor from A. B also drives the pull-ups and pull-downs of the gated legs' switch logic inside the mirror, so that patch left the gated legs on between pulses. At fast_hot the oscillator then ran on after A fell, the block pulse never decayed to a tenth of its peak, and the model bench stopped with an error at three corners. A crash is no catch, so the fault was not counted. The fault now re-wires only the feed capacitor's plate inside the mirror, from the A lane down the left edge (``tests/faults/feed_on_a.patch``). Its extraction differs from the design's only in that capacitor's terminal, and ``model_swing`` reads -19.3 to -20.6% at the four corners.
+
 Junction forward bias on the tank (open)
 ----------------------------------------
 

@@ -7,7 +7,7 @@ from scipy.ndimage import uniform_filter1d
 from scipy.signal import welch
 
 from . import MeasurementError
-from .waveform import uniform
+from .waveform import check_trace, uniform
 
 Band = namedtuple("Band", "f_low f_high centre bandwidth f_peak")
 Sidelobes = namedtuple("Sidelobes", "rejection_db low_rule high_rule f_low_minimum f_high_minimum worst_frequency")
@@ -84,19 +84,9 @@ def band_edges(f, density, level_db=-10.0):
 
 
 def _check_spectrum(f, psd):
-    try:
-        f = np.asarray(f, dtype=float)
-        psd = np.asarray(psd, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("frequency or PSD is not numeric") from None
-    if f.ndim != 1 or f.shape != psd.shape:
-        raise MeasurementError(f"frequency and PSD shapes differ: {f.shape} vs {psd.shape}")
+    f, psd = check_trace(f, psd)
     if f.size < 2 * SMOOTHING_BINS:
         raise MeasurementError(f"only {f.size} frequency bins")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))):
-        raise MeasurementError("spectrum contains NaN or inf")
-    if np.any(np.diff(f) <= 0):
-        raise MeasurementError("frequency is not strictly increasing")
     if np.any(psd < 0):
         raise MeasurementError("negative PSD")
     if not psd.max() > 0:

@@ -30,6 +30,13 @@ def limit(row):
     return f"at least {row['min']:g}{unit}" if "min" in row else f"at most {row['max']:g}{unit}"
 
 
+def distance(row, value):
+    """How far a value lies towards or beyond the row's limit: larger is worse."""
+    if "min" in row and "max" in row:
+        return max(row["min"] - value, value - row["max"])
+    return row["min"] - value if "min" in row else value - row["max"]
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -58,13 +65,25 @@ def main():
         spread = f"{number(min(samples))} to {number(max(samples))}" if samples else ""
         if samples:
             cells = ["", "", "", ""]
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        name = row["name"]
         lines += [f"   * - ``{name}``", f"     - {limit(row)}", *[f"     - {c}" for c in cells],
                   f"     - {spread}", f"     - {SOURCE[bench]}", f"     - {bench}"]
     lines.append("")
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines))
     print(f"wrote {os.path.relpath(RECORD, ROOT)} from {values_path} ({run})")
+
+    # the same rows for the README, typical and worst over the corners
+    table = ["| Row | Limit | Typical | Worst over corners and samples | Source |", "|---|---|---|---|---|"]
+    for row in rows():
+        found = values[row["name"]]
+        where = max(found, key=lambda w: distance(row, found[w]))
+        typical = number(found["typ"]) if "typ" in found else ""
+        name = row["name"]
+        table.append(f"| `{name}` | {limit(row)} | {typical} | {number(found[where])} ({where}) | "
+                     f"{SOURCE[row['figure'].split('.')[0]]} |")
+    with open(os.path.join(ROOT, "build", "results.md"), "w") as handle:
+        handle.write("\n".join(table) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,18 +1,9 @@
-import importlib.util
 import os
 
 import pytest
 
 from kanrise import MeasurementError
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "benches", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from test_benches import ROOT, load
 
 
 def case(name):

@@ -42,27 +42,19 @@ def gaussian(f, centre, width):
 
 # single pulses
 
-@pytest.mark.parametrize("f0", CHANNELS + [8e9])
-def test_triangular_burst_first_sidelobe(f0):
-    T = 4e-9
-    f, d = energy_spectrum(*burst(f0, T, "tri"))
+@pytest.mark.parametrize("shape,T,lobe,null,f0",
+                         [("tri", 4e-9, TRI_LOBE_DB, 2, f0) for f0 in CHANNELS + [8e9]]
+                         + [("rect", 10e-9, RECT_LOBE_DB, 1, f0) for f0 in CHANNELS])
+def test_burst_first_sidelobe(shape, T, lobe, null, f0):
+    # first nulls at f0 -+ 2/T for a triangle of base T, -+ 1/T for a rectangle of length T
+    f, d = energy_spectrum(*burst(f0, T, shape))
     s = sidelobe_rejection(f, d)
-    assert s.rejection_db == pytest.approx(TRI_LOBE_DB, abs=0.3)
+    assert s.rejection_db == pytest.approx(lobe, abs=0.3)
     assert (s.low_rule, s.high_rule) == ("minimum", "minimum")
-    assert s.f_low_minimum == pytest.approx(f0 - 2 / T, abs=3e6)
-    assert s.f_high_minimum == pytest.approx(f0 + 2 / T, abs=3e6)
-    assert abs(s.worst_frequency - f0) == pytest.approx(2 * SINC_LOBE_X / T, abs=10e6)
-
-
-@pytest.mark.parametrize("f0", CHANNELS)
-def test_rectangular_burst_first_sidelobe(f0):
-    T = 10e-9
-    f, d = energy_spectrum(*burst(f0, T, "rect"))
-    s = sidelobe_rejection(f, d)
-    assert s.rejection_db == pytest.approx(RECT_LOBE_DB, abs=0.3)
-    assert (s.low_rule, s.high_rule) == ("minimum", "minimum")
-    assert s.f_low_minimum == pytest.approx(f0 - 1 / T, abs=3e6)
-    assert s.f_high_minimum == pytest.approx(f0 + 1 / T, abs=3e6)
+    assert s.f_low_minimum == pytest.approx(f0 - null / T, abs=3e6)
+    assert s.f_high_minimum == pytest.approx(f0 + null / T, abs=3e6)
+    if shape == "tri":
+        assert abs(s.worst_frequency - f0) == pytest.approx(2 * SINC_LOBE_X / T, abs=10e6)
 
 
 @pytest.mark.parametrize("f0", [3993.6e6, 6e9])

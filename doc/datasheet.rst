@@ -1,0 +1,219 @@
+Kanrise IR-UWB transmitter
+==========================
+
+Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 555 to 620 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 15.4 pJ per pulse at typical on the lowest channel and 12.5 pJ on the other two, and its sleep current is 0.40 uA at the fast corner.
+
+The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall.
+
+.. code-block:: text
+
+                    +---------+  A, B: enable       +-------------------------------------+
+     DATA --------->| ook_mod |-------------------->| tx_core                             |
+     PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A       |
+                    +---------+                     |   osc_core     pair, SW1 and R_D,   |---> OUTP
+     BAND[1:0] ---->+----------+  CB[1:0] FE[8:0]   |                kick, Cc             |---> OUTN
+     FINE[2:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 3 fine   |   100 ohm
+     TAIL[1:0] ---->|          |  TE[1:0]           +-------------------------------------+   antenna
+                    +----------+                       ^ IBIAS            TP |  | TN
+                                                                        coil, centre tap to VDD
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Form
+     - Function
+   * - ook_mod
+     - xschem
+     - NAND of DATA and PCLK, the enable A and its complement B, and the kick drives K and KB
+   * - trim_dec
+     - SystemVerilog, routed with the kit's cells
+     - decodes BAND into the coarse enables and passes FINE to the selected channel's fine bank (``doc/decoder.rst``)
+   * - tail_mirror
+     - xschem, drawn
+     - NMOS mirror from IBIAS, legs of 240, 80 and 160 units switched by SW2 on A
+   * - osc_core
+     - xschem, drawn
+     - cross-coupled pair (2 x 256 um), PMOS SW1 with its rppd resistors, 18 fF kick capacitors, 0.25 pF coupling to the antenna
+   * - cap_bank
+     - xschem, drawn
+     - two coarse steps and a 3-bit binary fine bank for each channel, cap_cmim with NMOS switches
+   * - coil
+     - SPICE model, off the macro
+     - centre-tapped, 1.5 nH differential, Q of 10 at 4 GHz, 20 fF a side
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - DATA
+     - in
+     - OOK bit, stable from 1 ns before PCLK rises until PCLK falls
+   * - PCLK
+     - in
+     - 10 MHz pulse clock, high time 2.9 ns ± 0.2 ns at the pin, edges 100 ps
+   * - IBIAS
+     - in
+     - 10 uA sunk from a source on VDD, removed in sleep
+   * - BAND[1:0]
+     - in, static
+     - 00 3494.4 MHz, 01 3993.6 MHz, 10 4492.8 MHz, 11 decoded as 01
+   * - FINE[2:0]
+     - in, static
+     - fine code of the selected channel, a higher code lowers the frequency
+   * - TAIL[1:0]
+     - in, static
+     - tail current, 240, 320, 400 and 480 times IBIAS
+   * - TP, TN
+     - analog
+     - tank, to the ends of the external coil, whose centre tap is on VDD
+   * - OUTP, OUTN
+     - out
+     - 100 ohm differential antenna, coupled through 0.25 pF a side
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Pulse clock
+     - 10 MHz, high time 2.9 ns ± 0.2 ns, edges 100 ps
+   * - Bias
+     - 10 uA, applied at least 1 us before the first pulse
+   * - Load
+     - 100 ohm differential, 10 kohm from each side to ground
+   * - Static pins
+     - changed only while PCLK is low
+
+A pulse is emitted for each PCLK high time in which DATA is high. With DATA low the oscillator stays off, and the antenna sees more than 110 dB less energy than in an on period. The macro has no sleep pin: sleep is IBIAS removed with DATA and PCLK low, and the first pulse 1 us after IBIAS returns matches the third within 0.22% in swing and 0.32 MHz in centre frequency.
+
+Production trim
+---------------
+
+Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it needs four or five pulses a channel and never more than six. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
+
+The trim at each process corner of the CI run picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 3494.4 MHz
+     - 3993.6 MHz
+     - 4492.8 MHz
+   * - tt
+     - 3 (2), +8.0 MHz
+     - 3 (1), +10.4 MHz
+     - 3 (1), +23.8 MHz
+   * - ss, res and cap wcs
+     - 0 (2), +10.2 MHz
+     - 1 (1), -6.5 MHz
+     - 2 (1), -6.6 MHz
+   * - ff, res and cap bcs
+     - 7 (2), -9.0 MHz
+     - 6 (1), +3.2 MHz
+     - 5 (0), +8.4 MHz
+
+The lowest channel uses its whole fine span over the process corners, so a die beyond them is trimmed to an end code and its residual grows.
+
+Results
+-------
+
+Every figure comes from one ``.ci/run`` on a clean clone, the run named in the README, in ngspice 45 with the kit's models. The transistor rows (source "extracted") simulate tx_core as the merged extraction of its layout, capacitance only, with ook_mod as its schematic and trim_dec as its routed netlist. The model rows come from the resonator model of ``doc/model.rst``, fitted at the same corner. Typical is tt, 1.2 V and 27 C. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs), and the samples are 8 fixed mismatch seeds at typical. Rows from ``signoff/kanrise.limits.toml`` are the specification's, and the others are the project's.
+
+.. include:: results.rst
+
+Every row is met except ``tail_step``, at 1.454 against 1.3, and the stretch row ``sidelobe_stretch`` at fast_hot, at 19.7 dB against 20 dB.
+
+.. image:: pulses_typ.png
+
+The three trimmed pulses and their energy spectra at typical (``scripts/plot_pulses.py``, from the pulse bench's typical folder).
+
+.. image:: prbs_psd.png
+
+The Welch PSD of 127-bit PRBS trains at 10 MHz on the model, at the model's trimmed codes at each corner, into the 100 ohm antenna, with the FCC indoor UWB mask (``scripts/plot_psd.py``). The estimate has 10 MHz bins, one pulse-clock period a segment, so each comb line of the pulse clock is spread over its bin, and a 1 MHz resolution bandwidth would read an OOK train with equal ones and zeros up to about 7 dB higher. The highest point, -52.1 dBm/MHz on 4492.8 MHz at fast_hot, is 10.8 dB under the mask, so about 4 dB remain after that correction. The figures assume a 0 dBi antenna.
+
+.. image:: corners.png
+
+Figures against corner (``scripts/plot_corners.py``, from the run's ``values.csv``).
+
+Energy budget
+-------------
+
+The energy per pulse counts the supply and the bias source over a whole 100 ns period with DATA high. At typical it is 15.4 pJ on 3494.4 MHz (TAIL 2) and 12.5 pJ on the other two channels (TAIL 1). The split below is an estimate from the operating-point tail current of the model bench and the PCLK high time, because the run has no separate supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - 3494.4 MHz, TAIL 2
+     - 3993.6 MHz, TAIL 1
+   * - Tail current over the 2.9 ns high time (3.81 and 3.05 mA at 1.2 V)
+     - 13.3 pJ
+     - 10.6 pJ
+   * - Bias branch, 10 uA for 100 ns
+     - 1.2 pJ
+     - 1.2 pJ
+   * - Modulator, drivers, bank and the tail's turn-on and turn-off, by difference
+     - 1.0 pJ
+     - 0.7 pJ
+   * - Total, pulse bench
+     - 15.4 pJ
+     - 12.5 pJ
+
+Layout
+------
+
+.. image:: tx_core_layout.png
+
+tx_core, 92 um by 338 um, is drawn in Magic Tcl with the kit's device generators and explicit wires (``layout/``). The floorplan is symmetric about the TP/TN axis, with the pair in common centroid at the centre of the core, SW1 on the axis and the bank in two mirrored halves. ``signoff/tx_core.toml`` finds no DRC error and an LVS match, and the core starts within 1.64 ns at its slowest corner on its own.
+
+Verification
+------------
+
+CI (``.ci/run``) builds everything from source, runs the tests of the measurement and build code, and runs ``signoff run`` on ``signoff/kanrise.toml`` and ``signoff/tx_core.toml``. Four planted faults must be caught there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``tail_open.patch``
+     - the mirror output on a misspelt net, and no via from the mirror to the core
+     - ``function_typ``
+   * - ``feed_on_a.patch``
+     - the mirror's feed capacitor wired to A instead of B
+     - ``model_swing``
+   * - ``fine_swap.patch``
+     - two fine bits swapped in the decoder
+     - ``logic_bench``
+   * - ``kick_swap.patch``
+     - K and KB swapped at the top level of the layout
+     - LVS in ``signoff/tx_core.toml``
+
+Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record`` and ``make rd-sweep``.
+
+Open items
+----------
+
+These stand in ``signoff/pending``, which CI prints:
+
+- ``tail_step``: the swing ratio between the trimmed TAIL code and its neighbours is 1.454 at typical on 3993.6 MHz, against 1.3. Three attempts are recorded in ``doc/failures.rst``.
+- ``device_stress``: SW1's p+ drain is forward-biased by 0.312 V at ff with res and cap wcs held at 1.32 V, one crossing outside CI, against 0.3 V (``doc/crossings.rst``).
+- ``sidelobe_stretch``: the stretch goal of 20 dB is missed at fast_hot by 0.3 dB.
