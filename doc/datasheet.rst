@@ -199,7 +199,7 @@ CI (``.ci/run``) builds everything from source, runs the tests of the measuremen
      - ``function_typ``
    * - ``feed_on_a.patch``
      - the mirror's feed capacitor wired to A instead of B
-     - ``model_swing``
+     - ``model_swing_typ``
    * - ``fine_swap.patch``
      - two fine bits swapped in the decoder
      - ``logic_bench``

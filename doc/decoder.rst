@@ -112,6 +112,8 @@ settings that differ from the platform's are these:
 The core is larger than the logic needs because the stock power grid needs a core over 44 um wide
 for its TopMetal1 stripes. Timing-driven placement is off because it removes the buffers that
 synthesis puts between TAIL and TE, which would leave an input and an output port on one net.
+Port buffers are off (``DONT_BUFFER_PORTS``), because the pins are static and the 20 buffers they
+added made every simulation of the chain about a third slower.
 
 After the final report, ``flow/trim_dec/corner_slack.tcl`` writes the worst setup and hold path of
 each corner to ``6_corners.rpt``, with the final parasitics and the derate. ``benches/flow.py`` reads
@@ -150,9 +152,9 @@ each BAND code, and checks every output against the table.
 Results
 -------
 
-From ``make clean && make netlists`` and
-``signoff sim signoff/kanrise.toml logic flow --out build/sim_decoder`` on 2026-12-22, on one
-8-core machine.
+From ``make build/rtl/trim_dec.spice`` after the flow configuration changed, and
+``signoff sim signoff/kanrise.toml logic`` and ``flow`` on 2026-12-23, on one 8-core machine.
+The CI run named in the README gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -164,15 +166,15 @@ From ``make clean && make netlists`` and
    * - Unknown output bits, RTL and gates
      - 0
    * - Worst setup slack
-     - 58.378 ns (slow, BAND[0] to CB[1])
+     - 58.574 ns (slow)
    * - Worst hold slack
-     - 40.157 ns (fast, TAIL[0] to TE[0])
+     - 40.120 ns (fast)
    * - Route violations
      - 0
    * - Cells
-     - 33 (9 sg13g2_and2_1, 21 sg13g2_buf_1, one each of inv_1, nor2_2 and nor2b_2)
+     - 15 (9 sg13g2_and2_1, 3 sg13g2_buf_1, one each of inv_1, nor2_2 and nor2b_2)
    * - Flow time
-     - 46 s wall, 50 s CPU
+     - 34 s wall, 37 s CPU
    * - Logic bench time
      - 0.1 s wall
 

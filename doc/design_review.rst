@@ -81,7 +81,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious (model)
      - The model's conductance saturates at twice the current a cross-coupled pair can drive.
      - i = (I_T/2)·tanh(g_m·v/I_T) with I_T measured, and the model's swing compared with the transistors.
-     - Project row ``model_swing`` at every corner; ``tests/test_resonator.py`` holds the limited amplitude to (2/π)·I_T·R_T within 5%, which a limit of I_T would double. The planted fault ``tests/faults/feed_on_a.patch`` makes the pulse's tail current depart from the operating point's and is caught by ``model_swing``.
+     - Project row ``model_swing`` at every corner; ``tests/test_resonator.py`` holds the limited amplitude to (2/π)·I_T·R_T within 5%, which a limit of I_T would double. The planted fault ``tests/faults/feed_on_a.patch`` makes the pulse's tail current depart from the operating point's and is caught by ``model_swing_typ``, the typical-corner copy of ``model_swing``.
    * - R15
      - serious
      - With the tail off, the kick still rings the tank at every on-symbol, so symbol_errors stays 0 and the old start-up definition passes.

@@ -73,6 +73,11 @@ Planted model fault that broke the leg switches
 
 The first model fault wired the mirror's B pin to A at the top level of the layout, to drive the feed capacitor from A. B also drives the pull-ups and pull-downs of the gated legs' switch logic inside the mirror, so that patch left the gated legs on between pulses. At fast_hot the oscillator then ran on after A fell, the block pulse never decayed to a tenth of its peak, and the model bench stopped with an error at three corners. A crash is no catch, so the fault was not counted. The fault now re-wires only the feed capacitor's plate inside the mirror, from the A lane down the left edge (``tests/faults/feed_on_a.patch``). Its extraction differs from the design's only in that capacitor's terminal, and ``model_swing`` reads -19.3 to -20.6% at the four corners.
 
+Port buffers of the routed decoder
+----------------------------------
+
+The first netlist of trim_dec from its routed design held 33 cells, 21 of them buffers that the stock flow puts on every port. That added 72 MOSFETs to every run of the chain, about a third more devices, and the pulse bench went from 235 to 360 s a corner in the CI run of a3f4fe7, which took 4993 CPU seconds in all. The decoder's pins are static, so the flow now adds no port buffers, and the netlist has the 15 cells of the synthesised logic.
+
 Junction forward bias on the tank (open)
 ----------------------------------------
 

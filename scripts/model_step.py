@@ -38,6 +38,12 @@ def rerun(deck, name, replace):
     return read_table(os.path.join(FOLDER, f"{name}.txt"), ["v(out)"])
 
 
+def shown(run):
+    """The run folder from its build/ onwards, as it lies in any clone."""
+    path = os.path.abspath(run)
+    return path[path.index("build" + os.sep):] if "build" + os.sep in path else os.path.relpath(path, ROOT)
+
+
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/kanrise/spec/model/typ")
     shutil.rmtree(FOLDER, ignore_errors=True)
@@ -80,7 +86,7 @@ def main():
     fails = [f"ch{c} {k}" for c, _, _, s in rows for k, v in s.items()
              if abs(v) > (LIMITS["fc"] if k.endswith("mhz") else LIMITS["db"] if k.endswith("db") else LIMITS["relative"])]
     lines = ["Model step check", "================", "",
-             f"``make model-step`` reruns the model bench's own decks from ``{os.path.relpath(run, ROOT)}``: each "
+             f"``make model-step`` reruns the model bench's own decks from ``{shown(run)}``: each "
              "channel's single pulse at the trimmed codes with its 2 ps step and at 1 ps, and the 127-bit PRBS train "
              f"at trtol {PRBS_TRTOL:g} with a {PRBS_STEP * 1e12:g} ps ceiling and at half of both. The columns give "
              "the halved run less the bench's. The limits are 5 MHz for frequency, 2% for bandwidth and swing, and "

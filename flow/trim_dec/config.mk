@@ -25,6 +25,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # decap cells are clean only when placed before detailed routing, and the stock flow fills after it
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# the decoder's pins are static and drive or face other blocks on the macro, so the flow adds no port
+# buffers, which would only add transistors to every simulation of the chain
+export DONT_BUFFER_PORTS = 1
+
 # timing-driven placement removes the buffers from TAIL to TE first, which leaves two ports on one net
 export GPL_TIMING_DRIVEN = 0
 

@@ -18,59 +18,69 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-Every figure below was simulated in ngspice 45 with the kit's models on the drawn core: tx_core is the merged extraction of its layout (capacitance only), and ook_mod and trim_dec are schematics. Each comes from one `.ci/run` on a clean clone of this revision, from the bench named in the last column. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the mismatch samples are 8 fixed seeds at typical. Each run writes the full table of every corner and mismatch sample to `build/signoff/kanrise/spec/table.md`.
+Every figure below comes from one `.ci/run` on a clean clone of this revision, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
 
-| Figure | Specification | Typical | Worst over the corners | Bench |
+| Row | Limit | Typical | Worst over corners and samples | Source |
 |---|---|---|---|---|
-| Symbol errors, pattern 1 0 1 1 1 1 0 0 1 0, 3993.6 MHz, untrimmed | 0 | 0 | 0 | function |
-| Start-up, PCLK to 30 mV | at most 2.5 ns | 0.93 ns | 1.34 ns (slow_hot) | function |
-| Start-up with mismatch, 8 samples | at most 2.5 ns | | 0.95 ns (sample 6) | function |
-| Centre frequency error, 3494.4 MHz | within 60 MHz | 8.0 MHz | -11.5 MHz (fast_hot) | pulse |
-| Centre frequency error, 3993.6 MHz | within 60 MHz | 10.4 MHz | -16.0 MHz (slow_hot) | pulse |
-| Centre frequency error, 4492.8 MHz | within 60 MHz | 23.8 MHz | 23.8 MHz (typ) | pulse |
-| Centre frequency error with mismatch, worst channel | within 60 MHz | | 26.3 MHz (4492.8 MHz, sample 5) | pulse |
-| -10 dB bandwidth, 3494.4 MHz | at least 500 MHz | 590 MHz | 586 MHz (fast_hot) | pulse |
-| -10 dB bandwidth, 3993.6 MHz | at least 500 MHz | 568 MHz | 563 MHz (fast_hot) | pulse |
-| -10 dB bandwidth, 4492.8 MHz | at least 500 MHz | 556 MHz | 556 MHz (typ) | pulse |
-| -10 dB bandwidth with mismatch, worst channel | at least 500 MHz | | 554 MHz (4492.8 MHz, sample 3) | pulse |
-| Lower -10 dB edge, 3494.4 MHz | above 3100 MHz | 3208 MHz | 3190 MHz (fast_hot) | pulse |
-| Energy per pulse, worst channel | at most 30 pJ | 15.4 pJ | | pulse |
-| Output, smallest channel, slow corners | at least 120 mV pp | 263 mV pp | 230 mV pp (slow_hot) | pulse |
-| Off symbol against on pulse, worst channel | at most -30 dB | -118 dB | -116 dB (slow_hot) | pulse |
-| Sleep current, fast_hot | at most 1 uA | | 0.33 uA (fast_hot) | sleep |
-| Sidelobe rejection (model) | at least 15 dB, stretch 20 dB | not built | | |
-| Start-up of tx_core alone, 3993.6 MHz | at most 2.5 ns (project) | 0.94 ns | 1.64 ns (slow_hot) | core |
-| t_r/t_f at the lowest TAIL code, smallest channel | at least 1 (project) | 1.17 | 1.10 (fast_hot) | pulse |
-| t_r/t_f at the highest TAIL code, largest channel | at most 1 (project) | 0.82 | 0.83 (slow_cold) | pulse |
-| Swing step to the neighbouring TAIL codes | at most 1.3 (project) | 1.45 (3993.6 MHz), unmet | | pulse |
-| Bandwidth at t_hi + 0.2 ns, worst channel | at least 500 MHz (project) | 521 MHz | 521 MHz (4492.8 MHz, typ) | pulse |
-| Lower edge at t_hi - 0.2 ns, 3494.4 MHz | above 3100 MHz (project) | 3194 MHz | 3175 MHz (slow_hot) | pulse |
-| Swing spread over four on-symbols in a row | at most 5% (project) | 0.05% | 0.15% (slow_hot) | function |
-| First pulse after wake-up against the third, swing | at most 5% (project) | 0.13% | 0.28% (slow_cold) | wake |
-| First pulse after wake-up against the third, centre | at most 10 MHz (project) | 0.33 MHz | 0.33 MHz (typ) | wake |
+| `function_typ` | at most 0 | 0 | 0 (typ) | extracted |
+| `function` | at most 0 | 0 | 0 (typ) | extracted |
+| `startup` | at most 2.5 ns | 0.9335 | 1.337 (slow_hot) | extracted |
+| `startup_mismatch` | at most 2.5 ns |  | 1.051 (typ sample 4) | extracted |
+| `fc_ch1` | -60 to 60 MHz | 7.99 | -11.51 (fast_hot) | extracted |
+| `fc_ch2` | -60 to 60 MHz | 10.35 | -15.95 (slow_hot) | extracted |
+| `fc_ch3` | -60 to 60 MHz | 23.82 | 23.82 (typ) | extracted |
+| `fc_ch1_mismatch` | -60 to 60 MHz |  | 9.98 (typ sample 6) | extracted |
+| `fc_ch2_mismatch` | -60 to 60 MHz |  | 13.16 (typ sample 6) | extracted |
+| `fc_ch3_mismatch` | -60 to 60 MHz |  | 23.69 (typ sample 4) | extracted |
+| `bw_ch1` | at least 500 MHz | 589.7 | 585.9 (fast_hot) | extracted |
+| `bw_ch2` | at least 500 MHz | 567.5 | 562.5 (fast_hot) | extracted |
+| `bw_ch3` | at least 500 MHz | 556 | 556 (typ) | extracted |
+| `f_low_ch1` | at least 3100 MHz | 3208 | 3190 (fast_hot) | extracted |
+| `bw_ch1_mismatch` | at least 500 MHz |  | 583.4 (typ sample 6) | extracted |
+| `bw_ch2_mismatch` | at least 500 MHz |  | 562.7 (typ sample 6) | extracted |
+| `bw_ch3_mismatch` | at least 500 MHz |  | 555 (typ sample 5) | extracted |
+| `f_low_ch1_mismatch` | at least 3100 MHz |  | 3202 (typ sample 4) | extracted |
+| `energy` | at most 30 pJ | 15.44 | 15.44 (typ) | extracted |
+| `vpp_slow` | at least 120 mV |  | 230.1 (slow_hot) | extracted |
+| `off_on` | at most -30 dB | -118 | -116 (slow_hot) | extracted |
+| `sleep` | at most 1 uA |  | 0.4014 (fast_hot) | extracted |
+| `sidelobe` | at least 15 dB | 20.17 | 19.69 (fast_hot) | model |
+| `sidelobe_stretch` | at least 20 dB | 20.17 | 19.69 (fast_hot) | model |
+| `model_bw` | at most 10 % | 2.529 | 5.002 (slow_hot) | model |
+| `logic_bench` | at most 0 | 0 | 0 (typ) | RTL and routed gates |
+| `logic_reset` | at most 0 | 0 | 0 (typ) | RTL and routed gates |
+| `flow_setup` | at least 0 ns | 58.38 | 58.38 (typ) | routed design |
+| `flow_hold` | at least 0 ns | 40.16 | 40.16 (typ) | routed design |
+| `flow_route` | at most 0 | 0 | 0 (typ) | routed design |
+| `swing_flatness` | at most 5 % | 0.032 | 0.16 (slow_hot) | extracted |
+| `wake_swing` | at most 5 % | 0.13 | 0.215 (slow_hot) | extracted |
+| `wake_fc` | at most 10 MHz | 0.319 | 0.319 (typ) | extracted |
+| `tr_tf_bottom` | at least 1 | 1.165 | 1.104 (fast_hot) | extracted |
+| `tr_tf_top` | at most 1 | 0.818 | 0.832 (slow_cold) | extracted |
+| `tail_step` | at most 1.3 | 1.454 | 1.454 (typ) | extracted |
+| `bw_long_ch1` | at least 500 MHz | 550.1 | 546.5 (fast_hot) | extracted |
+| `bw_long_ch2` | at least 500 MHz | 535.5 | 530.8 (fast_hot) | extracted |
+| `bw_long_ch3` | at least 500 MHz | 521.2 | 521.2 (typ) | extracted |
+| `f_low_short_ch1` | at least 3100 MHz | 3194 | 3175 (slow_hot) | extracted |
+| `model_swing` | -15 to 15 % | -3.012 | -6.215 (slow_hot) | model |
+| `model_fc` | -20 to 20 MHz | -16.73 | -16.73 (typ) | model |
+| `model_sidelobe` | -2 to 2 dB | -0.555 | 1.303 (slow_hot) | model |
 
-The core row comes from `signoff/tx_core.toml` at typ, slow_hot (ss, 1.08 V, 70 C) and fast_cold (ff, 1.32 V, 0 C). The production trim picked these FINE codes (TAIL in brackets) in that run, with the residual at the trim conditions:
+Every row is met except `tail_step`, and the stretch row `sidelobe_stretch` at fast_hot. The production trim picked these FINE codes (TAIL in brackets) in that run, with the residual at the trim conditions:
 
 | Process | 3494.4 MHz | 3993.6 MHz | 4492.8 MHz |
 |---|---|---|---|
 | tt | 3 (2), +8.0 MHz | 3 (1), +10.4 MHz | 3 (1), +23.8 MHz |
-| ss, res and cap wcs | 0 (2), +10.2 MHz | 1 (1), -6.5 MHz | 2 (1), -6.7 MHz |
+| ss, res and cap wcs | 0 (2), +10.2 MHz | 1 (1), -6.5 MHz | 2 (1), -6.6 MHz |
 | ff, res and cap bcs | 7 (2), -9.0 MHz | 6 (1), +3.2 MHz | 5 (0), +8.4 MHz |
 
 The crossing runs (`doc/crossings.rst`) stay within 26.2 MHz of every channel and meet every row there. The one figure over its threshold is the forward bias of SW1's drain, 0.312 V at ff with cap wcs held at 1.32 V, which is listed in `signoff/pending`.
 
+The plots in `doc/` were drawn from the same run: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
+
 ## CI time
 
-`.ci/run` prints its wall time and the CPU seconds of its children. In this session, on one 8-core machine, the `.ci/run` of the first design (16f3c97) and that of this revision gave:
-
-| Revision | Wall | CPU (user and system) |
-|---|---|---|
-| 16f3c97, schematic core | 1441 s | 8163 s |
-| this revision, extracted core | 429 s | 2484 s |
-
-This revision takes 0.30 of the first design's CPU seconds. The slowest bench is pulse, 230 to 240 s a corner (the trim takes 4 or 5 single pulses a channel) and about 58 s a mismatch sample. The function bench takes 49 to 64 s a run and the wake bench about 53 s.
-
-A plot of the three trimmed pulses and their energy spectra at the typical corner is in `doc/pulses_typ.png`, drawn by `scripts/plot_pulses.py` from the typical folder of the pulse bench in that run, and the layout is in `doc/tx_core_layout.png`.
+@CITIME@
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -95,6 +105,8 @@ The main job, the production trim and the pulse measurements of all three channe
 
     make pulse-typ
 
+It prints every row that the pulse bench judges, and exits non-zero while one of them misses, as `tail_step` does now.
+
 The tests of the measurement and build code:
 
     make test
@@ -104,6 +116,7 @@ Longer runs that CI does not make are make targets that write their record into 
 | Target | Record |
 |---|---|
 | `make step-check` | `doc/step_check.rst`, every run kind with its step or trtol halved once |
+| `make model-step` | `doc/model_step.rst`, the model's single pulses and PRBS trains with the step halved, from a model bench run (`RUN=folder`, CI's typical folder by default) |
 | `make crossings` | `doc/crossings.rst`, function, sleep and trimmed pulses at the crossings, with peak tank voltages and junction forward bias |
 | `make rd-sweep` | `doc/rd_sweep.rst`, fall time against SW1's resistors (schematic) |
 | `make tail-fault-record` | `doc/tail_fault_run.txt`, the function bench with the planted tail fault |
@@ -132,9 +145,10 @@ The project needs the `signoff` tool, which CI runs on every configuration in `s
 | `layout/` | the Magic Tcl layout of tx_core, one file a block, and the EXTBlock step |
 | `spice/` | tx_core, the top level kanrise_tx and the coil model |
 | `rtl/` | trim_dec in SystemVerilog |
+| `model/` | the Verilog-A resonator model, compiled by `make model` |
 | `flow/` | the OpenROAD flow configuration of trim_dec, its constraints and the CDL step |
-| `benches/` | ngspice decks, the pulse bench, and the logic and flow benches of trim_dec |
-| `kanrise/` | spectrum, envelope, symbol and trim measurements |
+| `benches/` | ngspice decks, the pulse and model benches, and the logic and flow benches of trim_dec |
+| `kanrise/` | spectrum, sidelobe, envelope, tank, symbol and trim measurements |
 | `scripts/` | finger merging, records outside CI and plots |
 | `tests/` | tests of the measurement and build code, test inputs in `tests/cases/`, and the planted faults |
-| `doc/` | design review, design failures, the trim decoder and recorded runs |
+| `doc/` | the datasheet, the model and the trim decoder, design review, design failures and recorded runs |
