@@ -1,7 +1,7 @@
 Kanrise IR-UWB transmitter
 ==========================
 
-Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 555 to 620 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 15.4 pJ per pulse at typical on the lowest channel and 12.5 pJ on the other two, and its sleep current is 0.40 uA at the fast corner.
+Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 555 to 620 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 15.4 pJ per pulse at typical on the lowest channel and 12.5 pJ on the other two, and its sleep current is 0.34 uA at the fast corner.
 
 The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall.
 
@@ -100,7 +100,7 @@ Operating conditions
    * - Static pins
      - changed only while PCLK is low
 
-A pulse is emitted for each PCLK high time in which DATA is high. With DATA low the oscillator stays off, and the antenna sees more than 110 dB less energy than in an on period. The macro has no sleep pin: sleep is IBIAS removed with DATA and PCLK low, and the first pulse 1 us after IBIAS returns matches the third within 0.22% in swing and 0.32 MHz in centre frequency.
+A pulse is emitted for each PCLK high time in which DATA is high. With DATA low the oscillator stays off, and the antenna sees more than 110 dB less energy than in an on period. The macro has no sleep pin: sleep is IBIAS removed with DATA and PCLK low, and the first pulse 1 us after IBIAS returns matches the third within 0.29% in swing and 0.33 MHz in centre frequency.
 
 Production trim
 ---------------

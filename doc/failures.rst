@@ -71,7 +71,7 @@ With the first spectral minimum taken wherever the PSD rose again by 3 dB, the m
 Planted model fault that broke the leg switches
 -----------------------------------------------
 
-The first model fault wired the mirror's B pin to A at the top level of the layout, to drive the feed capacitor from A. B also drives the pull-ups and pull-downs of the gated legs' switch logic inside the mirror, so that patch left the gated legs on between pulses. At fast_hot the oscillator then ran on after A fell, the block pulse never decayed to a tenth of its peak, and the model bench stopped with an error at three corners. A crash is no catch, so the fault was not counted. The fault now re-wires only the feed capacitor's plate inside the mirror, from the A lane down the left edge (``tests/faults/feed_on_a.patch``). Its extraction differs from the design's only in that capacitor's terminal, and ``model_swing`` reads -19.3 to -20.6% at the four corners.
+The first model fault wired the mirror's B pin to A at the top level of the layout, to drive the feed capacitor from A. B also drives the pull-ups and pull-downs of the gated legs' switch logic inside the mirror, so that patch left the gated legs on between pulses. At fast_hot the oscillator then ran on after A fell, the block pulse never decayed to a tenth of its peak, and the model bench stopped with an error at three corners. A crash is no catch, so the fault was not counted. The fault now re-wires only the feed capacitor's plate inside the mirror, from the A lane down the left edge (``tests/faults/feed_on_a.patch``). Its extraction differs from the design's only in that capacitor's terminal, and ``model_swing`` read -19.3 to -20.6% at the four corners in ``signoff sim`` runs of a patched copy. CI reruns it at typical alone, as the row ``model_swing_typ``.
 
 Port buffers of the routed decoder
 ----------------------------------

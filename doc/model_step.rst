@@ -19,23 +19,23 @@ Model step check
      - +0.40
      - -0.01
      - -0.07
-     - -0.00
+     - -0.01
      - +0.01
-     - +2.62
+     - +2.61
    * - 2
      - FINE 3, TAIL 2
      - +0.60
      - -0.01
      - -0.10
-     - +0.02
      - +0.01
-     - +2.97
+     - +0.01
+     - +2.95
    * - 3
      - FINE 3, TAIL 1
      - +0.86
      - -0.01
      - -0.12
-     - -0.01
+     - -0.00
      - +0.01
      - +3.46
 

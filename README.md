@@ -24,37 +24,37 @@ Every figure below comes from one `.ci/run` on a clean clone of this revision, s
 |---|---|---|---|---|
 | `function_typ` | at most 0 | 0 | 0 (typ) | extracted |
 | `function` | at most 0 | 0 | 0 (typ) | extracted |
-| `startup` | at most 2.5 ns | 0.9335 | 1.337 (slow_hot) | extracted |
-| `startup_mismatch` | at most 2.5 ns |  | 1.051 (typ sample 4) | extracted |
-| `fc_ch1` | -60 to 60 MHz | 7.99 | -11.51 (fast_hot) | extracted |
+| `startup` | at most 2.5 ns | 0.9336 | 1.337 (slow_hot) | extracted |
+| `startup_mismatch` | at most 2.5 ns |  | 0.95 (typ sample 6) | extracted |
+| `fc_ch1` | -60 to 60 MHz | 8 | -11.51 (fast_hot) | extracted |
 | `fc_ch2` | -60 to 60 MHz | 10.35 | -15.95 (slow_hot) | extracted |
 | `fc_ch3` | -60 to 60 MHz | 23.82 | 23.82 (typ) | extracted |
-| `fc_ch1_mismatch` | -60 to 60 MHz |  | 9.98 (typ sample 6) | extracted |
-| `fc_ch2_mismatch` | -60 to 60 MHz |  | 13.16 (typ sample 6) | extracted |
-| `fc_ch3_mismatch` | -60 to 60 MHz |  | 23.69 (typ sample 4) | extracted |
+| `fc_ch1_mismatch` | -60 to 60 MHz |  | 8.54 (typ sample 3) | extracted |
+| `fc_ch2_mismatch` | -60 to 60 MHz |  | 11.96 (typ sample 1) | extracted |
+| `fc_ch3_mismatch` | -60 to 60 MHz |  | 26.25 (typ sample 5) | extracted |
 | `bw_ch1` | at least 500 MHz | 589.7 | 585.9 (fast_hot) | extracted |
 | `bw_ch2` | at least 500 MHz | 567.5 | 562.5 (fast_hot) | extracted |
 | `bw_ch3` | at least 500 MHz | 556 | 556 (typ) | extracted |
 | `f_low_ch1` | at least 3100 MHz | 3208 | 3190 (fast_hot) | extracted |
-| `bw_ch1_mismatch` | at least 500 MHz |  | 583.4 (typ sample 6) | extracted |
-| `bw_ch2_mismatch` | at least 500 MHz |  | 562.7 (typ sample 6) | extracted |
-| `bw_ch3_mismatch` | at least 500 MHz |  | 555 (typ sample 5) | extracted |
-| `f_low_ch1_mismatch` | at least 3100 MHz |  | 3202 (typ sample 4) | extracted |
+| `bw_ch1_mismatch` | at least 500 MHz |  | 585.5 (typ sample 3) | extracted |
+| `bw_ch2_mismatch` | at least 500 MHz |  | 564.6 (typ sample 3) | extracted |
+| `bw_ch3_mismatch` | at least 500 MHz |  | 553.8 (typ sample 3) | extracted |
+| `f_low_ch1_mismatch` | at least 3100 MHz |  | 3204 (typ sample 6) | extracted |
 | `energy` | at most 30 pJ | 15.44 | 15.44 (typ) | extracted |
-| `vpp_slow` | at least 120 mV |  | 230.1 (slow_hot) | extracted |
+| `vpp_slow` | at least 120 mV |  | 230 (slow_hot) | extracted |
 | `off_on` | at most -30 dB | -118 | -116 (slow_hot) | extracted |
-| `sleep` | at most 1 uA |  | 0.4014 (fast_hot) | extracted |
+| `sleep` | at most 1 uA |  | 0.3376 (fast_hot) | extracted |
 | `sidelobe` | at least 15 dB | 20.17 | 19.69 (fast_hot) | model |
 | `sidelobe_stretch` | at least 20 dB | 20.17 | 19.69 (fast_hot) | model |
 | `model_bw` | at most 10 % | 2.529 | 5.002 (slow_hot) | model |
 | `logic_bench` | at most 0 | 0 | 0 (typ) | RTL and routed gates |
 | `logic_reset` | at most 0 | 0 | 0 (typ) | RTL and routed gates |
-| `flow_setup` | at least 0 ns | 58.38 | 58.38 (typ) | routed design |
-| `flow_hold` | at least 0 ns | 40.16 | 40.16 (typ) | routed design |
+| `flow_setup` | at least 0 ns | 58.57 | 58.57 (typ) | routed design |
+| `flow_hold` | at least 0 ns | 40.12 | 40.12 (typ) | routed design |
 | `flow_route` | at most 0 | 0 | 0 (typ) | routed design |
-| `swing_flatness` | at most 5 % | 0.032 | 0.16 (slow_hot) | extracted |
-| `wake_swing` | at most 5 % | 0.13 | 0.215 (slow_hot) | extracted |
-| `wake_fc` | at most 10 MHz | 0.319 | 0.319 (typ) | extracted |
+| `swing_flatness` | at most 5 % | 0.024 | 0.149 (slow_cold) | extracted |
+| `wake_swing` | at most 5 % | 0.131 | 0.286 (slow_cold) | extracted |
+| `wake_fc` | at most 10 MHz | 0.326 | 0.326 (typ) | extracted |
 | `tr_tf_bottom` | at least 1 | 1.165 | 1.104 (fast_hot) | extracted |
 | `tr_tf_top` | at most 1 | 0.818 | 0.832 (slow_cold) | extracted |
 | `tail_step` | at most 1.3 | 1.454 | 1.454 (typ) | extracted |
@@ -62,9 +62,10 @@ Every figure below comes from one `.ci/run` on a clean clone of this revision, s
 | `bw_long_ch2` | at least 500 MHz | 535.5 | 530.8 (fast_hot) | extracted |
 | `bw_long_ch3` | at least 500 MHz | 521.2 | 521.2 (typ) | extracted |
 | `f_low_short_ch1` | at least 3100 MHz | 3194 | 3175 (slow_hot) | extracted |
-| `model_swing` | -15 to 15 % | -3.012 | -6.215 (slow_hot) | model |
-| `model_fc` | -20 to 20 MHz | -16.73 | -16.73 (typ) | model |
-| `model_sidelobe` | -2 to 2 dB | -0.555 | 1.303 (slow_hot) | model |
+| `model_swing` | -15 to 15 % | -3.01 | -6.214 (slow_hot) | model |
+| `model_swing_typ` | -15 to 15 % | -3.01 | -3.01 (typ) | model |
+| `model_fc` | -20 to 20 MHz | -16.72 | -16.72 (typ) | model |
+| `model_sidelobe` | -2 to 2 dB | -0.554 | 1.304 (slow_hot) | model |
 
 Every row is met except `tail_step`, and the stretch row `sidelobe_stretch` at fast_hot. The production trim picked these FINE codes (TAIL in brackets) in that run, with the residual at the trim conditions:
 
@@ -80,7 +81,14 @@ The plots in `doc/` were drawn from the same run: the trimmed pulses and their s
 
 ## CI time
 
-@CITIME@
+`.ci/run` prints its wall time and the CPU seconds of its children (bash `times`). The `.ci/run` of this revision and that of the first design (16f3c97) ran from clean clones with an empty HOME on one 8-core machine, in this session and at the same time, so each had the other's load beside it:
+
+| Revision | Wall | CPU (user and system) |
+|---|---|---|
+| 16f3c97, schematic core, no model, logic or flow | 1461 s | 7595 s |
+| this revision, extracted core, model, logic and flow | 874 s | 3221 s |
+
+This revision takes 0.42 of the first design's CPU seconds. In the same session, 16f3c97 alone gave 1199 s of wall time. The slowest bench is pulse, about 440 s a corner under that load (the trim takes four single pulses a channel). The model bench takes about 150 s a corner, of which six transistor transients and three small-signal runs of 19 cases, and the planted model fault reruns it at typical alone.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
