@@ -27,7 +27,6 @@ PRINTED = (("cg", 1e15, "ff"), ("cd", 1e15, "ff"), ("rt", 1, "ohm"), ("rd", 1, "
            ("it", 1e3, "ma"), ("ck", 1e15, "ff"), ("cc", 1e15, "ff"))
 KICK = (0.15e-9, 1.0e-9)
 QUENCH_EARLY = 0.2e-9
-DECAY = (0.15e-9, 1.0e-9)
 TRANSIENTS = 6
 
 # large-swing shares of the small-signal capacitances, R_D, kick and coupling at the typical

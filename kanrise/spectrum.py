@@ -210,17 +210,22 @@ def prbs7(length=127, seed=0x7F):
     return bits
 
 
+def _numbers(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not numeric") from None
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} contains NaN or inf")
+    return array
+
+
 def fcc_indoor_mask_dbm_mhz(f):
     """FCC indoor UWB limit in dBm/MHz EIRP at frequency f (Hz), nan below 0.96 GHz.
 
     A frequency on an edge between two limits takes the lower one.
     """
-    try:
-        f = np.asarray(f, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("frequency is not numeric") from None
-    if not np.all(np.isfinite(f)):
-        raise MeasurementError("frequency contains NaN or inf")
+    f = _numbers(f, "frequency")
     limit = np.full(f.shape, np.nan)
     for edge, value in FCC_INDOOR_MASK:
         limit = np.where(f > edge, value, np.where(f == edge, np.fmin(limit, value), limit))
@@ -234,12 +239,7 @@ def psd_dbm_mhz(psd_v2_hz, resistance=100.0):
     """
     if not (math.isfinite(resistance) and resistance > 0):
         raise MeasurementError(f"resistance must be positive, got {resistance}")
-    try:
-        psd = np.asarray(psd_v2_hz, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("PSD is not numeric") from None
-    if not np.all(np.isfinite(psd)):
-        raise MeasurementError("PSD contains NaN or inf")
+    psd = _numbers(psd_v2_hz, "PSD")
     if np.any(psd < 0):
         raise MeasurementError("negative PSD")
     with np.errstate(divide="ignore"):

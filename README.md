@@ -18,7 +18,7 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this revision, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
+Every figure below comes from the `.ci/run` of ab50c6e on a clean clone (the later runs, whose changes touched documents and code that leaves every figure as it was, gave the same `values.csv`), simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
 
 | Row | Limit | Typical | Worst over corners and samples | Source |
 |---|---|---|---|---|
@@ -81,14 +81,14 @@ The plots in `doc/` were drawn from the same run: the trimmed pulses and their s
 
 ## CI time
 
-`.ci/run` prints its wall time and the CPU seconds of its children (bash `times`). The `.ci/run` of this revision and that of the first design (16f3c97) ran from clean clones with an empty HOME on one 8-core machine, in this session and at the same time, so each had the other's load beside it:
+`.ci/run` prints its wall time and the CPU seconds of its children (bash `times`). The `.ci/run` of ab50c6e and that of the first design (16f3c97) ran from clean clones with an empty HOME on one 8-core machine, in this session and at the same time, so each had the other's load beside it:
 
 | Revision | Wall | CPU (user and system) |
 |---|---|---|
 | 16f3c97, schematic core, no model, logic or flow | 1461 s | 7595 s |
-| this revision, extracted core, model, logic and flow | 874 s | 3221 s |
+| ab50c6e, extracted core, model, logic and flow | 874 s | 3221 s |
 
-This revision takes 0.42 of the first design's CPU seconds. In the same session, 16f3c97 alone gave 1199 s of wall time. The slowest bench is pulse, about 440 s a corner under that load (the trim takes four single pulses a channel). The model bench takes about 150 s a corner, of which six transistor transients and three small-signal runs of 19 cases, and the planted model fault reruns it at typical alone.
+ab50c6e takes 0.42 of the first design's CPU seconds. In the same session, 16f3c97 alone gave 1199 s of wall time, and b0a1b9e alone gave 646 s of wall time and 3455 CPU seconds, which are not put in the ratio because the conditions differ. The slowest bench is pulse, about 440 s a corner under that load (the trim takes four single pulses a channel). The model bench takes about 150 s a corner, of which six transistor transients and three small-signal runs of 19 cases, and the planted model fault reruns it at typical alone.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
