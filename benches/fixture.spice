@@ -22,7 +22,13 @@ XBT0 TAIL0 T0_SRC VDRV VSS sg13g2_buf_1
 
 .subckt kanrise_fixture DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV VSS
 XPINS DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS kanrise_pins
-XDUT DATA PCLK IBIAS BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDD VSS kanrise_tx
+XDUT DATA PCLK IBIAS BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDDM VSSM kanrise_tx
+
+* supply network, package and board, 1 nH and 0.5 ohm a rail
+LVDD VDD VDDR 1n
+RVDD VDDR VDDM 0.5
+LVSS VSS VSSR 1n
+RVSS VSSR VSSM 0.5
 
 * antenna model
 RANT OUTP OUTN 100
