@@ -15,9 +15,9 @@ LAYOUT = layout/build.tcl layout/tx_core.tcl layout/tail_mirror.tcl layout/osc_c
 
 MODEL = build/model/kanrise_resonator.osdi
 
-.PHONY: all netlists flow model layout extracted test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record clean
+.PHONY: all netlists flow model layout extracted counts test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record clean
 
-all: netlists extracted model
+all: netlists extracted model counts
 
 netlists: $(NETLISTS)
 
@@ -70,6 +70,9 @@ build/extracted/tx_core_merged.spice: build/layout/tx_core.gds scripts/merge_fin
 	grep -v '^extracted = ' signoff/tx_core.toml > build/layout/extract.toml
 	signoff extract build/layout/extract.toml tx_core
 	python3 scripts/merge_fingers.py build/extracted/tx_core.spice $@
+
+counts: $(VENV) netlists extracted
+	$(PYTHON) scripts/mosfet_count.py build/xschem/ook_mod.spice build/rtl/trim_dec.spice build/extracted/tx_core_merged.spice
 
 $(VENV): requirements.txt
 	python3 -m venv .venv
