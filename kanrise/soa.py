@@ -1,0 +1,37 @@
+import re
+
+from . import MeasurementError
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+EXCESS = re.compile(rf"OSDI\(debug\) (\S+): PSP103VA: (V[dgsb]{{2}})=({NUMBER}) has exceeded (V[dgsb]{{2}})_max={NUMBER}$")
+
+
+def soa_excesses(path):
+    """Devices named by the kit's SWSOA check in an ngspice log, as {device: {pair: largest |V|}}.
+
+    The check prints at every model evaluation, so a device is counted once however often it is named."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"no ngspice log: {error}") from None
+    if not any(line.startswith("Circuit: ") for line in lines):
+        raise MeasurementError(f"{path}: not an ngspice log")
+
+    # no analysis means no evaluation, and an empty result would read as a pass
+    if not any(line.startswith("Doing analysis at TEMP") for line in lines):
+        raise MeasurementError(f"{path}: no analysis ran")
+    if any(re.search(r"simulation\(s\) aborted|no simulations run", line) for line in lines):
+        raise MeasurementError(f"{path}: the simulation stopped")
+
+    devices = {}
+    for line in lines:
+        if not line.startswith("OSDI(debug)"):
+            continue
+        match = EXCESS.match(line.strip())
+        if not match or match.group(2) != match.group(4):
+            raise MeasurementError(f"{path}: unreadable line {line!r}")
+        device, pair, value = match.group(1), match.group(2), abs(float(match.group(3)))
+        pairs = devices.setdefault(device, {})
+        pairs[pair] = max(pairs.get(pair, 0.0), value)
+    return devices
