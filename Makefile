@@ -95,6 +95,10 @@ model-step: $(VENV) $(MODEL)
 crossings: $(VENV) netlists extracted $(MODEL)
 	$(PYTHON) scripts/crossings.py
 
+.PHONY: extraction-forms
+extraction-forms: $(VENV) netlists extracted $(MODEL)
+	$(PYTHON) scripts/extraction_forms.py
+
 # KLayout's Python module is in the kit's tool environment, not in the venv
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py

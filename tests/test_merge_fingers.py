@@ -52,3 +52,38 @@ def test_multiplier_or_garbled_size_fails():
         merge_fingers.merge(case().replace("ad=0.38p pd=2.38u as=0.68p", "ad=0.38x pd=2.38u as=0.68p"))
     with pytest.raises(KeyError):
         merge_fingers.merge(case().replace("w=2u l=0.5u", "w=2u"))
+
+
+def test_finger_width_is_kept_as_w_over_ng():
+    drawn = {"XM0": 2e-6, "XM1": 2e-6, "XM2": 0.5e-6}
+    text, _, _ = merge_fingers.merge(case())
+    merged = instances(text)
+    for name, width in drawn.items():
+        p = params(merged[name])
+        assert p["w"] / p["ng"] == pytest.approx(width, rel=1e-6)
+
+
+def test_single_finger_keeps_its_own_sizes():
+    text, _, _ = merge_fingers.merge(case())
+    p = params(instances(text)["XM1"])
+    assert p["w"] == pytest.approx(2e-6)
+    assert (p["ad"], p["as"]) == (pytest.approx(0.38e-12), pytest.approx(0.38e-12))
+    assert (p["pd"], p["ps"]) == (pytest.approx(2.38e-6), pytest.approx(2.38e-6))
+
+
+def unequal_case():
+    with open(os.path.join(ROOT, "tests", "cases", "fingers_unequal.spice")) as handle:
+        return handle.read()
+
+
+@pytest.mark.xfail(strict=True, reason="merge_fingers.py merges fingers of unequal width into one device whose "
+                                       "w/ng is their mean (w=5u ng=3 from 2u, 2u and 1u)")
+def test_fingers_of_unequal_width_stay_apart_or_fail():
+    try:
+        text, _, after = merge_fingers.merge(unequal_case())
+    except ValueError:
+        return
+    assert after == 2
+    widths = sorted(params(fields)["w"] / params(fields)["ng"] for fields in instances(text).values()
+                    if fields[0].startswith("XM"))
+    assert widths == [pytest.approx(1e-6), pytest.approx(2e-6)]
