@@ -171,13 +171,15 @@ def main():
         raise SystemExit(f"single-pulse windows differ: {sorted(windows)}")
 
     lines = ["Extraction forms", "================", "",
-             f"Made by ``make extraction-forms`` (scripts/extraction_forms.py) at revision {at}, with",
-             "``signoff sim`` at the typical corner (tt, 1.2 V, 27 C) on the netlists that the sign-off",
-             "configuration names, tx_core's subcircuit swapped for each form. Each channel runs one single",
-             "pulse at its typical trimmed codes with the pulse bench's 2 ps step. The energy is the supply",
-             f"energy at the ideal VDD source over the whole single-pulse run, 0 to {windows.pop():.2f} ns",
-             f"(PCLK rises at {EDGE * 1e9:.2f} ns and stays high for {T_HIGH * 1e9:.1f} ns), bias source",
-             "included. It is not the energy per pulse of the period runs.", ""]
+             f"Made by ``make extraction-forms`` (scripts/extraction_forms.py) at revision {at},",
+             f"in ``signoff sim`` runs at the typical corner (tt, 1.2 V, 27 C) under ``{FOLDER}``.",
+             "Each channel runs one single pulse at its typical trimmed codes with the pulse bench's deck",
+             "and 2 ps step, on the netlists that the sign-off configuration names, with tx_core's",
+             "subcircuit swapped for each form. The energy is the supply energy at the ideal VDD source",
+             f"over the whole single-pulse run, 0 to {windows.pop():.2f} ns (PCLK rises at {EDGE * 1e9:.2f} ns "
+             f"and stays high for {T_HIGH * 1e9:.1f} ns),",
+             "and includes the bias source and the fixture's supply network. It is not the energy per",
+             "period of the pulse bench.", ""]
 
     forms = []
     for form, (path, about) in FORMS.items():
@@ -185,9 +187,10 @@ def main():
         cpu = sum(results[f"{form}_ch{c}"]["cpu_s"] for c in CHANNELS) / len(CHANNELS)
         forms.append([about, f"``{path}``", f"{min(counts):.0f}" if len(counts) == 1 else "differs", f"{cpu:.0f}"])
     lines += ["The three forms differ only in tx_core's MOSFET instances. The third is made from the merged",
-              "netlist by setting every ng to 1, which is the form of the kit's KLayout LVS netlist, and keeps",
-              "the same parasitic capacitors and junction areas. The MOSFET count is that of tx_core, and the",
-              "ngspice CPU time is the mean over the three single pulses of a form.", ""]
+              "netlist by setting every ng to 1, as the kit's KLayout LVS netlist writes a device (W summed,",
+              "no ng), and keeps the same parasitic capacitors and junction areas. The KLayout LVS netlist",
+              "itself was not simulated. The MOSFET count is that of tx_core, and the ngspice CPU time is the",
+              "mean over the three single pulses of a form.", ""]
     lines += table(["Form", "tx_core netlist", "MOSFETs", "ngspice CPU (s)"], forms)
 
     rows, shifts = [], {form: {} for form in FORMS}
@@ -197,14 +200,22 @@ def main():
         for form, (_, about) in FORMS.items():
             r = results[f"{form}_ch{channel}"]
             shifts[form][channel] = r["fc_mhz"] - base
-            rows.append([f"{target / 1e6:.1f} MHz", f"{fine}, {tail}", about, f"{r['fc_mhz']:.2f}",
+            rows.append([f"{target / 1e6:.1f} MHz", f"{fine}, {tail}", about, f"{r['fc_mhz']:.1f}",
                          f"{r['bw_mhz']:.1f}", f"{r['vpp_mv']:.0f}", f"{r['energy_pj']:.2f}"])
     lines += table(["Channel", "FINE, TAIL", "Form", "Centre (MHz)", "-10 dB bandwidth (MHz)",
                     "Peak-to-peak (mV)", "Energy (pJ)"], rows)
 
-    moved = {form: ", ".join(f"{shifts[form][c]:+.1f}" for c in CHANNELS) for form in ("fingers", "ng1")}
-    relative = {form: max(abs(shifts[form][c]) / results[f"merged_ch{c}"]["fc_mhz"] * 100 for c in CHANNELS)
-                for form in moved}
+    def listed(values):
+        texts = [f"{values[c]:+.1f}" for c in CHANNELS]
+        return ", ".join(texts[:-1]) + " and " + texts[-1]
+
+    moved, percent = {}, {}
+    for form in ("fingers", "ng1"):
+        moved[form] = listed(shifts[form])
+        percent[form] = listed({c: shifts[form][c] / results[f"merged_ch{c}"]["fc_mhz"] * 100 for c in CHANNELS})
+    ratio = {figure: [results[f"ng1_ch{c}"][figure] / results[f"merged_ch{c}"][figure] for c in CHANNELS]
+             for figure in ("vpp_mv", "energy_pj")}
+    largest = max(abs(shifts["fingers"][c]) / results[f"merged_ch{c}"]["fc_mhz"] * 100 for c in CHANNELS)
     lines += ["Form in use", "-----------", "",
               "The kit's MOS subcircuit takes ng and the junction areas and perimeters as the extractor gives",
               "them, and its model scales the outer fringe capacitance per micron of finger width as 2e-16/ng.",
@@ -214,9 +225,13 @@ def main():
               "tail current rises. The merge with ng the finger count is the form that the kit's model is",
               "written for, and it is the form simulated by every bench.", "",
               "Model-form uncertainty", "----------------------", "",
-              f"Against the form in use, the finger-by-finger netlist moves the centre frequency by {moved['fingers']}",
-              f"MHz on the three channels (at most {relative['fingers']:.1f}%), and the merged netlist with ng at 1",
-              f"by {moved['ng1']} MHz (at most {relative['ng1']:.1f}%).", ""]
+              "Against the form in use, the finger-by-finger netlist moves the centre frequency by",
+              f"{moved['fingers']} MHz ({percent['fingers']}%) on the three channels. That difference",
+              f"is the model-form uncertainty of the centre frequency, up to {largest:.1f}% on one drawn layout.",
+              f"With ng left at 1 the frequency moves by {moved['ng1']} MHz ({percent['ng1']}%), and",
+              f"the swing grows {min(ratio['vpp_mv']):.2f} to {max(ratio['vpp_mv']):.2f} times and the energy "
+              f"{min(ratio['energy_pj']):.2f} to {max(ratio['energy_pj']):.2f} times with the",
+              "tail current, so that form simulates a different bias as well as different capacitances.", ""]
     with open(os.path.join(ROOT, "doc", "extraction_forms.rst"), "w") as handle:
         handle.write("\n".join(lines))
     print("\n".join(lines))
