@@ -86,13 +86,13 @@ SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-well
 Swing step between TAIL codes (open)
 ------------------------------------
 
-The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typical, on 3993.6 MHz between TAIL 0 and 1, against 1.3. That step raises the tail current by 1.33 times, and because the pulses end short of their current limit, the swing grows as the current to the power 1.15 to 1.3 (the TAIL scans of the pulse bench at typical). Even a fully limited pulse would give 1.33 on that step, so the row needs both smaller code steps and a pulse nearer its limit. A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel has only 524 MHz of bandwidth at t_hi + 0.2 ns.
+The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typical, on 3993.6 MHz between TAIL 0 and 1, against 1.3. That step raises the tail current by 1.33 times, and because the pulses end short of their current limit, the swing grows as the current to the power 1.15 to 1.3 (the TAIL scans of the pulse bench at typical). Even a fully limited pulse would give 1.33 on that step, so the row needs both smaller code steps and a pulse nearer its limit. A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel has only 521.2 MHz of bandwidth at t_hi + 0.2 ns (CI run of ab50c6e).
 
 Three attempts were run with single pulses and are not in the design. A larger kick (30 fF instead of 18 fF) moved the swing on 3494.4 MHz by under 2%. A wider pair (320 um instead of 256 um) moved the ratio on 3494.4 MHz from 1.37 to 1.35 between TAIL 1 and 2, and took t_r/t_f at the lowest code on 4492.8 MHz at ff down to 1.05, close to losing the bracket. Leg weights in a near-geometric series (1, 1.22, 1.49 and 1.71 times the base leg, a span of 1.71:1 instead of 2:1) gave 1.31 on 3993.6 MHz between TAIL 0 and 1 and 1.29 around the code the trim would pick there. That span left t_r/t_f at the top code on 3494.4 MHz at ss only 0.96, and the trim on that channel would take the top code, so the tail range would no longer cover the process with margin.
 
 The row asks for a swing step of at most 1.3 while the plan spans the four codes over 2:1 in current, an average step of 1.26, and the swing grows faster than the current until the pulse is fully limited. The best figure is 1.46 in the design, and the row stays listed as unmet.
 
-Fingers of unequal width in the merge (open)
---------------------------------------------
+Fingers of unequal width in the merge
+-------------------------------------
 
-``scripts/merge_fingers.py`` groups fingers by model, gate, bulk, length and diffusion nets, but not by width. A group whose fingers differ in width is merged into one device whose W/ng is their mean, so fingers of 2, 2 and 1 um become w = 5 um with ng = 3, which the kit's model reads as three fingers of 1.67 um. The extraction of tx_core has no such group (each of its 77 groups has a single finger width, counted on the extraction of 5abb516), so the simulated netlist is not affected. The case stays in ``tests/test_merge_fingers.py`` as an expected failure until the merge keys its groups on the finger width or stops on a mixed group.
+``scripts/merge_fingers.py`` groups fingers by model, gate, bulk, length and diffusion nets, but not by width. A group whose fingers differ in width is merged into one device whose W/ng is their mean, so fingers of 2, 2 and 1 um become w = 5 um with ng = 3, which the kit's model reads as three fingers of 1.67 um. The extraction of tx_core has no such group (each of its 77 groups has a single finger width, counted on the extraction of 5abb516), so the simulated netlist is not affected. The merge now keys its groups on the finger width as well, so such fingers stay in separate devices (``tests/test_merge_fingers.py``), and the merged extraction of tx_core came out line for line the same.

@@ -25,8 +25,8 @@ def logical_lines(text):
 
 
 def merge(text):
-    """Fingers merge when they share model, gate, bulk, length and the pair of diffusion nets,
-    in either order. Widths, junction areas and perimeters add up and ng counts the fingers.
+    """Fingers merge when they share model, gate, bulk, length, finger width and the pair of
+    diffusion nets, in either order. Widths, junction areas and perimeters add up and ng counts the fingers.
     Every other line is kept. Returns (merged text, MOSFET instances before, after)."""
     out, groups, order, before = [], {}, [], 0
     for line in logical_lines(text):
@@ -41,7 +41,8 @@ def merge(text):
         if params.get("m", "1") != "1":
             raise ValueError(f"multiplier on a finger: {line}")
         fingers = int(params.get("ng", "1"))
-        key = (model, gate, bulk, params["l"], tuple(sorted((drain, source))), tuple(sorted(extra.items())))
+        finger = round(number(params["w"]) / fingers * 1e9)
+        key = (model, gate, bulk, params["l"], finger, tuple(sorted((drain, source))), tuple(sorted(extra.items())))
         if key not in groups:
             groups[key] = {"drain": drain, "source": source, "ng": 0,
                            "values": dict.fromkeys(SUMMED, 0.0), "slot": len(out)}
@@ -58,7 +59,7 @@ def merge(text):
         values["ps"] += number(params.get("pd" if swapped else "ps", "0"))
 
     for index, key in enumerate(order):
-        model, gate, bulk, length, _, extra = key
+        model, gate, bulk, length, _, _, extra = key
         group = groups[key]
         values = group["values"]
         sizes = " ".join(f"{name}={values[name]:.6g}" for name in SUMMED)

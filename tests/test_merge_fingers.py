@@ -76,8 +76,6 @@ def unequal_case():
         return handle.read()
 
 
-@pytest.mark.xfail(strict=True, reason="merge_fingers.py merges fingers of unequal width into one device whose "
-                                       "w/ng is their mean (w=5u ng=3 from 2u, 2u and 1u)")
 def test_fingers_of_unequal_width_stay_apart_or_fail():
     try:
         text, _, after = merge_fingers.merge(unequal_case())
