@@ -77,7 +77,7 @@ proc draw_tail_mirror {} {
     set reference [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.5 nf 1 \
         {*}$fixed viasrc 0 viadrn 0]
     set bottom_gate {topc 0 botc 1 viagate 0 conn_gates 1 guard 0 doports 0}
-    foreach {name nf} {MS0 18 MS1 6 MS2 12} {
+    foreach {name nf} {MS0 15 MS1 3 MS2 6 MSC0 3 MSC1 6 MCB0 6 MCB1 12} {
         set switch($name) [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf $nf \
             {*}$bottom_gate viasrc 100 viadrn 100]
     }
@@ -98,7 +98,7 @@ proc draw_tail_mirror {} {
     set decoupling [magic::gencell_makecell sg13g2::cap_cmim w 52 l 52 doports 0]
     set feed [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7 doports 0]
     set cells [list $unit $reference $pmos_inverter $decoupling $feed {*}[dict values $nmos_logic]]
-    foreach name {MS0 MS1 MS2} {lappend cells $switch($name)}
+    foreach name [array names switch] {lappend cells $switch($name)}
     foreach nf {2 4} {lappend cells $pmos_supply($nf) $pmos_series($nf)}
 
     cellname create tail_mirror
@@ -110,7 +110,7 @@ proc draw_tail_mirror {} {
     set top 63.3
     set channel [expr {$top - 12.65}]
     set pitch 3.0
-    set rows 12
+    set rows 11
     set base [expr {$channel + 0.8 - $rows * $pitch}]
     set half 10.15
     set finger 0.88
@@ -118,14 +118,15 @@ proc draw_tail_mirror {} {
     set strap_out 21.6
     set bias_in 19.5
     set bias_out 20.1
-    set spine_lo {0 2.0 1 7.42 2 9.95}
-    set spine_hi {0 4.0 1 8.42 2 11.45}
+    # drain spines of each leg: side, x range; each sits under its switch
+    # legs: 0 base, 1 and 2 the TAIL code legs, 3 and 4 the channel legs
+    set spines {0 {-1 1.6 3.4 1 1.6 3.4} 1 {-1 9.5 10.5} 2 {1 9.7 10.7} 3 {1 5.75 6.75} 4 {-1 5.8 6.8}}
 
     # mirror rows
-    # the row order puts the centroid of every leg between rows 5 and 6, next to the reference
-    set legs {1 2 0 0 2 0 0 2 0 0 2 1}
+    # the row order puts the centroid of the base, code 2 and CB1 legs on row 5, next to the reference
+    set legs {3 2 0 4 0 0 0 4 0 2 1}
     set reference_row 5
-    set count {0 0 1 0 2 0}
+    set count {0 0 1 0 2 0 3 0 4 0}
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$base + $row * $pitch}]
         set leg [lindex $legs $row]
@@ -154,9 +155,9 @@ proc draw_tail_mirror {} {
             apply $via via1 [expr {$side * ($bias_in + $bias_out) / 2.0}] [expr {$y + 0.375}] 0.4 0.2
         }
         apply $rect m3 -19.15 [expr {$y + 0.75}] 19.15 [expr {$y + 1.55}]
-        set lo [dict get $spine_lo $leg]
-        set hi [dict get $spine_hi $leg]
-        apply $pair via3 [expr {$lo + 0.1}] [expr {$y + 1.25}] [expr {$hi - 0.1}] [expr {$y + 1.45}]
+        foreach {side lo hi} [dict get $spines $leg] {
+            apply $rect via3 [expr {$side * ($lo + 0.1)}] [expr {$y + 1.25}] [expr {$side * ($hi - 0.1)}] [expr {$y + 1.45}]
+        }
     }
     set closing [expr {$base + $rows * $pitch}]
     apply $tap p -24.4 [expr {$closing - 1.3}] 24.4 [expr {$closing - 0.8}]
@@ -168,29 +169,26 @@ proc draw_tail_mirror {} {
 
     # drain spines, rows of each leg up to the switches
     set first {}
-    set last {}
     for {set row 0} {$row < $rows} {incr row} {
         set leg [lindex $legs $row]
         if {![dict exists $first $leg]} {dict set first $leg $row}
-        dict set last $leg $row
     }
     set switch_bus [expr {$channel + 2.0}]
-    # S1 and S2 reach their switch on one side only, the other spine ends at the top row of the leg
-    foreach {leg reach} {0 {-1 1} 1 {-1} 2 {1}} {
-        set lo [dict get $spine_lo $leg]
-        set hi [dict get $spine_hi $leg]
+    dict for {leg sides} $spines {
         set y0 [expr {$base + [dict get $first $leg] * $pitch + 0.75}]
-        set y1 [expr {$base + [dict get $last $leg] * $pitch + 1.55}]
-        apply $pair m4 $lo $y0 $hi $y1
-        foreach side $reach {
-            apply $rect m4 [expr {$side * $lo}] $y1 [expr {$side * $hi}] [expr {$switch_bus + 1.0}]
+        foreach {side lo hi} $sides {
+            apply $rect m4 [expr {$side * $lo}] $y0 [expr {$side * $hi}] [expr {$switch_bus + 1.0}]
         }
     }
 
     # switches
     set switch_y [expr {$channel + 3.6}]
     set tail_bus [expr {$switch_y + 2.4}]
-    foreach {name nf centre spine_x} {MS0 18 0 {-3.0 3.0} MS1 6 -7.92 {-7.92} MS2 12 10.2 {10.7}} {
+    set feed_bus [expr {$tail_bus + 1.45}]
+    # the channel legs' A switches feed their CB switches above the tail bus, not the tail bus itself
+    set upper {MS0 tail MS1 tail MS2 tail MSC0 feed MSC1 feed}
+    foreach {name nf centre spine_x} {MS0 15 0 {-2.5 2.5} MS1 3 -10.0 {-10.0} MS2 6 10.2 {10.2}
+                                      MSC0 3 6.25 {6.25} MSC1 6 -6.3 {-6.3}} {
         apply $place $switch($name) $name $centre [expr {$switch_y + 0.905}]
         set extent [expr {$nf * 0.255 + 0.15}]
         apply $rect m3 [expr {$centre - $extent}] $switch_bus [expr {$centre + $extent}] [expr {$switch_bus + 1.0}]
@@ -199,9 +197,12 @@ proc draw_tail_mirror {} {
             if {$j % 2} {
                 apply $rect m2 [expr {$x - 0.1}] $switch_bus [expr {$x + 0.1}] [expr {$switch_y + 1.0}]
                 apply $rect via2 [expr {$x - 0.1}] [expr {$switch_bus + 0.3}] [expr {$x + 0.1}] [expr {$switch_bus + 0.7}]
-            } else {
+            } elseif {[dict get $upper $name] eq "tail"} {
                 apply $rect m2 [expr {$x - 0.1}] [expr {$switch_y + 1.0}] [expr {$x + 0.1}] [expr {$tail_bus + 0.5}]
                 apply $rect via2 [expr {$x - 0.1}] [expr {$tail_bus + 0.1}] [expr {$x + 0.1}] [expr {$tail_bus + 0.4}]
+            } else {
+                apply $rect m2 [expr {$x - 0.1}] [expr {$switch_y + 1.0}] [expr {$x + 0.1}] [expr {$feed_bus + 0.4}]
+                apply $rect via2 [expr {$x - 0.1}] [expr {$feed_bus + 0.1}] [expr {$x + 0.1}] [expr {$feed_bus + 0.3}]
             }
         }
         foreach x $spine_x {
@@ -209,24 +210,56 @@ proc draw_tail_mirror {} {
         }
     }
 
-    # gate jogs into the channel
+    # gate jogs into the channel, the A bar joins MSC1, MS0 and MSC0
     set gate_y [expr {$switch_y - 0.22}]
     set lane_a [expr {$channel + 0.7}]
     set lane_g [expr {$channel + 1.7}]
     set lane_b [expr {$channel + 0.8}]
-    foreach {from x lane} {-4.59 -5.49 lane_a -9.45 -10.2 lane_g 13.26 14.0 lane_g} {
+    apply $rect m1 -7.83 [expr {$gate_y - 0.08}] 7.015 [expr {$gate_y + 0.08}]
+    foreach {from x lane} {-7.83 -8.5 lane_a -10.765 -11.4 lane_g 11.73 12.5 lane_g} {
         apply $rect m1 $from [expr {$gate_y - 0.08}] $x [expr {$gate_y + 0.08}]
         apply $via via1 $x $gate_y
         apply $rect m2 [expr {$x - 0.1}] $gate_y [expr {$x + 0.1}] [set $lane]
     }
-    apply $via via1 -5.49 $lane_a
-    apply $rect m1 -5.49 [expr {$lane_a - 0.2}] [expr {-$edge + 0.4}] [expr {$lane_a + 0.2}]
+    apply $via via1 -8.5 $lane_a
+    apply $rect m1 -8.5 [expr {$lane_a - 0.2}] [expr {-$edge + 0.4}] [expr {$lane_a + 0.2}]
     apply $via via1 [expr {-$edge + 0.4}] $lane_a 0.4 0.2
     apply $rect m2 [expr {-$edge}] [expr {$lane_a - 0.2}] [expr {-$edge + 0.8}] [expr {$lane_a + 0.2}]
 
     # tail
     apply $rect m3 -13.6 $tail_bus 13.6 [expr {$tail_bus + 1.2}]
     apply $rect m3 -4.0 $tail_bus 4.0 $top
+
+    # channel switches, CB1 on the left and CB0 on the right, between the feed buses and the tail
+    set cb_y [expr {$channel + 8.5}]
+    set tail_strip [expr {$cb_y + 2.1}]
+    set cb_lines {CB1 9.6 CB0 10.3}
+    foreach {name nf centre lo hi gate line} {MCB1 12 -9.5 -12.8 -4.6 -13.3 CB1 MCB0 6 8.5 5.3 10.3 10.8 CB0} {
+        apply $place $switch($name) $name $centre [expr {$cb_y + 0.905}]
+        apply $rect m3 $lo $feed_bus $hi [expr {$feed_bus + 0.4}]
+        set inner [expr {$centre < 0 ? -4.0 : 4.0}]
+        apply $rect m3 [expr {min($lo, $inner)}] $tail_strip [expr {max($hi, $inner)}] [expr {$tail_strip + 0.4}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [expr {$centre + ($j - $nf / 2.0) * 0.51}]
+            if {$j % 2} {
+                apply $rect m2 [expr {$x - 0.1}] $feed_bus [expr {$x + 0.1}] [expr {$cb_y + 1.0}]
+                apply $rect via2 [expr {$x - 0.1}] [expr {$feed_bus + 0.1}] [expr {$x + 0.1}] [expr {$feed_bus + 0.3}]
+            } else {
+                apply $rect m2 [expr {$x - 0.1}] [expr {$cb_y + 1.0}] [expr {$x + 0.1}] [expr {$tail_strip + 0.4}]
+                apply $rect via2 [expr {$x - 0.1}] [expr {$tail_strip + 0.1}] [expr {$x + 0.1}] [expr {$tail_strip + 0.3}]
+            }
+        }
+
+        # gate up to its code line on metal4
+        set strip [expr {$centre + ($centre < 0 ? -1 : 1) * $nf * 0.255}]
+        set line_y [expr {$channel + [dict get $cb_lines $line] + 0.2}]
+        apply $rect m1 $strip [expr {$cb_y - 0.3}] $gate [expr {$cb_y - 0.14}]
+        apply $via via1 $gate [expr {$cb_y - 0.22}]
+        apply $rect m2 [expr {$gate - 0.1}] [expr {$cb_y - 0.22}] [expr {$gate + 0.1}] $line_y
+        apply $via via2 $gate $line_y
+        apply $via via3 $gate $line_y
+        apply $rect m4 [expr {-$edge}] [expr {$line_y - 0.2}] [expr {$gate + 0.3}] [expr {$line_y + 0.2}]
+    }
 
     # logic, G1 from TE0 at x < 0 and G2 from TE1 at x > 0
     set riser 15.3
@@ -301,7 +334,7 @@ proc draw_tail_mirror {} {
         # output riser from the channel lane to the top track
         set x [expr {$side * $riser}]
         apply $rect m2 [expr {$x - 0.15}] [expr {$lane_g - 0.2}] [expr {$x + 0.15}] [expr {$g_track + 0.2}]
-        apply $rect m2 [expr {$side > 0 ? 14.0 : -10.2}] [expr {$lane_g - 0.2}] $x [expr {$lane_g + 0.2}]
+        apply $rect m2 [expr {$side > 0 ? 12.5 : -11.4}] [expr {$lane_g - 0.2}] $x [expr {$lane_g + 0.2}]
         apply $via via2 $x [expr {$rail + 0.25}]
         apply $via via2 $x $g_track
 
@@ -375,6 +408,10 @@ proc draw_tail_mirror {} {
     apply $port TE0 m2 [expr {-$edge}] [expr {$nmos_top + 1.3}] [expr {-$edge + 0.8}] [expr {$nmos_top + 1.6}]
     apply $port VDD m1 [expr {-$edge}] $supply [expr {-$edge + 1.0}] [expr {$supply + 0.6}]
     apply $port VSS m1 [expr {-$edge}] 0 [expr {-$edge + 1.0}] 0.8
+    foreach {name offset} $cb_lines {
+        set y [expr {$channel + $offset}]
+        apply $port $name m4 [expr {-$edge}] $y [expr {-$edge + 0.8}] [expr {$y + 0.4}]
+    }
 
     select top cell
     writeall force tail_mirror {*}[lsort -unique $cells]

@@ -152,6 +152,20 @@ proc tx_core::draw_signals {} {
         pin $name m2 $left [expr {$bank_y + $y1}] [expr {$left + 0.8}] [expr {$bank_y + $y2}]
     }
 
+    # channel codes down the TP edge on Metal4 and into the mirror's channel switches on Metal5,
+    # which crosses the VSS strap
+    foreach {name y1 x} {CB1 23.16 -45.6 CB0 45.98 -44.75} {
+        set ypin [expr {$bank_y + $y1}]
+        set ymirror [expr {$mirror_y + [dict get {CB1 60.25 CB0 60.95} $name]}]
+        rect m2 [expr {$x - 0.3}] [expr {$ypin - 0.1}] [expr {$x + 0.3}] [expr {$ypin + 0.39}]
+        stack 2 4 [expr {$x - 0.1}] [expr {$ypin + 0.0}] [expr {$x + 0.1}] [expr {$ypin + 0.29}]
+        rect m3 [expr {$x - 0.25}] [expr {$ypin - 0.1}] [expr {$x + 0.25}] [expr {$ypin + 0.39}]
+        rect m4 [expr {$x - 0.25}] [expr {$ymirror - 0.05}] [expr {$x + 0.25}] [expr {$ypin + 0.39}]
+        rect m5 [expr {$x - 0.2}] $ymirror -27.3 [expr {$ymirror + 0.4}]
+        rect via4 [expr {$x - 0.1}] [expr {$ymirror + 0.1}] [expr {$x + 0.1}] [expr {$ymirror + 0.3}]
+        rect via4 -27.7 [expr {$ymirror + 0.1}] -27.5 [expr {$ymirror + 0.3}]
+        rect m4 -27.9 $ymirror -27.0 [expr {$ymirror + 0.4}]
+    }
     # tail codes out to the sides, bias and B at the mirror's bottom edge
     rect m2 $left [expr {$mirror_y + 57.55}] -27.0 [expr {$mirror_y + 57.85}]
     pin TE0 m2 $left [expr {$mirror_y + 57.55}] [expr {$left + 0.8}] [expr {$mirror_y + 57.85}]

@@ -10,12 +10,17 @@ T {bias decoupling} 430 0 0 0 0.5 0.5 {}
 T {4 pF holds the leg gates and settles within
 the wake-up time, 73 fF from B cancels the
 channel charge the legs release at turn-on} 430 40 0 0 0.3 0.3 {}
-T {base leg, 240 x 10 uA
+T {base leg, 200 x 10 uA
 SW2 sits at the drain, so an idle leg stays
 in triode at 0 V and every pulse starts alike} 1070 0 0 0 0.5 0.5 {}
-T {tail code legs, 80 and 160 x 10 uA} 1490 0 0 0 0.5 0.5 {}
+T {tail code legs, 40 and 80 x 10 uA} 1490 0 0 0 0.5 0.5 {}
 T {code inverters} -90 600 0 0 0.5 0.5 {}
 T {leg switch drivers, nor of B and the inverted code} 550 600 0 0 0.5 0.5 {}
+T {channel legs, 40 on CB0 and 80 more on CB1
+so each channel's four TAIL codes sit on its own
+span: 200 to 320, 240 to 360, 320 to 440 x 10 uA
+the CB switch is static and sits towards the tail,
+so an idle leg still rests at 0 V} 2100 -40 0 0 0.3 0.3 {}
 N -40 220 -20 220 {lab=IBIAS}
 N 20 170 20 190 {lab=IBIAS}
 N 20 250 20 270 {lab=VSS}
@@ -96,6 +101,30 @@ N 1440 1100 1460 1100 {lab=T1B}
 N 1500 1050 1500 1070 {lab=G2}
 N 1500 1130 1500 1150 {lab=VSS}
 N 1500 1100 1560 1100 {lab=VSS}
+N 2120 220 2140 220 {lab=IBIAS}
+N 2180 170 2180 190 {lab=SC0}
+N 2180 250 2180 270 {lab=VSS}
+N 2180 220 2240 220 {lab=VSS}
+N 2120 400 2140 400 {lab=A}
+N 2180 350 2180 370 {lab=XC0}
+N 2180 430 2180 450 {lab=SC0}
+N 2180 400 2240 400 {lab=VSS}
+N 2120 580 2140 580 {lab=CB0}
+N 2180 530 2180 550 {lab=TAIL}
+N 2180 610 2180 630 {lab=XC0}
+N 2180 580 2240 580 {lab=VSS}
+N 2400 220 2420 220 {lab=IBIAS}
+N 2460 170 2460 190 {lab=SC1}
+N 2460 250 2460 270 {lab=VSS}
+N 2460 220 2520 220 {lab=VSS}
+N 2400 400 2420 400 {lab=A}
+N 2460 350 2460 370 {lab=XC1}
+N 2460 430 2460 450 {lab=SC1}
+N 2460 400 2520 400 {lab=VSS}
+N 2400 580 2420 580 {lab=CB1}
+N 2460 530 2460 550 {lab=TAIL}
+N 2460 610 2460 630 {lab=XC1}
+N 2460 580 2520 580 {lab=VSS}
 C {devices/ipin.sym} -500 0 0 0 {name=p1 lab=IBIAS}
 C {devices/iopin.sym} -500 40 0 0 {name=p2 lab=TAIL}
 C {devices/ipin.sym} -500 80 0 0 {name=p3 lab=A}
@@ -136,8 +165,8 @@ C {devices/lab_pin.sym} 800 170 2 0 {name=l11 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 800 270 2 0 {name=l12 sig_type=std_logic lab=IBIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 220 0 0 {name=ML0
 l=0.5u
-w=120u
-ng=240
+w=100u
+ng=200
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -148,8 +177,8 @@ C {devices/lab_pin.sym} 1180 270 2 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 220 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=MS0
 l=0.13u
-w=36u
-ng=18
+w=30u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -160,8 +189,8 @@ C {devices/lab_pin.sym} 1180 450 2 0 {name=l19 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 1240 400 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 220 0 0 {name=ML1
 l=0.5u
-w=40u
-ng=80
+w=20u
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -172,8 +201,8 @@ C {devices/lab_pin.sym} 1600 270 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1660 220 2 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 220 0 0 {name=ML2
 l=0.5u
-w=80u
-ng=160
+w=40u
+ng=80
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -184,8 +213,8 @@ C {devices/lab_pin.sym} 1880 270 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 220 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 400 0 0 {name=MS1
 l=0.13u
-w=12u
-ng=6
+w=6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -196,8 +225,8 @@ C {devices/lab_pin.sym} 1600 450 2 0 {name=l31 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 1660 400 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1860 400 0 0 {name=MS2
 l=0.13u
-w=24u
-ng=12
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -350,3 +379,77 @@ C {devices/lab_pin.sym} 1440 1100 0 0 {name=l81 sig_type=std_logic lab=T1B}
 C {devices/lab_pin.sym} 1500 1050 2 0 {name=l82 sig_type=std_logic lab=G2}
 C {devices/lab_pin.sym} 1500 1150 2 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1560 1100 2 0 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} -500 320 0 0 {name=p9 lab=CB1}
+C {devices/ipin.sym} -500 360 0 0 {name=p10 lab=CB0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 220 0 0 {name=MLC0
+l=0.5u
+w=20u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 220 0 0 {name=l201 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2180 170 2 0 {name=l202 sig_type=std_logic lab=SC0}
+C {devices/lab_pin.sym} 2180 270 2 0 {name=l203 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2240 220 2 0 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 400 0 0 {name=MSC0
+l=0.13u
+w=6u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 400 0 0 {name=l205 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 2180 350 2 0 {name=l206 sig_type=std_logic lab=XC0}
+C {devices/lab_pin.sym} 2180 450 2 0 {name=l207 sig_type=std_logic lab=SC0}
+C {devices/lab_pin.sym} 2240 400 2 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 580 0 0 {name=MCB0
+l=0.13u
+w=12u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 580 0 0 {name=l209 sig_type=std_logic lab=CB0}
+C {devices/lab_pin.sym} 2180 530 2 0 {name=l210 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2180 630 2 0 {name=l211 sig_type=std_logic lab=XC0}
+C {devices/lab_pin.sym} 2240 580 2 0 {name=l212 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 220 0 0 {name=MLC1
+l=0.5u
+w=40u
+ng=80
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2400 220 0 0 {name=l213 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 2460 170 2 0 {name=l214 sig_type=std_logic lab=SC1}
+C {devices/lab_pin.sym} 2460 270 2 0 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 220 2 0 {name=l216 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 400 0 0 {name=MSC1
+l=0.13u
+w=12u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2400 400 0 0 {name=l217 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 2460 350 2 0 {name=l218 sig_type=std_logic lab=XC1}
+C {devices/lab_pin.sym} 2460 450 2 0 {name=l219 sig_type=std_logic lab=SC1}
+C {devices/lab_pin.sym} 2520 400 2 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 580 0 0 {name=MCB1
+l=0.13u
+w=24u
+ng=12
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2400 580 0 0 {name=l221 sig_type=std_logic lab=CB1}
+C {devices/lab_pin.sym} 2460 530 2 0 {name=l222 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2460 630 2 0 {name=l223 sig_type=std_logic lab=XC1}
+C {devices/lab_pin.sym} 2520 580 2 0 {name=l224 sig_type=std_logic lab=VSS}
