@@ -11,6 +11,7 @@ from .waveform import check_trace, uniform
 
 Band = namedtuple("Band", "f_low f_high centre bandwidth f_peak")
 Sidelobes = namedtuple("Sidelobes", "rejection_db low_rule high_rule f_low_minimum f_high_minimum worst_frequency")
+Margin = namedtuple("Margin", "margin_db frequency")
 
 # sidelobe rule
 SIDELOBE_BAND = (1.0e9, 10.6e9)
@@ -25,6 +26,17 @@ WELCH_MIN_SEGMENTS = 4
 
 # FCC indoor UWB mask, dBm/MHz EIRP from each lower edge up
 FCC_INDOOR_MASK = ((0.96e9, -75.3), (1.61e9, -53.3), (1.99e9, -51.3), (3.1e9, -41.3), (10.6e9, -51.3))
+FCC_BAND = (3.1e9, 10.6e9)
+FCC_RBW = 1e6
+
+# OOK pulse train of the application
+OOK_RATE = 10e6
+OOK_ONES = 0.5
+
+# IEEE 802.15.4 HRP UWB transmit mask, dB under the peak beyond each offset in units of 1/Tp
+HRP_TP = 2e-9
+HRP_MASK = ((0.65, -10.0), (0.8, -18.0))
+HRP_BAND = (1.0e9, 10.6e9)
 
 
 def energy_spectrum(time, value, step=1e-12, resolution=1e6):
@@ -244,3 +256,82 @@ def psd_dbm_mhz(psd_v2_hz, resistance=100.0):
         raise MeasurementError("negative PSD")
     with np.errstate(divide="ignore"):
         return (10.0 * np.log10(psd / resistance * 1e6 / 1e-3))[()]
+
+
+def hrp_mask_margin(f, density, centre, shift=0.0, tp=HRP_TP, band=HRP_BAND):
+    """Worst margin in dB of a spectrum under the IEEE 802.15.4 HRP transmit mask about centre,
+    positive where it passes, over band. Returns Margin(margin_db, frequency).
+
+    The mask is relative to the spectrum's peak. The spectrum is first moved up by shift, and
+    the frequency returned is on the mask's axis. The region edges and the ends of the band
+    are included by interpolation in dB, since the mask is a step and its worst point lies on
+    an edge of an open region.
+    """
+    f, density = _check_spectrum(f, density)
+    if not (math.isfinite(centre) and math.isfinite(shift) and tp > 0):
+        raise MeasurementError(f"centre {centre}, shift {shift} and Tp {tp} must be finite")
+    f = f + shift
+    low, high = band
+    if f[0] > low or f[-1] < high:
+        raise MeasurementError(f"spectrum covers {f[0] / 1e9:.3f} to {f[-1] / 1e9:.3f} GHz, "
+                               f"the mask {low / 1e9:g} to {high / 1e9:g} GHz")
+    peak = density.max()
+    level = _db(density / peak, 1e-30)
+    inner, outer = (offset / tp for offset, _ in HRP_MASK)
+    (_, inner_db), (_, outer_db) = HRP_MASK
+
+    def limit(x):
+        away = np.abs(x - centre)
+        return np.where(away > outer, outer_db, np.where(away > inner, inner_db, np.nan))
+
+    # bins, then region edges and band ends
+    edges = [(centre + side * inner, inner_db) for side in (-1, 1)]
+    edges += [(centre + side * outer, outer_db) for side in (-1, 1)]
+    edges += [(x, float(limit(np.array(x)))) for x in band]
+    inside = (f >= low) & (f <= high)
+    freq = list(f[inside])
+    margin = list(limit(f[inside]) - level[inside])
+    for x, mask in edges:
+        if low <= x <= high and np.isfinite(mask):
+            freq.append(x)
+            margin.append(mask - float(np.interp(x, f, level)))
+    margin = np.array(margin)
+    ruled = np.isfinite(margin)
+    if not np.any(ruled):
+        raise MeasurementError("no part of the band lies under the mask")
+    worst = int(np.argmin(np.where(ruled, margin, np.inf)))
+    return Margin(float(margin[worst]), float(freq[worst]))
+
+
+def comb_line_dbm(density, rate=OOK_RATE, ones=OOK_ONES, rbw=FCC_RBW, resistance=100.0):
+    """Power in dBm that a resolution bandwidth rbw reads on a spectral line of a random OOK
+    train of one pulse, the pulse given by its one-sided energy spectral density across
+    resistance (V^2*s/Hz) at the line's frequency.
+
+    A train with ones of probability p at rate R has lines of p^2*R^2*density on every multiple
+    of R and a smooth part of p*(1-p)*R*density. The bin holds one line and rbw of the smooth
+    part, 5.5 times (7.4 dB) the smooth average p*R*density for p = 0.5, 10 MHz and 1 MHz.
+    """
+    if not (rate > 0 and rbw > 0 and 0 < ones <= 1 and math.isfinite(resistance) and resistance > 0):
+        raise MeasurementError(f"rate {rate}, ones {ones}, rbw {rbw} and resistance {resistance} are out of range")
+    density = _numbers(density, "energy spectral density")
+    if np.any(density < 0):
+        raise MeasurementError("negative energy spectral density")
+    power = (ones ** 2 * rate ** 2 + ones * (1 - ones) * rate * rbw) * density / resistance
+    with np.errstate(divide="ignore"):
+        return (10.0 * np.log10(power / 1e-3))[()]
+
+
+def fcc_margin(f, density, rate=OOK_RATE, ones=OOK_ONES, resistance=100.0, band=FCC_BAND):
+    """Worst margin in dB of the comb lines of an OOK train of one pulse under the FCC indoor
+    mask in its 1 MHz resolution bandwidth, at every bin of the spectrum above the mask's lowest
+    edge, for a 0 dBi antenna on resistance. The spectrum must cover band.
+    Returns Margin(margin_db, frequency)."""
+    f, density = _check_spectrum(f, density)
+    if f[0] > band[0] or f[-1] < band[1]:
+        raise MeasurementError(f"spectrum covers {f[0] / 1e9:.3f} to {f[-1] / 1e9:.3f} GHz, "
+                               f"the FCC band {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+    ruled = f > FCC_INDOOR_MASK[0][0]
+    margin = fcc_indoor_mask_dbm_mhz(f[ruled]) - comb_line_dbm(density[ruled], rate, ones, FCC_RBW, resistance)
+    worst = int(np.argmin(margin))
+    return Margin(float(margin[worst]), float(f[ruled][worst]))
