@@ -84,3 +84,15 @@ def off_on_db(off_energy, on_energy):
     if not off_energy >= 0:
         raise MeasurementError(f"off energy must be >= 0, got {off_energy}")
     return 10.0 * math.log10(off_energy / on_energy) if off_energy > 0 else -math.inf
+
+
+def rail_droop(time, rail, vdd, start, stop):
+    """Largest fall of rail below vdd in [start, stop] (V), negative where it stays above."""
+    _, v = _window(time, rail, start, stop)
+    return float(vdd - v.min())
+
+
+def rail_rise(time, rail, vdd, start, stop):
+    """Largest rise of rail above vdd in [start, stop] (V), negative where it stays below."""
+    _, v = _window(time, rail, start, stop)
+    return float(v.max() - vdd)

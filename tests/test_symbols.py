@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.symbols import classify, off_on_db, peak_to_peak, startup_time, window_energy
+from kanrise.symbols import classify, off_on_db, peak_to_peak, rail_droop, rail_rise, startup_time, window_energy
 
 
 def test_window_energy_sine_and_cut_window():
@@ -88,3 +88,21 @@ def test_off_on_db():
         off_on_db(1e-15, 0.0)
     with pytest.raises(MeasurementError):
         off_on_db(1e-15, -1e-12)
+
+
+def test_rail_droop_and_rise_of_a_known_dip():
+    t = np.arange(0.0, 100e-9, 10e-12)
+    dip = 0.025 * np.exp(-(((t - 5e-9) / 1e-9) ** 2))
+    ring = 0.008 * np.exp(-(((t - 60e-9) / 1e-9) ** 2))
+    rail = 1.2 - dip + ring
+    assert rail_droop(t, rail, 1.2, 0.0, 50e-9) == pytest.approx(0.025, abs=1e-6)
+    assert rail_rise(t, rail, 1.2, 0.0, 99e-9) == pytest.approx(0.008, abs=1e-6)
+
+    # swapped sign: the dip becomes a rise and the window never falls below the supply
+    assert rail_rise(t, 1.2 + dip, 1.2, 0.0, 50e-9) == pytest.approx(0.025, abs=1e-6)
+    assert rail_droop(t, 1.2 + dip, 1.2, 0.0, 50e-9) == pytest.approx(0.0, abs=1e-6)
+    assert rail_droop(t, rail, 1.08, 0.0, 50e-9) == pytest.approx(0.025 - 0.12, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        rail_droop(t, rail[:-1], 1.2, 0.0, 50e-9)
+    with pytest.raises(MeasurementError):
+        rail_rise(t, rail, 1.2, 50e-9, 150e-9)
