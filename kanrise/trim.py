@@ -10,21 +10,40 @@ TAIL_UNITS = (240, 320, 400, 480)
 RATIO_SLOPE = -1.0
 SWING_SLOPE = 1.3
 
+# bounds of an accepted TAIL code at the trim conditions: the antenna's peak-to-peak swing, and
+# the tank's single-ended peak over the supply, which keeps the tank under the kit's 1.6 V at
+# 1.32 V (a placeholder value)
+MIN_VPP = 0.200
+TANK_PEAK_MAX = 0.25
+
 
 def _get(c, key):
     return c[key] if isinstance(c, dict) else getattr(c, key)
 
 
-def choose_tail(candidates, min_vpp=0.200):
-    """Among candidates (dicts or objects with code, vpp, t_r, t_f) whose vpp >= min_vpp,
-    return (code, True) for the t_r/t_f closest to 1 in |ln ratio| (ties: larger vpp).
-    If none reaches min_vpp, return (code of largest vpp, False)."""
+def shortfall(candidate, min_vpp=MIN_VPP, max_tank=TANK_PEAK_MAX):
+    """How far a code lies outside the bounds, as the log ratio of its swing under min_vpp plus
+    that of its tank peak over max_tank; 0 inside both."""
+    vpp, tank = _get(candidate, "vpp"), _get(candidate, "tank_peak")
+    if not (vpp > 0 and math.isfinite(vpp) and math.isfinite(tank)):
+        raise MeasurementError(f"code {_get(candidate, 'code')}: vpp {vpp}, tank peak {tank}")
+    short = math.log(min_vpp / vpp) if vpp < min_vpp else 0.0
+    over = math.log(tank / max_tank) if tank > max_tank else 0.0
+    return short + over
+
+
+def choose_tail(candidates, min_vpp=MIN_VPP, max_tank=TANK_PEAK_MAX):
+    """Among candidates (dicts or objects with code, vpp, tank_peak, t_r, t_f) whose vpp >= min_vpp
+    and tank_peak <= max_tank, return (code, True) for the t_r/t_f closest to 1 in |ln ratio|
+    (ties: larger vpp). If none lies inside both bounds, return (code nearest to them by
+    shortfall, ties larger vpp, False)."""
     cands = list(candidates)
     if not cands:
         raise MeasurementError("no tail candidates")
-    ok = [c for c in cands if _get(c, "vpp") >= min_vpp]
+    ok = [c for c in cands if shortfall(c, min_vpp, max_tank) == 0]
     if not ok:
-        return _get(max(cands, key=lambda c: _get(c, "vpp")), "code"), False
+        nearest = min(cands, key=lambda c: (shortfall(c, min_vpp, max_tank), -_get(c, "vpp")))
+        return _get(nearest, "code"), False
 
     def key(c):
         t_r, t_f = _get(c, "t_r"), _get(c, "t_f")
@@ -87,16 +106,20 @@ def search_fine(measure, target, start, bits=3, slope=None, limit=4):
 
 
 def predict_tail(measured, units=TAIL_UNITS):
-    """Candidates for every TAIL code: measured codes as they are, the others with ln(t_r/t_f)
-    and ln(vpp) interpolated in ln(I_T) between the nearest measured codes, or extrapolated
-    along the two nearest (the design slopes where only one is measured).
-    measured: {code: dict with vpp, t_r, t_f}."""
+    """Candidates for every TAIL code: measured codes as they are, the others with ln(t_r/t_f),
+    ln(vpp) and ln(tank_peak) interpolated in ln(I_T) between the nearest measured codes, or
+    extrapolated along the two nearest (the design slopes where only one is measured; the tank
+    peak takes the swing's). measured: {code: dict with vpp, tank_peak, t_r, t_f}."""
     if not measured:
         raise MeasurementError("no measured tail code")
+    for code, m in measured.items():
+        if not all(m[key] > 0 and math.isfinite(m[key]) for key in ("vpp", "tank_peak", "t_r", "t_f")):
+            raise MeasurementError(f"code {code}: vpp, tank peak, t_r and t_f must be positive, got {m}")
     x = {c: math.log(units[c]) for c in range(len(units))}
     known = sorted(measured)
     ratio = {c: math.log(measured[c]["t_r"] / measured[c]["t_f"]) for c in known}
     swing = {c: math.log(measured[c]["vpp"]) for c in known}
+    tank = {c: math.log(measured[c]["tank_peak"]) for c in known}
 
     def along(values, prior, code):
         below = [c for c in known if c < code]
@@ -114,16 +137,18 @@ def predict_tail(measured, units=TAIL_UNITS):
     for code in range(len(units)):
         if code in measured:
             m = measured[code]
-            candidates.append({"code": code, "vpp": m["vpp"], "t_r": m["t_r"], "t_f": m["t_f"], "measured": True})
+            candidates.append({"code": code, "vpp": m["vpp"], "tank_peak": m["tank_peak"], "t_r": m["t_r"],
+                               "t_f": m["t_f"], "measured": True})
         else:
             candidates.append({"code": code, "vpp": math.exp(along(swing, SWING_SLOPE, code)),
+                               "tank_peak": math.exp(along(tank, SWING_SLOPE, code)),
                                "t_r": math.exp(along(ratio, RATIO_SLOPE, code)), "t_f": 1.0, "measured": False})
     return candidates
 
 
 def search_tail(measure, measured, limit=2):
     """TAIL code by choose_tail over the measured and predicted codes, measuring a predicted
-    choice to confirm it. measure(code) -> dict with vpp, t_r, t_f.
+    choice to confirm it. measure(code) -> dict with vpp, tank_peak, t_r, t_f.
     Returns (code, reached, measured)."""
     measured = dict(measured)
     for extra in range(limit + 1):
@@ -138,7 +163,8 @@ def search_tail(measure, measured, limit=2):
 
 def production_trim(single, target, start, full=True):
     """FINE at the starting TAIL, then TAIL from the ends of its span (full) or from the starting
-    code alone, then FINE again where TAIL moved. single(fine, tail) -> dict with fc, vpp, t_r, t_f.
+    code alone, then FINE again where TAIL moved. single(fine, tail) -> dict with fc, vpp, tank_peak,
+    t_r, t_f.
     Returns (fine, tail, reached, measured TAIL codes, FINE code at which they were measured)."""
     start_fine, start_tail = start
 
@@ -171,3 +197,8 @@ def worst_abs(values):
 def worst_min(values):
     """The smallest value (dict channel->value or list)."""
     return min(_values(values))
+
+
+def worst_max(values):
+    """The largest value (dict channel->value or list)."""
+    return max(_values(values))

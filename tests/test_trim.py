@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.trim import choose_tail, predict_tail, search_fine, search_tail, worst_abs, worst_min
+from kanrise.trim import (MIN_VPP, TANK_PEAK_MAX, choose_tail, predict_tail, production_trim, search_fine,
+                          search_tail, shortfall, worst_abs, worst_max, worst_min)
 
 
-def cand(code, vpp, t_r, t_f):
-    return {"code": code, "vpp": vpp, "t_r": t_r, "t_f": t_f}
+def cand(code, vpp, t_r, t_f, tank_peak=0.1):
+    return {"code": code, "vpp": vpp, "t_r": t_r, "t_f": t_f, "tank_peak": tank_peak}
 
 
 def test_choose_tail_equal_asymmetry_picks_the_big_swing_either_order():
@@ -108,10 +109,10 @@ def test_search_fine_stops_at_its_pulse_count():
         search_fine(tab.get, tab[7] * 1.001, 0, limit=1)
 
 
-def tail_response(slope_ratio, slope_swing, ratio0=1.4, vpp0=0.25):
+def tail_response(slope_ratio, slope_swing, ratio0=1.4, vpp0=0.25, tank0=0.1):
     units = (240, 320, 400, 480)
     return {c: {"vpp": vpp0 * (units[c] / 240) ** slope_swing, "t_r": ratio0 * (units[c] / 240) ** slope_ratio,
-                "t_f": 1.0} for c in range(4)}
+                "t_f": 1.0, "tank_peak": tank0 * (units[c] / 240) ** slope_swing} for c in range(4)}
 
 
 @pytest.mark.parametrize("slope", [-1.2, 1.2])
@@ -167,3 +168,144 @@ def test_worst_abs_and_min():
             fn([])
         with pytest.raises(MeasurementError):
             fn({})
+
+
+def test_choose_tail_skips_a_best_code_over_the_tank_bound_in_either_order():
+    # code 2 has t_r nearest t_f but its tank peaks 0.27 V over the supply
+    cs = [cand(0, 0.21, 1.6e-9, 1.0e-9, 0.13), cand(1, 0.26, 1.2e-9, 1.0e-9, 0.19),
+          cand(2, 0.31, 1.02e-9, 1.0e-9, 0.27), cand(3, 0.38, 0.8e-9, 1.0e-9, 0.33)]
+    assert choose_tail(cs, max_tank=0.30) == (2, True)
+    assert choose_tail(cs, max_tank=0.25) == (1, True)
+    assert choose_tail(cs[::-1], max_tank=0.25) == (1, True)
+
+
+def test_choose_tail_tank_bound_below_and_above_the_chosen_code():
+    # the bound removes a code on either side of the one taken, whichever way the codes are listed
+    under = [cand(5, 0.30, 1.1e-9, 1.0e-9, 0.31), cand(6, 0.28, 1.3e-9, 1.0e-9, 0.20)]
+    over = [cand(5, 0.28, 1.3e-9, 1.0e-9, 0.20), cand(6, 0.30, 1.1e-9, 1.0e-9, 0.31)]
+    for cs, expected in ((under, 6), (over, 5)):
+        assert choose_tail(cs, max_tank=0.25) == (expected, True)
+        assert choose_tail(cs[::-1], max_tank=0.25) == (expected, True)
+        assert choose_tail(cs, max_tank=0.35)[0] == 11 - expected
+
+
+def test_choose_tail_all_over_the_tank_bound_takes_the_nearest():
+    cs = [cand(1, 0.30, 1.0e-9, 1.0e-9, 0.29), cand(2, 0.36, 1.0e-9, 1.0e-9, 0.35),
+          cand(3, 0.42, 0.9e-9, 1.0e-9, 0.41)]
+    assert choose_tail(cs, max_tank=0.25) == (1, False)
+    assert choose_tail(cs[::-1], max_tank=0.25) == (1, False)
+
+
+def test_choose_tail_between_the_bounds_takes_the_smaller_shortfall():
+    # 180 mV is 10.5% under the swing bound, 0.27 V is 7.7% over the tank bound
+    low = cand(0, 0.18, 1.0e-9, 1.0e-9, 0.15)
+    high = cand(1, 0.26, 1.5e-9, 1.0e-9, 0.27)
+    assert choose_tail([low, high], max_tank=0.25) == (1, False)
+    assert choose_tail([high, low], max_tank=0.25) == (1, False)
+    assert choose_tail([low, high], max_tank=0.23) == (0, False)
+    assert choose_tail([high, low], max_tank=0.23) == (0, False)
+    assert shortfall(low) == pytest.approx(math.log(0.2 / 0.18))
+    assert shortfall(high, max_tank=0.25) == pytest.approx(math.log(0.27 / 0.25))
+    assert shortfall(cand(0, 0.25, 1e-9, 1e-9, 0.25), max_tank=0.25) == 0
+
+
+def test_choose_tail_fails_on_a_missing_or_garbled_tank_peak():
+    with pytest.raises(KeyError):
+        choose_tail([{"code": 0, "vpp": 0.3, "t_r": 1e-9, "t_f": 1e-9}])
+    with pytest.raises(MeasurementError):
+        choose_tail([cand(0, 0.3, 1e-9, 1e-9, float("nan"))])
+    with pytest.raises(MeasurementError):
+        choose_tail([cand(0, 0.0, 1e-9, 1e-9)])
+
+
+def test_tank_bound_is_the_placeholder():
+    assert TANK_PEAK_MAX == 0.25
+    assert MIN_VPP == 0.200
+
+
+@pytest.mark.parametrize("known", [(0, 3), (1, 3), (0, 2), (2,)])
+def test_predict_tail_follows_the_tank_peak_of_its_own(known):
+    # the tank grows more slowly with the current than the swing, so a copy of the swing's fit is wrong
+    response = tail_response(-1.2, 1.3)
+    for code in range(4):
+        response[code]["tank_peak"] = 0.15 * ((240, 320, 400, 480)[code] / 240) ** (1.3 if len(known) == 1 else 0.8)
+    predicted = predict_tail({c: response[c] for c in known})
+    for code in range(4):
+        assert predicted[code]["tank_peak"] == pytest.approx(response[code]["tank_peak"], rel=1e-9)
+
+
+def test_predict_tail_fails_on_a_tank_at_or_below_the_supply():
+    response = tail_response(-1.2, 1.3)
+    response[3]["tank_peak"] = 0.0
+    with pytest.raises(MeasurementError):
+        predict_tail({0: response[0], 3: response[3]})
+    del response[3]["tank_peak"]
+    with pytest.raises(KeyError):
+        predict_tail({0: response[0], 3: response[3]})
+
+
+def test_search_tail_steps_down_from_a_code_over_the_tank_bound():
+    # ratio 1 at code 2, whose tank is over the bound, so code 1 is the one to take
+    response = tail_response(-1.2, 1.3, ratio0=(400 / 240) ** 1.2, vpp0=0.3, tank0=0.17)
+    assert response[2]["tank_peak"] > TANK_PEAK_MAX > response[1]["tank_peak"]
+    code, reached, measured = search_tail(response.get, {0: response[0], 3: response[3]})
+    assert (code, reached) == (1, True) and 1 in measured
+
+
+class Die:
+    """Synthetic die: 1/f^2 a line in the FINE code, moved up by the pair's capacitance at each
+    TAIL code, and the swing, tank and t_r/t_f as powers of the tail current."""
+
+    def __init__(self, f0, lsb, tail_shift, ratio0, vpp0=0.15, tank0=0.08):
+        self.f0, self.lsb, self.tail_shift = f0, lsb, tail_shift
+        self.ratio0, self.vpp0, self.tank0 = ratio0, vpp0, tank0
+        self.calls = []
+
+    def single(self, fine, tail):
+        self.calls.append((fine, tail))
+        current = (240, 320, 400, 480)[tail] / 240
+        return {"fc": self.f0 / math.sqrt(1 + 2 * self.lsb * fine + 2 * self.tail_shift * tail),
+                "vpp": self.vpp0 * current ** 1.3, "tank_peak": self.tank0 * current ** 1.3,
+                "t_r": self.ratio0 * current ** -1.2, "t_f": 1.0}
+
+    def best(self, target):
+        tail, reached = choose_tail([{"code": c, **self.single(3, c)} for c in range(4)])
+        fine = min(range(8), key=lambda code: abs(self.single(code, tail)["fc"] - target))
+        self.calls.clear()
+        return fine, tail, reached
+
+
+@pytest.mark.parametrize("tail_shift", [0.018, -0.018, 0.03])
+@pytest.mark.parametrize("start", [(3, 1), (3, 2), (0, 0)])
+def test_production_trim_searches_fine_again_after_a_tail_move(tail_shift, start):
+    # t_r meets t_f at code 3 here, and each TAIL step moves the frequency by 1.5 to 2.5 fine codes
+    die = Die(4.3e9, 0.012, tail_shift, ratio0=(480 / 240) ** 1.2)
+    target = die.single(4, 3)["fc"] * (1 + 1e-4)
+    expected = die.best(target)
+    assert expected[1] == 3 and expected[1] != start[1]
+    fine, tail, reached, measured, scanned = production_trim(die.single, target, start)
+    assert (fine, tail, reached) == expected
+    assert set(measured) >= {0, 3, start[1]}
+    assert len(set(die.calls)) <= 6
+
+
+def test_production_trim_keeps_fine_where_tail_stays():
+    die = Die(4.3e9, 0.012, 0.02, ratio0=(320 / 240) ** 1.2)
+    target = die.single(5, 1)["fc"]
+    assert production_trim(die.single, target, (3, 1))[:3] == (5, 1, True)
+
+
+def test_production_trim_takes_the_tank_bound():
+    # the ratio falls to 1 at code 3, but the tank passes 0.25 V over the supply above code 1
+    die = Die(4.3e9, 0.012, 0.018, ratio0=(480 / 240) ** 1.2, vpp0=0.2, tank0=0.17)
+    target = die.single(4, 1)["fc"]
+    expected = die.best(target)
+    assert expected == (4, 1, True)
+    assert production_trim(die.single, target, (3, 2))[:3] == expected
+
+
+def test_worst_max_either_order():
+    assert worst_max([1.2, 0.9]) == worst_max([0.9, 1.2]) == 1.2
+    assert worst_max({"ch1": -3.0, "ch2": -2.0}) == -2.0
+    with pytest.raises(MeasurementError):
+        worst_max([])
