@@ -1,3 +1,4 @@
+import math
 import subprocess
 
 from . import MeasurementError
@@ -31,3 +32,23 @@ def signoff_sim(root, config, bench, corner, out):
     except MeasurementError as error:
         tail = " / ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
         raise MeasurementError(f"{error}: {tail}") from None
+
+
+def distance(row, value):
+    """How far a value lies towards or beyond the row's limit: larger is worse, positive misses."""
+    if not math.isfinite(value):
+        raise MeasurementError(f"row {row.get('name')}: value {value}")
+    if "min" in row and "max" in row:
+        return max(row["min"] - value, value - row["max"])
+    if "min" in row:
+        return row["min"] - value
+    if "max" in row:
+        return value - row["max"]
+    raise MeasurementError(f"row {row.get('name')} has no limit")
+
+
+def worst_where(row, found):
+    """Where the row's value lies farthest towards or beyond its limit. found: {where: value}."""
+    if not found:
+        raise MeasurementError(f"row {row.get('name')} has no values")
+    return max(found, key=lambda where: distance(row, found[where]))

@@ -7,6 +7,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import MeasurementError
+from kanrise.records import worst_where
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 SOURCE = {"function": "extracted", "pulse": "extracted", "sleep": "extracted", "wake": "extracted",
@@ -28,13 +29,6 @@ def limit(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}{unit}"
     return f"at least {row['min']:g}{unit}" if "min" in row else f"at most {row['max']:g}{unit}"
-
-
-def distance(row, value):
-    """How far a value lies towards or beyond the row's limit: larger is worse."""
-    if "min" in row and "max" in row:
-        return max(row["min"] - value, value - row["max"])
-    return row["min"] - value if "min" in row else value - row["max"]
 
 
 def number(value):
@@ -77,7 +71,7 @@ def main():
     table = ["| Row | Limit | Typical | Worst over corners and samples | Source |", "|---|---|---|---|---|"]
     for row in rows():
         found = values[row["name"]]
-        where = max(found, key=lambda w: distance(row, found[w]))
+        where = worst_where(row, found)
         typical = number(found["typ"]) if "typ" in found else ""
         name = row["name"]
         table.append(f"| `{name}` | {limit(row)} | {typical} | {number(found[where])} ({where}) | "

@@ -1,7 +1,7 @@
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.records import summary_figures
+from kanrise.records import distance, summary_figures, worst_where
 
 LINE = "pulse slow_cold: trim_ch1_fine=0, fc_error_ch1_mhz=-29.48, energy_pj=1.2e1\nrow fc_ch1, met\n"
 
@@ -27,3 +27,32 @@ def test_summary_figures_garbled_value_fails():
         summary_figures("pulse typ: fc -29.48", "pulse", "typ")
     with pytest.raises(MeasurementError):
         summary_figures("pulse typ: =3", "pulse", "typ")
+
+
+def test_distance_grows_towards_and_past_each_limit():
+    assert distance({"min": 500}, 520) == -20
+    assert distance({"min": 500}, 480) == 20
+    assert distance({"max": 30}, 15.4) == pytest.approx(-14.6)
+    assert distance({"max": 1.3}, 1.454) == pytest.approx(0.154)
+    assert distance({"min": -60, "max": 60}, 23.8) == pytest.approx(-36.2)
+    assert distance({"min": -60, "max": 60}, -41.0) == pytest.approx(-19.0)
+    assert distance({"min": -60, "max": 60}, 70.0) == pytest.approx(10.0)
+
+
+def test_worst_where_picks_the_value_nearest_the_limit_in_either_order():
+    rows = [({"min": 500}, {"typ": 589.7, "fast_hot": 585.9, "slow_hot": 612.0}, "fast_hot"),
+            ({"max": 1}, {"typ": 0.818, "slow_cold": 0.832, "fast_hot": 0.81}, "slow_cold"),
+            ({"min": -60, "max": 60}, {"typ": 8.0, "fast_hot": -11.5, "slow_hot": 10.0}, "fast_hot"),
+            ({"min": -60, "max": 60}, {"typ": 23.8, "fast_hot": -20.0}, "typ")]
+    for row, found, where in rows:
+        assert worst_where(row, found) == where
+        assert worst_where(row, dict(reversed(list(found.items())))) == where
+
+
+def test_distance_fails_without_a_limit_or_a_value():
+    with pytest.raises(MeasurementError):
+        distance({"name": "loose"}, 1.0)
+    with pytest.raises(MeasurementError):
+        distance({"max": 1}, float("nan"))
+    with pytest.raises(MeasurementError):
+        worst_where({"max": 1}, {})
