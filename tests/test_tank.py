@@ -82,3 +82,26 @@ def test_coupling_time_inverts_high_pass():
     assert coupling_time(4e9, gain) == pytest.approx(tau, rel=1e-9)
     with pytest.raises(MeasurementError):
         coupling_time(4e9, 1.2)
+
+
+def lossy_coil_sweep(capacitance, conductance, series, f):
+    """A tank whose coil carries its loss in series, so the real admittance falls with frequency."""
+    w = 2 * math.pi * f
+    y = conductance + 1j * w * capacitance + 1 / (series + 1j * w * L)
+    return (1 / y).real, (1 / y).imag
+
+
+@pytest.mark.parametrize("series,conductance", [(1.9, 1e-3), (3.8, -2e-3), (0.9, 0.0)])
+def test_resonance_with_a_frequency_dependent_loss(series, conductance):
+    # Im Y = 0 where r^2 + w^2 L^2 = L/C, and there Re Y = G + r C / L
+    capacitance = 1.0e-12
+    f = np.arange(3.0e9, 5.0e9, 10e6)
+    real, imag = lossy_coil_sweep(capacitance, conductance, series, f)
+    f0, g0 = resonance(f, real, imag)
+    assert f0 == pytest.approx(math.sqrt(1 / (L * capacitance) - (series / L) ** 2) / (2 * math.pi), rel=1e-5)
+    assert g0 == pytest.approx(conductance + series * capacitance / L, rel=1e-5)
+
+    # the real part moves by a share of a percent between sweep points, so a wrong point shows
+    y = 1 / (real + 1j * imag)
+    i = int(np.searchsorted(f, f0)) - 1
+    assert min(abs(y.real[i] - g0), abs(y.real[i + 1] - g0)) > 50 * 1e-5 * abs(g0)
