@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 
 from . import MeasurementError
 from .waveform import read_table
@@ -16,6 +17,7 @@ class Simulator:
         self.root = root
         self.osdi = [os.path.join(root, path) for path in osdi]
         self.count = 0
+        self.runs = 0
         with open(header) as handle:
             lines = handle.read().splitlines()
 
@@ -48,6 +50,8 @@ class Simulator:
             text = [f"{name}", body, ".end", ""]
         with open(deck, "w") as handle:
             handle.write("\n".join(text))
+        self.runs += 1
+        print(f"* ngspice run {self.runs}: {name}", file=sys.stderr, flush=True)
         done = subprocess.run(["ngspice", "-b", deck], cwd=self.run_dir, capture_output=True, text=True)
         output = done.stdout + done.stderr
         with open(os.path.join(self.run_dir, f"{name}.log"), "w") as handle:
