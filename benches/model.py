@@ -6,20 +6,18 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 from kanrise import MeasurementError, run_bench
 from kanrise.envelope import edge_times, envelope
 from kanrise.ngspice import Simulator
+from kanrise.pulse import BAND, CHANNELS, EDGE, NOMINAL, PERIOD, T_HIGH, PulseBench, describe
+from kanrise.resonator import ANTENNA, COIL, capacitance, compare, parameters
 from kanrise.tank import coupling_time, parallel_tank, resonance, ring_fit
 from kanrise.spectrum import prbs7, psd_dbm_mhz, sidelobe_rejection, welch_psd
-from kanrise.trim import TAIL_UNITS, production_trim, worst_abs
+from kanrise.trim import TAIL_UNITS, production_trim, worst_abs, worst_min
 from kanrise.waveform import crossings, read_table
-from pulse import BAND, CHANNELS, EDGE, NOMINAL, PERIOD, T_HIGH, PulseBench, describe
 
 OSDI = "build/model/kanrise_resonator.osdi"
-COIL = 1.5e-9
 BIAS = 10e-6
-ANTENNA = 100.0
 FINE_CODES = range(8)
 SWEEP = (0.80, 1.15, 20e6)
 SPECTRUM_TOP = 12e9
@@ -291,29 +289,7 @@ class Model:
         return cls(sim, channel, small, calibration, vdd)
 
     def parameters(self, fine, tail):
-        """Tank loss and the pair's g_m from the small-signal runs. The growth and decay
-        capacitances are the small-signal ones less what the calibration showed at large swing."""
-        nominal_tail = NOMINAL[self.channel][1]
-        on = lambda f, t: self.small[("on", f, t)]
-        off = lambda f: self.small[("off", f, nominal_tail)]
-        pivot = on(NOMINAL[self.channel][0], nominal_tail)
-
-        def growth(f, t):
-            return [on(f, nominal_tail)[k] + on(NOMINAL[self.channel][0], t)[k] - pivot[k] for k in range(2)]
-
-        here, there = growth(fine, tail), growth(self.fine, self.tail)
-        current = lambda t: on(NOMINAL[self.channel][0], t)[2]
-        swing = capacitance(there[0]) - self.calibration["cg"]
-        loss = 1.0 / off(fine)[1]
-        if "rd" in self.calibration:
-            switch = self.calibration["rd"]
-        else:
-            switch = 1.0 / (1.0 / self.calibration["decay_r"] - off(self.fine)[1])
-        return {"l": COIL,
-                "cg": capacitance(here[0]) - swing,
-                "cd": capacitance(off(fine)[0]) - capacitance(off(self.fine)[0]) + self.calibration["cd"],
-                "rt": loss, "rd": switch, "it": current(tail), "gm": 2 * (1.0 / loss - here[1]),
-                "ck": self.kick, "vdd": self.vdd, "cc": self.calibration["cc"], "ra": ANTENNA}
+        return parameters(self.small, self.calibration, NOMINAL[self.channel], fine, tail, self.kick, self.vdd)
 
     def run(self, name, values, starts, stop, step=2e-12, trtol=7):
         card = {key: f"{value:.6g}" for key, value in values.items()}
@@ -333,7 +309,9 @@ class Model:
             table = self.run(f"{kind}_ch{self.channel}_f{fine}_t{tail}", self.parameters(fine, tail),
                              [edges.a_rise], EDGE + T_HIGH + 4.5e-9)
             table["vout"] = table["v(out)"]
-            self.cache[key] = PulseBench._single(table)
+
+            # the model's tank is differential, and each node of the centre-tapped tank swings half of it
+            self.cache[key] = {**PulseBench._single(table), "tank_peak": float(np.abs(table["v(tp)"]).max()) / 2}
         return self.cache[key]
 
 
@@ -341,10 +319,6 @@ def kick_amplitude(time, tank, edges):
     """Tank amplitude halfway through the kick window, from the envelope fitted over it."""
     ring = ring_fit(time, tank, edges.a_rise + KICK[0], edges.a_rise + KICK[1])
     return ring.amplitude * math.exp(-ring.alpha * (KICK[1] - KICK[0]) / 2)
-
-
-def capacitance(frequency):
-    return 1.0 / ((2 * math.pi * frequency) ** 2 * COIL)
 
 
 def sidelobes(entry):
@@ -386,9 +360,8 @@ def main():
         describe(channel, fine, tail, ours)
         describe(channel, fine, tail, theirs)
 
-        widths[channel] = 100 * (ours["bw"] - theirs["bw"]) / theirs["bw"]
-        swings[channel] = 100 * (ours["vpp"] - theirs["vpp"]) / theirs["vpp"]
-        centres[channel] = ours["fc"] - theirs["fc"]
+        errors = compare(ours, theirs)
+        widths[channel], swings[channel], centres[channel] = errors["bw"], errors["swing"], errors["fc"]
         ours_lobes, theirs_lobes = sidelobes(ours), sidelobes(theirs)
         lobes[channel] = ours_lobes.rejection_db - theirs_lobes.rejection_db
         print(f"* ch{channel} sidelobes, model {ours_lobes.rejection_db:.2f} dB ({ours_lobes.low_rule}, "
@@ -410,11 +383,11 @@ def main():
               f"and {train.high_rule}, worst at {train.worst_frequency / 1e6:.0f} MHz")
         print(f"model_ch{channel}_sidelobe_db = {train.rejection_db:.3f}")
 
-    print(f"bw_error_pct = {max(abs(v) for v in widths.values()):.3f}")
+    print(f"bw_error_pct = {abs(worst_abs(widths)):.3f}")
     print(f"swing_error_pct = {worst_abs(swings):.3f}")
     print(f"fc_error_mhz = {worst_abs(centres) / 1e6:.3f}")
     print(f"sidelobe_error_db = {worst_abs(lobes):.3f}")
-    print(f"sidelobe_db = {min(trains.values()):.3f}")
+    print(f"sidelobe_db = {worst_min(trains):.3f}")
 
     transients = block.transients + len(transistor.cache)
     print(f"* {transients} transistor transients, {sim.count - transients} small-signal runs")

@@ -6,9 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import pulse
-from kanrise import MeasurementError, run_bench
+from kanrise import MeasurementError, pulse, run_bench
 from kanrise.ngspice import Simulator
 from kanrise.records import signoff_sim
 

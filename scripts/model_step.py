@@ -11,10 +11,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from kanrise import MeasurementError, run_bench
+from kanrise.pulse import PulseBench
 from kanrise.spectrum import band_edges, sidelobe_rejection, welch_psd
 from kanrise.waveform import read_table
 from model import OSDI, PRBS_STEP, PRBS_TRTOL
-from pulse import PulseBench
 
 FOLDER = os.path.join(ROOT, "build", "model_step")
 RECORD = os.path.join(ROOT, "doc", "model_step.rst")
@@ -53,8 +53,8 @@ def main():
     with open(os.path.join(run, "command.log")) as handle:
         log = handle.read()
 
-    rows, worst = [], 0.0
-    step, trtol = f"{PRBS_STEP * 1e12:g}p", f"{PRBS_TRTOL:g}"
+    rows = []
+    trtol = f"{PRBS_TRTOL:g}"
     for channel in (1, 2, 3):
         fine = re.search(rf"^model_ch{channel}_fine = (\d+)", log, re.M).group(1)
         tail = re.search(rf"^model_ch{channel}_tail = (\d+)", log, re.M).group(1)

@@ -11,9 +11,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import MeasurementError
+from kanrise.pulse import CHANNELS
 from kanrise.spectrum import fcc_indoor_mask_dbm_mhz
 
-CHANNELS = {1: "3494.4 MHz", 2: "3993.6 MHz", 3: "4492.8 MHz"}
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 
 
@@ -28,7 +28,8 @@ def main():
     base = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/kanrise/spec/model")
     figure, axes = plt.subplots(3, 1, figsize=(7, 8), sharex=True)
     f_mask = np.linspace(1.0e9, 12e9, 2000)
-    for axis, (channel, name) in zip(axes, CHANNELS.items()):
+    for axis, (channel, target) in zip(axes, CHANNELS.items()):
+        name = f"{target / 1e6:.1f} MHz"
         for corner in CORNERS:
             f, level = read_psd(os.path.join(base, corner, f"psd_ch{channel}.txt"))
             keep = f >= 1e9

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import glob
 import os
 import re
 import sys
@@ -12,10 +11,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from kanrise.pulse import CHANNELS, T_HIGH, TRIM_TEMP, TRIM_VDD, deck_name
 from kanrise.spectrum import energy_spectrum
 from kanrise.waveform import read_table
-
-CHANNELS = {1: "3494.4 MHz", 2: "3993.6 MHz", 3: "4492.8 MHz"}
 
 
 def main():
@@ -23,10 +21,13 @@ def main():
     with open(os.path.join(run, "command.log")) as handle:
         log = handle.read()
     figure, (wave, spectrum) = plt.subplots(2, 1, figsize=(7, 6))
-    for channel, name in CHANNELS.items():
-        fine = re.search(rf"trim_ch{channel}_fine = (\d+)", log).group(1)
-        tail = re.search(rf"trim_ch{channel}_tail = (\d+)", log).group(1)
-        path = glob.glob(os.path.join(run, f"single_ch{channel}_f{fine}_t{tail}_h2900_v1.2_T27.txt"))[0]
+    for channel, target in CHANNELS.items():
+        name = f"{target / 1e6:.1f} MHz"
+        fine = int(re.search(rf"trim_ch{channel}_fine = (\d+)", log).group(1))
+        tail = int(re.search(rf"trim_ch{channel}_tail = (\d+)", log).group(1))
+
+        # the typical corner's own pulse, at the trim conditions
+        path = os.path.join(run, deck_name("single", channel, fine, tail, T_HIGH, TRIM_VDD, TRIM_TEMP) + ".txt")
         table = read_table(path, ["vout"])
         time, vout = table["time"], table["vout"]
         wave.plot(time * 1e9, vout * 1e3 + (channel - 2) * 400, lw=0.7, label=name)

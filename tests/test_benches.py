@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from kanrise import MeasurementError
+from kanrise import MeasurementError, pulse
 from kanrise.ngspice import Simulator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -123,7 +123,6 @@ def test_wake_first_against_third(tmp_path, capsys, monkeypatch):
 
 
 def test_pulse_single_measures_known_burst():
-    pulse = load("pulse")
     time = np.arange(0, 8e-9, 1e-12)
     vout = burst(time, 0.5e-9, 4492.8e6, 0.2, 1.5e-9, 1.5e-9)
     result = pulse.PulseBench._single({"time": time, "vout": vout})
@@ -133,7 +132,6 @@ def test_pulse_single_measures_known_burst():
 
 
 def test_pulse_periods_energy_and_off_symbol():
-    pulse = load("pulse")
     time = np.arange(0, 300.005e-9, 10e-12)
     pclk = np.zeros_like(time)
     vout = np.zeros_like(time)
@@ -142,8 +140,9 @@ def test_pulse_periods_energy_and_off_symbol():
         pclk[(time >= edge) & (time < edge + 2.9e-9)] = 1.2
         vout += burst(time, edge + 0.3e-9, 3993.6e6, peak, 1.5e-9, 1.5e-9)
     supply = np.where((time % 100e-9) < 4e-9, 5e-3, 10e-6)
-    result = pulse.PulseBench._periods({"time": time, "vout": vout, "supply": supply,
-                                        "v(xfix.pclk)": pclk}, 1.2)
+    result = pulse.PulseBench._periods({"time": time, "vout": vout, "supply": supply, "v(xfix.pclk)": pclk,
+                                        "v(xfix.vddm)": np.full_like(time, 1.2), "v(xfix.vssm)": np.zeros_like(time)},
+                                       1.2)
     assert result["energy"] == pytest.approx(1.2 * (5e-3 * 4e-9 + 10e-6 * 96e-9), rel=0.01)
     assert result["off_on"] == pytest.approx(-40, abs=0.2)
     assert result["vpp"] == pytest.approx(burst_vpp(3993.6e6, 0.2, 1.5e-9, 1.5e-9), rel=0.01)
@@ -171,6 +170,17 @@ wrdata @TABLE@ v(out)
     table = simulator.run("rc", body, ["v(out)"])
     at_tau = np.interp(1e-6, table["time"], table["v(out)"])
     assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_simulator_prints_a_progress_line_for_each_run(tmp_path, capsys):
+    (tmp_path / "header.spice").write_text("\n")
+    (tmp_path / "cells.spice").write_text("\n")
+    simulator = Simulator(str(tmp_path), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), ROOT)
+    body = "V1 IN 0 1\nR1 IN 0 1k\n.control\nop\n.endc\n"
+    simulator.execute("first", body)
+    simulator.execute("second", body, cells=False)
+    assert capsys.readouterr().err.splitlines() == ["* ngspice run 1: first", "* ngspice run 2: second"]
+    assert simulator.count == 1
 
 
 def test_simulator_fails_on_a_broken_deck(tmp_path):

@@ -1,0 +1,197 @@
+import math
+
+import numpy as np
+
+from . import MeasurementError
+from .envelope import edge_times, envelope
+from .spectrum import band_edges, energy_spectrum
+from .symbols import off_on_db, peak_to_peak, rail_droop, rail_rise, startup_time, window_energy
+from .trim import TAIL_UNITS, production_trim, worst_max, worst_min
+from .waveform import crossings
+
+CHANNELS = {1: 3494.4e6, 2: 3993.6e6, 3: 4492.8e6}
+BAND = {1: 0, 2: 1, 3: 2}
+T_HIGH = 2.9e-9
+T_TOLERANCE = 0.2e-9
+PERIOD = 100e-9
+EDGE = 0.45e-9
+TRIM_VDD, TRIM_TEMP = 1.2, 27.0
+TRIM_PULSES = 6
+SPECTRUM_TOP = 12e9
+
+# typical trimmed codes (FINE, TAIL), where every die's search starts
+NOMINAL = {1: (3, 2), 2: (3, 1), 3: (3, 1)}
+
+TANK = ("v(xfix.tp)", "v(xfix.tn)")
+RAILS = ("v(xfix.vddm)", "v(xfix.vssm)")
+
+# one deck for every run of a die: only parameters, .temp and the stop time change
+DECK = """
+{includes}
+.temp {temp}
+.param vdd={vdd} band={band} fine={fine} tail={tail} thi={thi} second={second}
+VDD VDD 0 {{vdd}}
+VDRV VDRV 0 {{vdd}}
+IBIAS VDD IBIAS 10u
+RBIAS VDD IBIAS 10meg
+CBIAS VDD IBIAS 0.5p
+VDATA DATA_SRC 0 PWL(0 {{vdd}} 69.95n {{vdd}} 70.05n {{vdd*second}} 169.95n {{vdd*second}} 170.05n {{vdd}})
+VPCLK PCLK_SRC 0 PULSE(0 {{vdd}} {edge} 100p 100p {{thi-100p}} 100n)
+XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture
+.control
+save v(outp) v(outn) v(xfix.pclk) i(vdd){saves}
+option trtol={trtol}
+tran {step} {stop} 0 {step}
+let vout = v(outp) - v(outn)
+let supply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata @TABLE@ vout v(xfix.pclk) supply{saves}
+.endc
+"""
+
+
+def deck_name(kind, channel, fine, tail, thi, vdd, temp):
+    return f"{kind}_ch{channel}_f{fine}_t{tail}_h{round(thi * 1e12)}_v{vdd:g}_T{temp:g}"
+
+
+def _column(table, name):
+    if name not in table:
+        raise MeasurementError(f"no column {name} in the run's table")
+    return table[name]
+
+
+def tank_peak(table, vdd):
+    """Single-ended peak of the tank above the supply source, max(v(tp), v(tn)) - vdd."""
+    return max(float(np.max(_column(table, node))) for node in TANK) - vdd
+
+
+class PulseBench:
+    def __init__(self, simulator, vdd, temp, step_scale=1.0):
+        self.sim = simulator
+        self.vdd, self.temp = vdd, temp
+        self.step_scale = step_scale
+        self.cache = {}
+        self.includes = "\n".join(simulator.include(p) for p in
+                                  ("spice/kanrise_tx.spice", "spice/coil.spice", "benches/fixture.spice"))
+
+    def _run(self, kind, channel, fine, tail, thi, vdd, temp, probes=()):
+        key = (kind, channel, fine, tail, round(thi * 1e12), vdd, temp, tuple(probes))
+        if key in self.cache:
+            return self.cache[key]
+
+        # single pulses at a fixed 2 ps, period runs on truncation error up to 50 ps
+        if kind == "periods":
+            step, trtol, stop, second = 50e-12 * self.step_scale, self.step_scale, 3 * PERIOD, 0
+            nodes = RAILS
+        else:
+            step, trtol, stop, second = 2e-12 * self.step_scale, 7, EDGE + thi + 4.5e-9, 1
+            nodes = TANK if kind == "single" else tuple(f"v({node})" for node in probes)
+        saves = "".join(f" {node}" for node in nodes)
+        body = DECK.format(includes=self.includes, temp=temp, vdd=vdd, band=BAND[channel], fine=fine,
+                           tail=tail, thi=thi, second=second, edge=EDGE, step=step, trtol=trtol, stop=stop,
+                           saves=saves)
+        name = deck_name(kind, channel, fine, tail, thi, vdd, temp)
+        table = self.sim.run(name, body, ["vout", "v(xfix.pclk)", "supply", *nodes])
+        if kind == "single":
+            result = {**self._single(table), "tank_peak": tank_peak(table, vdd)}
+        elif kind == "periods":
+            result = self._periods(table, vdd)
+        else:
+            result = {node: (float(table[f"v({node})"].min()), float(table[f"v({node})"].max())) for node in probes}
+        self.cache[key] = result
+        return result
+
+    @staticmethod
+    def _single(table):
+        time, vout = table["time"], table["vout"]
+        f, density = energy_spectrum(time, vout)
+        band = band_edges(f, density)
+        t, env = envelope(time, vout)
+        edges = edge_times(t, env)
+        kept = f <= SPECTRUM_TOP
+        return {"fc": band.centre, "bw": band.bandwidth, "f_low": band.f_low, "spectrum": (f[kept], density[kept]),
+                "vpp": float(vout.max() - vout.min()), "t_r": edges.t_r, "t_f": edges.t_f,
+                "ratio": edges.ratio, "rise_10_90": edges.rise_10_90, "fall_90_10": edges.fall_90_10}
+
+    @staticmethod
+    def _periods(table, vdd):
+        time, vout, supply = table["time"], table["vout"], table["supply"]
+        windows = [(k * PERIOD, (k + 1) * PERIOD) for k in range(3)]
+        on = [window_energy(time, vout, *windows[k]) for k in (0, 2)]
+        off = window_energy(time, vout, *windows[1])
+
+        # supply energy over the two periods with data high, bias source included
+        charge = sum(float(np.trapezoid(supply[(time >= a) & (time <= b)], time[(time >= a) & (time <= b)]))
+                     for a, b in (windows[0], windows[2]))
+        pclk = table["v(xfix.pclk)"]
+        edge = crossings(time, pclk, vdd / 2)[0]
+
+        # the macro's own rails, behind the supply network
+        rail = _column(table, RAILS[0]) - _column(table, RAILS[1])
+        return {"vpp": min(peak_to_peak(time, vout, *windows[k]) for k in (0, 2)),
+                "energy": vdd * charge / 2, "off_on": off_on_db(off, on[0]),
+                "startup": startup_time(time, vout, edge, edge + 20e-9),
+                "droop": max(rail_droop(time, rail, vdd, *windows[k]) for k in (0, 2)),
+                "ring": rail_rise(time, rail, vdd, edge, time[-1])}
+
+    def single(self, channel, fine, tail, thi=T_HIGH, trim=False):
+        vdd, temp = (TRIM_VDD, TRIM_TEMP) if trim else (self.vdd, self.temp)
+        return self._run("single", channel, fine, tail, thi, vdd, temp)
+
+    def stress(self, channel, fine, tail, probes):
+        """Lowest and highest voltage of each probed node over a single pulse at the corner."""
+        return self._run("stress", channel, fine, tail, T_HIGH, self.vdd, self.temp, probes)
+
+    def periods(self, channel, fine, tail):
+        return self._run("periods", channel, fine, tail, T_HIGH, self.vdd, self.temp)
+
+    def trim(self, channel, full=True):
+        """Production trim of one channel at 1.2 V and 27 C, see kanrise.trim.production_trim."""
+        first = self.sim.count
+        result = production_trim(lambda fine, tail: self.single(channel, fine, tail, trim=True),
+                                 CHANNELS[channel], NOMINAL[channel], full)
+        pulses = self.sim.count - first
+        print(f"* ch{channel}: trim took {pulses} pulses")
+        if pulses > TRIM_PULSES:
+            raise MeasurementError(f"channel {channel}: trim took {pulses} pulses, more than {TRIM_PULSES}")
+        return result
+
+
+def describe(channel, fine, code, entry):
+    tank = f", tank {entry['tank_peak'] * 1e3:.0f} mV over the supply" if "tank_peak" in entry else ""
+    print(f"* ch{channel} fine {fine} tail {code}: vpp {entry['vpp'] * 1e3:.1f} mV, "
+          f"t_r {entry['t_r'] * 1e9:.3f} ns, t_f {entry['t_f'] * 1e9:.3f} ns, ratio {entry['ratio']:.3f}, "
+          f"10-90 {entry['rise_10_90'] * 1e9:.3f}/{entry['fall_90_10'] * 1e9:.3f} ns, "
+          f"fc {entry['fc'] / 1e6:.1f} MHz{tank}")
+
+
+def neighbour_codes(tail):
+    """The trimmed TAIL code and its neighbours inside the span, in rising order."""
+    return list(range(max(tail - 1, 0), min(tail + 2, len(TAIL_UNITS))))
+
+
+def tail_bracket(scans):
+    """t_r/t_f at the lowest TAIL code, smallest over the channels, and at the highest, largest over
+    them. scans: {channel: {code: dict with ratio}} from the trim's searches."""
+    if not scans:
+        raise MeasurementError("no TAIL scans")
+    top = len(TAIL_UNITS) - 1
+    for channel, measured in scans.items():
+        if 0 not in measured or top not in measured:
+            raise MeasurementError(f"channel {channel}: TAIL codes 0 and {top} were not both measured")
+    return (worst_min({c: m[0]["ratio"] for c, m in scans.items()}),
+            worst_max({c: m[top]["ratio"] for c, m in scans.items()}))
+
+
+def tail_step(swings):
+    """Largest swing ratio of a TAIL code over the one below it, over the channels.
+    swings: {channel: [vpp of the neighbour codes in rising order]}."""
+    steps = {}
+    for channel, values in swings.items():
+        if len(values) < 2:
+            raise MeasurementError(f"channel {channel}: {len(values)} neighbour swing, need 2")
+        if not all(math.isfinite(v) and v > 0 for v in values):
+            raise MeasurementError(f"channel {channel}: swings {values}")
+        steps[channel] = max(b / a for a, b in zip(values, values[1:]))
+    return worst_max(steps)
