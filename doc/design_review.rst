@@ -142,3 +142,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - A fixed 10 ps step in every 1 us run puts the first design's CI at 80 to 125 minutes on 2 cores.
      - The function, wake and three-period runs use truncation-error control with trtol = 1 and a 50 ps ceiling, and the trim predicts its codes from at most six single pulses a channel.
      - ``make step-check`` (``doc/step_check.rst``) for every changed run kind; ``.ci/run`` prints its CPU seconds.
+   * - R32
+     - serious
+     - Five wrong versions of the measurement code passed all 183 tests: the production trim with its FINE search after a TAIL move left out, the model's g_m halved, tr_tf_top taken from TAIL code 0, tail_step reduced by the smallest step instead of the largest, and the results table's distance to a limit with its sign flipped. The tank test's conductance check could not fail, because a parallel RLC has the same real admittance at every frequency.
+     - Each reduction that turns runs into a figure is a pure function in ``kanrise`` with a known-answer test: the trim on synthetic dies whose frequency moves with TAIL, the model's parameters from fake block runs of known g_m, loss and capacitance, and the worst-channel and neighbour figures (``kanrise.pulse.tail_bracket``, ``tail_step``) and the results table's worst corner (``kanrise.records.worst_where``) on unequal values in both orders. The tank test adds a coil with series loss, whose conductance changes by 0.1 to 2% between sweep points.
+     - Each mutant, applied to a scratch copy, fails the suite: the FINE search left out fails ``test_production_trim_searches_fine_again_after_a_tail_move`` (9 cases) and ``test_production_trim_takes_the_tank_bound``; g_m halved fails ``test_parameters_of_a_known_channel`` (5 cases); tr_tf_top from code 0 fails ``test_tail_bracket_reads_the_end_codes_and_the_worst_channel``; tail_step by the smallest step fails ``test_tail_step_is_the_largest_step_of_the_worst_channel``; the distance's sign flipped fails ``test_distance_grows_towards_and_past_each_limit`` and ``test_worst_where_picks_the_value_nearest_the_limit_in_either_order``; the resonance conductance taken at a sweep point fails ``test_resonance_with_a_frequency_dependent_loss`` (3 cases).
