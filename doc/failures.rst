@@ -96,3 +96,13 @@ Fingers of unequal width in the merge
 -------------------------------------
 
 ``scripts/merge_fingers.py`` groups fingers by model, gate, bulk, length and diffusion nets, but not by width. A group whose fingers differ in width is merged into one device whose W/ng is their mean, so fingers of 2, 2 and 1 um become w = 5 um with ng = 3, which the kit's model reads as three fingers of 1.67 um. The extraction of tx_core has no such group (each of its 77 groups has a single finger width, counted on the extraction of 5abb516), so the simulated netlist is not affected. The merge now keys its groups on the finger width as well, so such fingers stay in separate devices (``tests/test_merge_fingers.py``), and the merged extraction of tx_core came out line for line the same.
+
+Tests that passed wrong code
+----------------------------
+
+The reductions that turn runs into figures sat inline in the bench mains, where no test reached them, and five wrong versions of them passed all 183 tests (design review R32): the trim with its FINE search after a TAIL move left out, the model's g_m halved, tr_tf_top taken from TAIL code 0, tail_step reduced by its smallest step, and the results table's distance with its sign flipped. The tank test's conductance check used a parallel RLC, whose real admittance is the same at every frequency, so it could not tell an interpolated conductance from one read at a sweep point. Each reduction is now a pure function in ``kanrise`` with a known-answer test on synthetic dies, fake block runs or unequal channels in both orders, and the tank test adds a coil with series loss. Each of those mutants, applied to a scratch copy, now fails at least one test.
+
+Supply droop through the package network (open)
+-----------------------------------------------
+
+With the macro fed through 1 nH and 0.5 ohm a rail and no decoupling of its own, the three-period runs of the pulse bench at typical give 76.7, 82.8 and 88.8 mV of droop between the macro's VDD and VSS on the three channels at the trimmed codes, and up to 76.2 mV of rise above the supply after a pulse, against the 50 mV budgeted for a pulse. The deepest point lies about 0.3 ns after PCLK rises at the pin, at the start of the pulse, where the current steps through 2 nH of loop. The mend is the macro's own decoupling between VDD and VSS in tx_core.

@@ -11,15 +11,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 import merge_fingers
 from kanrise import MeasurementError, run_bench
 from kanrise.ngspice import Simulator
 from kanrise.records import signoff_sim
 from kanrise.waveform import check_trace
 
-# the single-pulse bench, the one import to change when it moves into kanrise/
-from pulse import CHANNELS, EDGE, NOMINAL, T_HIGH, TRIM_TEMP, TRIM_VDD, PulseBench
+from kanrise.pulse import CHANNELS, EDGE, NOMINAL, T_HIGH, TRIM_TEMP, TRIM_VDD, PulseBench
 
 FOLDER = os.path.join("build", "extraction_forms")
 CONFIG = os.path.join(FOLDER, "check.toml")
