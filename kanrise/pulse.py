@@ -132,7 +132,8 @@ class PulseBench:
             voltages = {node: _column(table, node_name(node)) for node in terminals}
             result = {**self._single(table), "tank_peak": tank_peak(table, vdd),
                       "stress": terminal_stress(self.devices(), voltages),
-                      "soa": soa_excesses(os.path.join(self.sim.run_dir, f"{name}.log"))}
+                      "extremes": {node: (float(np.min(v)), float(np.max(v))) for node, v in voltages.items()},
+                      "soa": soa_excesses(os.path.join(self.sim.run_dir, f"{name}.log"), transient=True)}
         elif kind == "periods":
             result = self._periods(table, vdd)
         else:
@@ -180,7 +181,7 @@ class PulseBench:
     def corner(self, channel, fine, tail):
         """Single pulse at the corner with every terminal of the macro's MOSFETs saved: the single
         pulse's figures, 'stress' as kanrise.stress.terminal_stress gives it, and 'soa', the devices
-        that the kit's own check names in the run's log."""
+        that the kit's own check names in the transient of the run's log."""
         return self._run("corner", channel, fine, tail, T_HIGH, self.vdd, self.temp)
 
     def stress(self, channel, fine, tail, probes):

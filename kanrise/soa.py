@@ -4,12 +4,17 @@ from . import MeasurementError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 EXCESS = re.compile(rf"OSDI\(debug\) (\S+): PSP103VA: (V[dgsb]{{2}})=({NUMBER}) has exceeded (V[dgsb]{{2}})_max={NUMBER}$")
+RESISTOR = re.compile(r"OSDI\(debug\) (\S+): WARNING: (V\(\w+,\w+\)) voltage is greater than specified by vmax$")
+TRANSIENT = "Initial Transient Solution"
 
 
-def soa_excesses(path):
+def soa_excesses(path, transient=False):
     """Devices named by the kit's SWSOA check in an ngspice log, as {device: {pair: largest |V|}}.
 
-    The check prints at every model evaluation, so a device is counted once however often it is named."""
+    The check prints at every model evaluation, so a device is counted once however often it is named.
+    The Newton steps of an operating point swing far past any real voltage and name most devices,
+    so with transient only the lines after the transient's initial solution count. The kit's
+    resistors print their own vmax warning without a value, kept as the pair with 0."""
     try:
         with open(path, errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -24,9 +29,19 @@ def soa_excesses(path):
     if any(re.search(r"simulation\(s\) aborted|no simulations run", line) for line in lines):
         raise MeasurementError(f"{path}: the simulation stopped")
 
+    if transient:
+        marks = [index for index, line in enumerate(lines) if line.startswith(TRANSIENT)]
+        if not marks:
+            raise MeasurementError(f"{path}: no transient solution")
+        lines = lines[marks[0]:]
+
     devices = {}
     for line in lines:
         if not line.startswith("OSDI(debug)"):
+            continue
+        resistor = RESISTOR.match(line.strip())
+        if resistor:
+            devices.setdefault(resistor.group(1), {}).setdefault(resistor.group(2), 0.0)
             continue
         match = EXCESS.match(line.strip())
         if not match or match.group(2) != match.group(4):

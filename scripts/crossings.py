@@ -9,6 +9,7 @@ sys.path.insert(0, ROOT)
 from kanrise import MeasurementError, pulse, run_bench
 from kanrise.ngspice import Simulator
 from kanrise.records import signoff_sim
+from kanrise.stress import LIMIT, over_limit
 
 FOLDER = os.path.join("build", "crossings")
 CONFIG = os.path.join(FOLDER, "check.toml")
@@ -30,12 +31,14 @@ FIGURES = {
     "sleep": ["sleep_ua"],
     "crossing": [f"{name}_ch{c}" for c in pulse.CHANNELS for name in ("fine", "tail", "fc_error_mhz", "bw_mhz",
                                                                        "vpp_mv")]
-    + ["f_low_ch1_mhz", "tank_max_v", "tank_min_v", "pwell_forward_v", "nsub_forward_v",
-       "tank_max_top_v", "pwell_forward_top_v"],
+    + ["f_low_ch1_mhz", "tank_max_v", "tank_min_v", "pwell_forward_v", "nsub_forward_v", "junction_ua",
+       "stress_devices", "stress_worst_v", "tank_max_top_v", "pwell_forward_top_v", "stress_devices_top",
+       "stress_worst_top_v", "supply_ring_mv", "droop_mv"],
 }
 LIMITS = {"symbol_errors": (None, 0), "startup_ns": (None, 2.5), "sleep_ua": (None, 1.0),
           "fc_error_mhz": (-60, 60), "bw_mhz": (500, None), "f_low_ch1_mhz": (3100, None),
-          "vpp_mv": (120, None), "pwell_forward_v": (None, 0.3), "nsub_forward_v": (None, 0.3)}
+          "vpp_mv": (120, None), "pwell_forward_v": (None, 0.3), "nsub_forward_v": (None, 0.3),
+          "stress_devices": (None, 0), "stress_worst_v": (None, 1.6)}
 
 # tank-side nets with p+ diffusion in an n-well at VDD (SW1, bank pull-ups) and n+ in the substrate
 SW1_NETS = ("xa", "xb")
@@ -93,18 +96,40 @@ def stress_figures(vdd, peaks, tank, sw1, plates):
     return tank_max, tank_min, pwell, nsub
 
 
+# SW1 with its channel held off, its drain junction forward-biased against the well
+JUNCTION = """
+VWELL WELL 0 {vdd}
+VDRAIN DRAIN 0 {drain}
+XSW1 DRAIN DRAIN WELL WELL sg13_lv_pmos w=8u l=0.13u ng=4
+.control
+op
+let junction_ua = i(vdrain) * -1e6
+print junction_ua
+.endc
+"""
+
+
+def junction_current(sim, vdd, forward):
+    """Current that the kit's junction model gives SW1's drain at the forward bias, in uA."""
+    output = sim.execute("junction", JUNCTION.format(vdd=vdd, drain=vdd + forward))
+    match = re.search(r"^junction_ua\s*=\s*(\S+)", output, re.M)
+    if not match:
+        raise MeasurementError("junction deck printed no current")
+    return float(match.group(1))
+
+
 def bench():
-    """Inside signoff: trim each channel, then one single pulse at the corner with the tank side probed."""
+    """Inside signoff: trim each channel, then one single pulse at the corner with every terminal of
+    the macro saved, at the trimmed codes and at TAIL 3, and the three-period run for the supply."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     tank, sw1, plates = tank_nets(netlist)
-    probes = tank + sw1 + plates
-    run = pulse.PulseBench(Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], netlist, ROOT),
-                           vdd, float(os.environ["SIGNOFF_TEMP"]))
-    trimmed, topped = [], []
+    sim = Simulator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], netlist, ROOT)
+    run = pulse.PulseBench(sim, vdd, float(os.environ["SIGNOFF_TEMP"]))
+    trimmed, topped, counts, worst, counts_top, worst_top, rings, droops = [], [], [], [], [], [], [], []
     for channel, target in pulse.CHANNELS.items():
         fine, tail, _, _, _ = run.trim(channel)
-        single = run.single(channel, fine, tail)
+        single = run.corner(channel, fine, tail)
         print(f"fine_ch{channel} = {fine}")
         print(f"tail_ch{channel} = {tail}")
         print(f"fc_error_mhz_ch{channel} = {(single['fc'] - target) / 1e6:.2f}")
@@ -112,19 +137,36 @@ def bench():
         print(f"vpp_mv_ch{channel} = {single['vpp'] * 1e3:.2f}")
         if channel == 1:
             print(f"f_low_ch1_mhz = {single['f_low'] / 1e6:.2f}")
-        figures = stress_figures(vdd, run.stress(channel, fine, tail, probes), tank, sw1, plates)
-        top = stress_figures(vdd, run.stress(channel, fine, 3, probes), tank, sw1, plates)
+        top_pulse = run.corner(channel, fine, pulse.TAIL_CODES - 1)
+        figures = stress_figures(vdd, single["extremes"], tank, sw1, plates)
+        top = stress_figures(vdd, top_pulse["extremes"], tank, sw1, plates)
+        periods = run.periods(channel, fine, tail)
+        for result, count, largest in ((single, counts, worst), (top_pulse, counts_top, worst_top)):
+            count.append(len(over_limit(result["stress"])))
+            largest.append(result["stress"][0])
+        rings.append(periods["ring"])
+        droops.append(periods["droop"])
         print(f"* ch{channel} trimmed: tank {figures[1]:.3f} to {figures[0]:.3f} V, p+ forward {figures[2]:.3f} V, "
-              f"n+ forward {figures[3]:.3f} V; TAIL 3: tank up to {top[0]:.3f} V, p+ forward {top[2]:.3f} V, "
-              f"n+ forward {top[3]:.3f} V")
+              f"n+ forward {figures[3]:.3f} V, {counts[-1]} MOSFETs over {LIMIT} V, largest {worst[-1][2]:.3f} V "
+              f"({worst[-1][1]} of {worst[-1][0]}); TAIL 3: tank up to {top[0]:.3f} V, p+ forward {top[2]:.3f} V, "
+              f"{counts_top[-1]} MOSFETs over, largest {worst_top[-1][2]:.3f} V ({worst_top[-1][1]} of "
+              f"{worst_top[-1][0]}); supply droop {droops[-1] * 1e3:.1f} mV, ring {rings[-1] * 1e3:.1f} mV")
         trimmed.append(figures)
         topped.append(top)
+    forward = max(f[2] for f in trimmed)
     print(f"tank_max_v = {max(f[0] for f in trimmed):.3f}")
     print(f"tank_min_v = {min(f[1] for f in trimmed):.3f}")
-    print(f"pwell_forward_v = {max(f[2] for f in trimmed):.3f}")
+    print(f"pwell_forward_v = {forward:.3f}")
     print(f"nsub_forward_v = {max(f[3] for f in trimmed):.3f}")
+    print(f"junction_ua = {junction_current(sim, vdd, forward):.4g}")
+    print(f"stress_devices = {max(counts)}")
+    print(f"stress_worst_v = {max(item[2] for item in worst):.3f}")
     print(f"tank_max_top_v = {max(f[0] for f in topped):.3f}")
     print(f"pwell_forward_top_v = {max(f[2] for f in topped):.3f}")
+    print(f"stress_devices_top = {max(counts_top)}")
+    print(f"stress_worst_top_v = {max(item[2] for item in worst_top):.3f}")
+    print(f"supply_ring_mv = {max(rings) * 1e3:.2f}")
+    print(f"droop_mv = {max(droops) * 1e3:.2f}")
 
 
 def simulate(bench_name, corner):
@@ -145,10 +187,14 @@ def main():
              "sign-off configuration names, at the crossings below and, for the device-stress figures, at",
              "fast_hot. Each case runs the function and sleep benches and one trimmed single pulse a channel",
              "(the production trim at 1.2 V and 27 C of that process and those passives, codes held at the",
-             "case's supply and temperature). Peak tank voltages and the largest junction forward bias come",
-             "from single pulses at the trimmed codes and at TAIL 3. A p+ diffusion in an n-well at VDD (SW1",
-             "and the bank's pull-ups) is forward-biased by its voltage above VDD, an n+ diffusion in the",
-             "substrate by its voltage below 0 V. Figures outside a limit are marked MISS.", ""]
+             "case's supply and temperature), with every terminal of the macro's MOSFETs saved, at the",
+             "trimmed codes and at TAIL 3, and the three-period run at the trimmed codes for the supply's",
+             "droop and its ring after the pulse. The device figures count the MOSFETs whose largest",
+             "terminal difference exceeds the kit's 1.6 V. A p+ diffusion in an n-well at VDD (SW1 and the",
+             "bank's pull-ups) is forward-biased by its voltage above the supply source, an n+ diffusion in",
+             "the substrate by its voltage below 0 V, and junction_ua is the current that the kit's model",
+             "gives SW1's drain junction at the largest forward bias of the trimmed codes (DC, channel off).",
+             "Figures outside a limit are marked MISS; the TAIL 3 figures are records without a limit.", ""]
     misses = []
     for corner, (process, vdd, temp, passives, about) in {**CROSSINGS, **STRESS_ONLY}.items():
         lines += [f"{corner}: {about}", "-" * len(f"{corner}: {about}"), "",

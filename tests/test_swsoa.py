@@ -94,3 +94,19 @@ def test_missing_or_foreign_log_fails(tmp_path):
         handle.write("tran simulation(s) aborted\n")
     with pytest.raises(MeasurementError, match="stopped"):
         soa_excesses(tmp_path / "aborted.log")
+
+
+def test_transient_only_leaves_out_the_operating_point():
+    path = os.path.join(CASES, "swsoa_transient.log")
+    assert soa_excesses(path, transient=True) == {
+        "n.xfix.xdut.xcore.xm3.nsg13_lv_nmos": {"Vdb": pytest.approx(1.612)},
+        "n.xfix.xdut.xcore.x880.nr1": {"V(i2,c)": 0.0}}
+    whole = soa_excesses(path)
+    assert whole["n.xfix.xdut.xcore.xm3.nsg13_lv_nmos"]["Vdb"] == pytest.approx(2.29256)
+    assert set(whole) == {"n.xfix.xdut.xcore.xm0.nsg13_lv_nmos", "n.xfix.xdut.xcore.xm3.nsg13_lv_nmos",
+                          "n.xfix.xdut.xcore.x601.nr1", "n.xfix.xdut.xcore.x880.nr1"}
+
+
+def test_transient_only_fails_without_a_transient():
+    with pytest.raises(MeasurementError):
+        soa_excesses(os.path.join(CASES, "swsoa_two_devices.log"), transient=True)
