@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - minor
      - Fast and cold, and the passive corners paired against the MOS ones, are not in the corner list.
      - Crossing runs outside CI before the corners count as closed.
-     - Pending (``crossings``) until the corners are closed.
+     - ``make crossings`` (``doc/crossings.rst``), with device stress, supply ring and junction current since R29.
    * - R12
      - serious
      - With one RC ramp on the tail, stepping TAIL scales the swing but leaves the normalised envelope unchanged, so no code restores t_r = t_f.
@@ -142,8 +142,63 @@ The plan was reviewed before design work by readers who had only the specificati
      - A fixed 10 ps step in every 1 us run puts the first design's CI at 80 to 125 minutes on 2 cores.
      - The function, wake and three-period runs use truncation-error control with trtol = 1 and a 50 ps ceiling, and the trim predicts its codes from at most six single pulses a channel.
      - ``make step-check`` (``doc/step_check.rst``) for every changed run kind; ``.ci/run`` prints its CPU seconds.
+   * - R27
+     - serious
+     - The device form of the simulated extraction moves the frequency by 6%, and nothing recorded it: merged with ng the finger count, finger by finger as Magic writes it, and with W summed and ng left at 1 as the kit's KLayout LVS netlist writes a device.
+     - The merge with ng the finger count stays, because the kit's MOS wrapper asks an extractor for ng and the junction areas; the datasheet states the difference as a model-form uncertainty of the frequency. The merge also keeps fingers of different widths apart.
+     - ``make extraction-forms`` (``doc/extraction_forms.rst``); ``tests/test_merge_fingers.py`` (W/ng equal to the drawn finger width, junction areas and perimeters summed, unequal widths kept apart).
+   * - R28
+     - serious
+     - Ideal supplies at the macro's pins and no decoupling on tx_core hide about 0.1 V of bounce through the package.
+     - The fixture feeds VDD and VSS through 1 nH and 0.5 ohm a rail with the coil's centre tap inside; tx_core carries its own cap_cmim decoupling, drawn.
+     - Project row ``droop`` (pulse bench, typical); every row runs with the network in place.
+   * - R29
+     - serious
+     - Nothing ran the kit's 1.6 V terminal limits, and SW1, the pair and the off bank switches exceed them at 1.32 V.
+     - The pulse bench saves every terminal of the macro's MOSFETs on each trimmed corner pulse and counts the devices over 1.6 V; the kit's SWSOA check runs on the same pulse as a cross-check, read from the transient alone (the operating point's Newton steps name nearly every device). The tail current now tracks the channel (R34).
+     - Project row ``stress_devices`` at every corner; ``tests/test_stress.py``; ``tests/test_swsoa.py`` (a device at 1.7 V named, one at 1.5 V not, SWSOA set before the model library names nothing); ``make crossings`` at the trimmed codes and at TAIL 3.
+   * - R30
+     - serious
+     - The trimmed pulses miss the IEEE 802.15.4 HRP transmit mask on 3494.4 MHz, on the high-side skirt at +400 MHz.
+     - The pulse bench prints each trimmed pulse's margin to the mask at the nominal PCLK high time, at 0.2 ns either side and with the spectrum moved by 10 MHz each way. Shaping the pulse to meet it is later work with the 7-bit trim.
+     - Project row ``hrp_mask`` at every corner (pending while it misses); ``tests/test_mask.py`` (triangular envelopes of 590, 620 and 556 MHz at 2.53, 0.62 and 4.47 dB, a pulse 60 MHz off centre, unequal skirts in both orders, bad spectra).
+   * - R31
+     - serious
+     - The capacitance-only extraction leaves out the series resistance of TP, TN and the straps that carry tank current, about 1 ohm a side against the coil's 1.9 ohm.
+     - TP, TN and those straps are drawn wide enough that each stays under 0.2 ohm from its drawn length and width and the kit's sheet resistance.
+     - The datasheet's rail table; DRC and LVS of the widened rails in ``signoff/tx_core.toml``.
    * - R32
      - serious
      - Five wrong versions of the measurement code passed all 183 tests: the production trim with its FINE search after a TAIL move left out, the model's g_m halved, tr_tf_top taken from TAIL code 0, tail_step reduced by the smallest step instead of the largest, and the results table's distance to a limit with its sign flipped. The tank test's conductance check could not fail, because a parallel RLC has the same real admittance at every frequency.
      - Each reduction that turns runs into a figure is a pure function in ``kanrise`` with a known-answer test: the trim on synthetic dies whose frequency moves with TAIL, the model's parameters from fake block runs of known g_m, loss and capacitance, and the worst-channel and neighbour figures (``kanrise.pulse.tail_bracket``, ``tail_step``) and the results table's worst corner (``kanrise.records.worst_where``) on unequal values in both orders. The tank test adds a coil with series loss, whose conductance changes by 0.1 to 2% between sweep points.
      - Each mutant, applied to a scratch copy, fails the suite: the FINE search left out fails ``test_production_trim_searches_fine_again_after_a_tail_move`` (9 cases) and ``test_production_trim_takes_the_tank_bound``; g_m halved fails ``test_parameters_of_a_known_channel`` (5 cases); tr_tf_top from code 0 fails ``test_tail_bracket_reads_the_end_codes_and_the_worst_channel``; tail_step by the smallest step fails ``test_tail_step_is_the_largest_step_of_the_worst_channel``; the distance's sign flipped fails ``test_distance_grows_towards_and_past_each_limit`` and ``test_worst_where_picks_the_value_nearest_the_limit_in_either_order``; the resonance conductance taken at a sweep point fails ``test_resonance_with_a_frequency_dependent_loss`` (3 cases).
+   * - R33
+     - serious
+     - The calibration's offset between continuous wave and pulse is not a channel constant but moves with TAIL and process.
+     - A table over channel and TAIL taken at typical, calibration with SW1 held closed.
+     - Pending with the 7-bit calibration (``fll_calibration`` in ``signoff/pending``).
+   * - R34
+     - serious
+     - With the centre tap at VDD, a single-ended tank peak over 0.28 V takes every device on the tank past 1.6 V at 1.32 V, and one TAIL step of 1.33 to 1.46 in swing leaves no code between 200 mV at the antenna and that bound on some channels.
+     - The production trim accepts only TAIL codes between 200 mV of swing and 0.25 V of tank peak over the supply at the trim conditions. The mirror gains two channel legs switched by CB0 and CB1 in series with their A switches, so each channel's four TAIL codes span its own range (200 to 320, 240 to 360 and 320 to 440 times 10 uA) in steps of 1.1 to 1.2, and the swing step falls under 1.3.
+     - Rows ``stress_devices`` and ``tail_step``; ``tests/test_trim.py`` (codes over the tank bound, all over, both orders).
+   * - R35
+     - serious
+     - Seven 12.8 us windows a channel at the trimmed TAIL code exceed 1 uJ with a buffer and divider.
+     - Windows that grow with the bit.
+     - Pending with the 7-bit calibration.
+   * - R36
+     - serious
+     - The calibration logic routed with trim_dec would add about 2,000 MOSFETs to every transmit bench.
+     - cal_fll routed alone and kept out of the transmit benches; the build prints each bench netlist's MOSFET count.
+     - ``make counts`` (part of ``make all``) prints the counts; the calibration itself is pending.
+   * - R37
+     - minor
+     - 20 to 40 pF of decoupling is most of tx_core's area again in cap_cmim, and a MOS capacitor leaks through its gate into the sleep row.
+     - cap_cmim, with its value, dielectric and area in the datasheet.
+     - Row ``sleep`` at fast_hot with the decoupling in place.
+   * - R38
+     - serious
+     - On 3494.4 MHz the high-side -18 dB point of the mask needs a centring error under 373 - 0.64 B, which a 3-bit trim cannot give.
+     - The bench prints the margin with the spectrum moved by 10 MHz each way; a trim target below nominal on that channel and the 7-bit centring are later work.
+     - ``mask_margin_shift_db`` printed by the pulse bench at every corner; row ``hrp_mask``.

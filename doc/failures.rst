@@ -83,14 +83,24 @@ Junction forward bias on the tank (open)
 
 SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, and they follow the tank nodes, which swing about VDD. Such a junction is therefore forward-biased by the node's amplitude. In ``make crossings`` (``doc/crossings.rst``) the trimmed codes give 0.24 to 0.31 V, highest on SW1's drain on 4492.8 MHz, and the highest TAIL code gives up to 0.49 V. Only one case passes the 0.3 V set for a mend: ff with res and cap wcs, held at 1.32 V, at 0.312 V. The CI corner fast_hot gives 0.286 V. Neither a split switch nor a well tied to a switch terminal lowers the bias, because every such node still swings by the same amplitude, so a mend needs a smaller swing on the tank or no p+ diffusion on it. The case is listed in ``signoff/pending``.
 
-Swing step between TAIL codes (open)
-------------------------------------
+Swing step between TAIL codes
+-----------------------------
 
-The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typical, on 3993.6 MHz between TAIL 0 and 1, against 1.3. That step raises the tail current by 1.33 times, and because the pulses end short of their current limit, the swing grows as the current to the power 1.15 to 1.3 (the TAIL scans of the pulse bench at typical). Even a fully limited pulse would give 1.33 on that step, so the row needs both smaller code steps and a pulse nearer its limit. A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel has only 521.2 MHz of bandwidth at t_hi + 0.2 ns (CI run of ab50c6e).
+The swing ratio between the trimmed TAIL code and its neighbours was 1.46 at typical, on 3993.6 MHz between TAIL 0 and 1, against 1.3. That step raised the tail current by 1.33 times, and because the pulses end short of their current limit, the swing grows as the current to the power 1.15 to 1.3 (the TAIL scans of the pulse bench at typical). A longer PCLK high time would bring the pulse nearer its limit, but the 4492.8 MHz channel had only 521.2 MHz of bandwidth at t_hi + 0.2 ns (CI run of ab50c6e).
 
-Three attempts were run with single pulses and are not in the design. A larger kick (30 fF instead of 18 fF) moved the swing on 3494.4 MHz by under 2%. A wider pair (320 um instead of 256 um) moved the ratio on 3494.4 MHz from 1.37 to 1.35 between TAIL 1 and 2, and took t_r/t_f at the lowest code on 4492.8 MHz at ff down to 1.05, close to losing the bracket. Leg weights in a near-geometric series (1, 1.22, 1.49 and 1.71 times the base leg, a span of 1.71:1 instead of 2:1) gave 1.31 on 3993.6 MHz between TAIL 0 and 1 and 1.29 around the code the trim would pick there. That span left t_r/t_f at the top code on 3494.4 MHz at ss only 0.96, and the trim on that channel would take the top code, so the tail range would no longer cover the process with margin.
+Three attempts were run with single pulses and were not adopted. A larger kick (30 fF instead of 18 fF) moved the swing on 3494.4 MHz by under 2%. A wider pair (320 um instead of 256 um) moved the ratio on 3494.4 MHz from 1.37 to 1.35 between TAIL 1 and 2, and took t_r/t_f at the lowest code on 4492.8 MHz at ff down to 1.05, close to losing the bracket. Leg weights in a near-geometric series (1, 1.22, 1.49 and 1.71 times the base leg, a span of 1.71:1 instead of 2:1) gave 1.31 on 3993.6 MHz between TAIL 0 and 1 and 1.29 around the code the trim would pick there. That span left t_r/t_f at the top code on 3494.4 MHz at ss only 0.96.
 
-The row asks for a swing step of at most 1.3 while the plan spans the four codes over 2:1 in current, an average step of 1.26, and the swing grows faster than the current until the pulse is fully limited. The best figure is 1.46 in the design, and the row stays listed as unmet.
+The fourth attempt is in the design. Single pulses with the bias current scaled in place of the codes, at 1.2 V and 27 C for tt, ss and ff, showed that the current where t_r meets t_f differs more between the channels (about 1.6:1 from 3494.4 to 4492.8 MHz) than over the process on one channel (about 1.2:1), so four codes shared by all channels had to span 2:1. The mirror now has two channel legs, 40 units switched by CB0 and 80 by CB1, each behind a static CB switch in series with its own A switch, and TAIL legs of 40 and 80 units on a 200-unit base. Each channel's codes span its own range (200 to 320, 240 to 360 and 320 to 440 units) in steps of 1.10 to 1.20. The pulse bench at typical on the extracted core (``signoff sim`` of the pulse bench at 18f9959, before the decoupling was drawn) gave ``tail_step`` 1.257, with ``tr_tf_bottom`` 1.300 and ``tr_tf_top`` 0.931.
+
+Tank over the kit's device limits
+---------------------------------
+
+Every device with a terminal on TP or TN and its bulk on VSS sees the supply plus the tank's single-ended peak. At the codes trimmed before the tank bound, the pair's drain to bulk reached 1.612 V at fast_hot and up to 1.641 V at the 1.32 V crossings, and TAIL 3 reached 1.83 V, against the kit's 1.6 V. On 4492.8 MHz at ff even the lowest code of the old mirror (240 units) peaked 0.27 V over the supply at the trim conditions. The trim now accepts only codes whose tank peak stays under 0.25 V over the supply at 1.2 V and 27 C, which keeps the same codes about 30 mV under 1.6 V at ff, 1.32 V and 70 C, and the channel legs (previous entry) put a code inside that bound and over 200 mV of swing on every channel and process.
+
+SWSOA cross-check over the operating point
+------------------------------------------
+
+The first cross-check read every SWSOA line of a corner pulse's log and named nearly every MOSFET of the macro at typical, with values such as Vgb = 6.4 V. All of those lines came before the transient's initial solution, from the Newton steps of the operating point, and none from the pulse. The same log also holds the rppd model's own vmax warnings, which the first reader did not parse and so stopped the bench. The check is now read from the transient alone and the resistor warnings are kept as named devices (``tests/test_swsoa.py``).
 
 Fingers of unequal width in the merge
 -------------------------------------
