@@ -58,7 +58,7 @@ Every parameter is taken at the corner from short transistor runs of tx_core wit
    * - edges of a
      - the 50% times and 10 to 90% durations of A in the block pulse, the falling edge moved to the quench and widened until the model's 90 to 10% fall matches the block pulse's
 
-Small-signal runs are an AC analysis of the tank, driven by a differential current source, for each FINE code at the nominal TAIL code and each TAIL code at the nominal FINE code, with the tail on, and for each FINE code with IBIAS removed. The resonance is taken where the admittance turns from inductive to capacitive, and the capacitance follows from the coil's inductance. Between codes the growth-phase figures add the FINE and TAIL dependences (``kanrise/tank.py`` holds the fits).
+Small-signal runs are an AC analysis of the tank, driven by a differential current source, for each FINE code at the nominal TAIL code and each TAIL code at the nominal FINE code, with the tail on, and for each FINE code with IBIAS removed. The resonance is taken where the admittance turns from inductive to capacitive, and the capacitance follows from the coil's inductance. Between codes the growth-phase figures add the FINE and TAIL dependences (``kanrise.resonator.parameters``), and ``kanrise/tank.py`` holds the resonance and ring-down fits.
 
 The block pulse is one transistor pulse of tx_core driven by the modulator. The kick is fitted over 0.15 to 1.0 ns after A rises, the growth-phase capacitance from the ringing frequency over the time the pulse is above half its peak, and the decay between half and a tenth of the peak after A falls, where t_f is measured. The decay sets in after A falls by the quench delay, about 100 ps at typical and 200 ps at the slow corners, because the pair keeps its current for a while. The model's enable falls at that delay and over a spread fitted from a scan of eleven widths.
 

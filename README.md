@@ -107,13 +107,15 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 
 ## Use
 
+The machine needs, on its PATH, ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD and the project's sign-off command `signoff`, with Python 3.11 or later and its venv module. `PDK_ROOT` must name the folder that holds the IHP SG13G2 kit (`$PDK_ROOT/ihp-sg13g2`), `FLOW_HOME` the OpenROAD flow scripts' `flow` folder, and `PYTHON_EXE` a Python with KLayout's module, for the layout plot alone. The Python packages in `requirements.txt` (numpy 2 or later, scipy, pytest and matplotlib) are installed into `.venv` by the build. `.ci/run` installs the Debian packages it needs and sets `PDK_ROOT` to `/opt/pdk` where it is unset.
+
 On a clean clone, two commands do all set-up. Each builds what it needs when it is missing: the Python environment and the netlists for both, and the layout of tx_core and its extraction for the main job. The netlist of trim_dec comes from its routed design, so the netlists include a run of the OpenROAD flow (`make flow`, about a minute, described in `doc/decoder.rst`).
 
 The main job, the production trim and the pulse measurements of all three channels at the typical corner, on the extracted core:
 
     make pulse-typ
 
-It prints every row that the pulse bench judges, and exits non-zero while one of them misses, as `tail_step` does now.
+It prints every row that the pulse bench judges, and exits non-zero while one of them misses. The run leaves its decks, ngspice logs and tables in `build/signoff/kanrise.sim.pulse/spec/pulse/typ/`, with the bench's own printout in `command.log` there, and the figures in `build/signoff/kanrise.sim.pulse/spec/values.csv` and `table.md`. The bench takes about 6 minutes of one core; `signoff sim` keeps the bench's standard error in `command.log`, so the progress line of each ngspice run (`* ngspice run N: deck`) can be followed with `tail -f` on that file.
 
 The tests of the measurement and build code:
 
@@ -128,6 +130,7 @@ Longer runs that CI does not make are make targets that write their record into 
 | `make crossings` | `doc/crossings.rst`, function, sleep and trimmed pulses at the crossings, with peak tank voltages and junction forward bias |
 | `make rd-sweep` | `doc/rd_sweep.rst`, fall time against SW1's resistors (schematic) |
 | `make tail-fault-record` | `doc/tail_fault_run.txt`, the function bench with the planted tail fault |
+| `make extraction-forms` | `doc/extraction_forms.rst`, one pulse a channel at typical in three device forms of the extraction |
 | `make layout-plot` | `doc/tx_core_layout.png`, drawn with KLayout's Python module (`PYTHON_EXE`) |
 
 ## Layout
