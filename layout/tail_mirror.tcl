@@ -386,7 +386,7 @@ proc draw_tail_mirror {} {
     # decoupling bottom plate to the substrate straps
     apply $rect m1 [expr {-$edge}] 0 $edge 0.8
     foreach k {0 1 2 3} {
-        set y [expr {$base + (3 * $k + 1.5) * $pitch}]
+        set y [expr {$base + (3 * $k + 0.5) * $pitch}]
         foreach side {-1 1} {
             apply $stack [expr {$side * ($strap_in + $strap_out) / 2.0}] $y via4
         }
