@@ -15,6 +15,14 @@ gatpoly = layout.find_layer(5, 0)
 extblock = layout.layer(111, 0)
 grow = int(round(0.18 / dbu))
 
+# placements of each cell in the whole hierarchy, since a resistor cell is drawn once and placed often
+placements = {index: 0 for index in range(layout.cells())}
+for top in layout.top_cells():
+    placements[top.cell_index()] = 1
+for index in layout.each_cell_top_down():
+    for instance in layout.cell(index).each_inst():
+        placements[instance.cell_index] += placements[index] * instance.cell_inst.size()
+
 covered = 0
 if polyres is not None:
     for cell in layout.each_cell():
@@ -29,7 +37,7 @@ if polyres is not None:
             if (block - done).is_empty():
                 continue
             cell.shapes(extblock).insert(block)
-            covered += 1
+            covered += placements[cell.cell_index()]
 
 layout.write(target)
 print(f"extblock: {covered} resistor(s) covered in {target}")
