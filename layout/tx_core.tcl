@@ -1,23 +1,29 @@
 namespace eval tx_core {
     variable layout_dir [file dirname [file normalize [info script]]]
     variable ports {IBIAS A B K KB CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 TP TN OUTP OUTN VDD VSS}
+}
 
-    # block origins on the axis, mirror at the bottom, bank at the top (um)
-    variable mirror_y 0.0
-    variable core_y 74.9
-    variable bank_y 107.6
+foreach block {decap tail_mirror osc_core cap_bank} {
+    source [file join $tx_core::layout_dir $block.tcl]
+}
+
+namespace eval tx_core {
+    # block origins on the axis, decoupling at the bottom, then mirror, core and bank (um)
+    variable mirror_y [expr {[decap::height] + 3.0}]
+    variable core_y [expr {$mirror_y + 74.9}]
+    variable bank_y [expr {$mirror_y + 107.6}]
 
     variable left -46.0
     variable right 46.0
-    variable top 338.0
+    variable top [expr {$mirror_y + 338.0}]
 
     # supply straps, Metal4, VSS on the TP side and VDD on the TN side
     variable strap_in 42.2
     variable strap_out 43.8
-}
 
-foreach block {tail_mirror osc_core cap_bank} {
-    source [file join $tx_core::layout_dir $block.tcl]
+    # the legs' VSS return, Metal2 to Metal4 from the mirror's Metal1 straps to the block edges
+    variable return_in 20.7
+    variable return_out 41.5
 }
 
 proc tx_core::um {v} {
@@ -84,30 +90,78 @@ proc tx_core::draw_supplies {} {
     variable mirror_y
     variable core_y
     variable bank_y
+    variable left
+    variable right
     variable strap_in
     variable strap_out
     set a [expr {$strap_in + 0.1}]
     set b [expr {$strap_out - 0.1}]
+    set bus_bottom [expr {[decap::mim_top] + 0.8}]
+    set bus_top [decap::height]
 
-    # VSS: mirror's bottom rail, the core's substrate ring and the bank's bar
-    rect m4 -$strap_out $mirror_y -$strap_in [expr {$bank_y + 2.6}]
+    # VSS: the decoupling's bottom plates, mirror's bottom rail, the core's substrate ring and the bank's bar
+    rect m4 -$strap_out 0.4 -$strap_in [expr {$bank_y + 2.6}]
+    rect via4 -$b 1.0 -$a [expr {$bus_bottom - 0.5}]
     rect m1 -$strap_out $mirror_y -27.2 [expr {$mirror_y + 0.8}]
     stack 1 4 -$b [expr {$mirror_y + 0.05}] -$a [expr {$mirror_y + 0.75}]
     rect m1 -$strap_out [expr {$core_y - 0.4}] -36.9 [expr {$core_y + 0.4}]
     stack 1 4 -$b [expr {$core_y - 0.35}] -$a [expr {$core_y + 0.35}]
     rect m2 -$strap_out [expr {$bank_y + 1.8}] -37.05 [expr {$bank_y + 2.6}]
     stack 2 4 -$b [expr {$bank_y + 1.85}] -$a [expr {$bank_y + 2.55}]
-    pin VSS m4 -$strap_out [expr {$mirror_y + 2.0}] -$strap_in [expr {$mirror_y + 3.0}]
 
-    # VDD: mirror's top rail, SW1's well tap in the core and the bank's bar
-    rect m4 $strap_in [expr {$mirror_y + 62.2}] $strap_out [expr {$bank_y + 1.2}]
+    # VDD: the decoupling's top plates, mirror's top rail, SW1's well tap in the core and the bank's bar
+    rect m4 $strap_in 0.4 $strap_out [expr {$bank_y + 1.2}]
+    rect via4 [expr {$decap::vdd_in + 0.1}] 1.0 $b [expr {$bus_bottom - 1.0}]
     rect m1 27.2 [expr {$mirror_y + 62.45}] $strap_out [expr {$mirror_y + 63.05}]
     stack 1 4 $a [expr {$mirror_y + 62.5}] $b [expr {$mirror_y + 63.0}]
     rect m4 -3.2 [expr {$core_y + 22.7}] -2.7 [expr {$core_y + 26.1}]
     rect m4 -3.2 [expr {$core_y + 25.1}] $strap_out [expr {$core_y + 26.1}]
     rect m2 37.05 [expr {$bank_y + 0.4}] $strap_out [expr {$bank_y + 1.2}]
     stack 2 4 $a [expr {$bank_y + 0.45}] $b [expr {$bank_y + 1.15}]
-    pin VDD m4 $strap_in [expr {$mirror_y + 64.0}] $strap_out [expr {$mirror_y + 65.0}]
+
+    # one pin of each supply at either side edge of the decoupling
+    foreach {edge inner} [list $left [expr {$left + 0.8}] $right [expr {$right - 0.8}]] {
+        pin VSS m5 $edge [expr {$bus_bottom + 0.5}] $inner [expr {$bus_top - 0.5}]
+        pin VDD m6 $edge [expr {$bus_bottom - 10.0}] $inner [expr {$bus_bottom - 1.0}]
+    }
+}
+
+# The legs return their current to the decoupling's VSS bus on Metal2 to Metal4 over the mirror's
+# Metal1 straps and out to the block edges. Vias keep clear of the mirror's own stacks on those
+# straps, and on the TP side the strap crosses the IBIAS and B wires below the mirror on Metal4 alone.
+proc tx_core::draw_returns {} {
+    variable mirror_y
+    variable return_in
+    variable return_out
+    set bus_top [decap::height]
+    set foot [expr {$bus_top - 5.0}]
+    set head [expr {$mirror_y + 49.9}]
+    set spans_in_mirror {0.1 19.35 20.55 28.35 29.55 37.35 38.55 46.35 47.55 49.8}
+    foreach s {-1 1} {
+        set x1 [expr {$s * $return_in}]
+        set x2 [expr {$s * $return_out}]
+        rect m4 $x1 $foot $x2 $head
+        if {$s > 0} {
+            set spans [list $foot $head]
+        } else {
+            set spans [list $foot $bus_top $mirror_y $head]
+        }
+        foreach {y1 y2} $spans {
+            rect m2 $x1 $y1 $x2 $y2
+            rect m3 $x1 $y1 $x2 $y2
+        }
+
+        # via arrays only above the bus, whose own arrays are the decoupling's
+        foreach {y1 y2} $spans_in_mirror {
+            set low [expr {$mirror_y + $y1}]
+            if {$s > 0 && $y1 < 1.0} {
+                set low [expr {$bus_top + 0.1}]
+            }
+            stack 2 4 [expr {$s * ($return_in + 0.1)}] $low [expr {$s * ($return_out - 0.1)}] [expr {$mirror_y + $y2}]
+            rect via1 [expr {$s * 20.8}] [expr {$mirror_y + $y1}] [expr {$s * 21.5}] [expr {$mirror_y + $y2}]
+        }
+        rect via1 [expr {$s * 22.2}] [expr {$mirror_y + 0.1}] [expr {$s * 26.9}] [expr {$mirror_y + 0.7}]
+    }
 }
 
 proc tx_core::draw_signals {} {
@@ -157,22 +211,33 @@ proc tx_core::draw_signals {} {
     pin TE0 m2 $left [expr {$mirror_y + 57.55}] [expr {$left + 0.8}] [expr {$mirror_y + 57.85}]
     rect m2 27.0 [expr {$mirror_y + 57.55}] $right [expr {$mirror_y + 57.85}]
     pin TE1 m2 [expr {$right - 0.8}] [expr {$mirror_y + 57.55}] $right [expr {$mirror_y + 57.85}]
-    pin IBIAS m2 -20.1 $mirror_y -19.5 [expr {$mirror_y + 0.6}]
-    pin B m3 -2.8 $mirror_y -2.2 [expr {$mirror_y + 0.6}]
+
+    # bias and B leave below the mirror to the TP side edge
+    set yi [expr {[decap::height] + 0.7}]
+    set yb [expr {[decap::height] + 1.5}]
+    rect m2 -20.1 $yi -19.5 [expr {$mirror_y + 0.6}]
+    rect m2 $left $yi -19.5 [expr {$yi + 0.6}]
+    pin IBIAS m2 $left $yi [expr {$left + 0.8}] [expr {$yi + 0.6}]
+    rect m3 -2.8 $yb -2.2 [expr {$mirror_y + 0.6}]
+    rect m3 $left $yb -2.2 [expr {$yb + 0.6}]
+    pin B m3 $left $yb [expr {$left + 0.8}] [expr {$yb + 0.6}]
 }
 
 proc draw_tx_core {} {
+    draw_decap
     draw_tail_mirror
     draw_osc_core
     draw_cap_bank
     cellname create tx_core
     load tx_core
+    tx_core::place decap XDECAP 0.0
     tx_core::place tail_mirror XMIRROR $tx_core::mirror_y
     tx_core::place osc_core XCORE $tx_core::core_y
     tx_core::place cap_bank XBANK $tx_core::bank_y
     tx_core::draw_tail
     tx_core::draw_tank
     tx_core::draw_supplies
+    tx_core::draw_returns
     tx_core::draw_signals
     select top cell
     return tx_core
