@@ -2,7 +2,7 @@ namespace eval cap_bank {
     # capacitor sizes in um, w along x and l along y, by schematic instance
     variable size
     array set size {
-        XCF   {10.35 10.35}
+        XCF   {8.8 8.8}
         XCC0P {18.2 18.2}
         XCC0N {18.2 18.2}
         XCC1P {21.8 21.8}
@@ -63,6 +63,9 @@ namespace eval cap_bank {
 
     variable ports {TP TN CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 VDD VSS}
     variable cells {}
+
+    # top of the tank rails, set when the bank is drawn
+    variable rail_top
 }
 
 proc cap_bank::snap {value} {
@@ -290,6 +293,7 @@ proc draw_cap_bank {} {
 
     # fixed capacitor across the axis above the rails
     set rail_top [expr {$y + 3.0}]
+    set cap_bank::rail_top $rail_top
     lassign $size(XCF) w l
     lassign $room(XCF) room_w room_l
     if {$w > $room_w || $l > $room_l} {

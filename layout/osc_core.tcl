@@ -1,8 +1,8 @@
-# the pair is drawn A B / B A with all four drain buses meeting in the channel between
-# the rows, where TP crosses the axis on Metal3 and TN on Metal4
+# the pair is drawn A B / B A with its four drain buses in the channel between the rows,
+# reached from above by TP and TN, while TAIL crosses the channel on the axis
 namespace eval osc_core {
     # Geometry of the pair (um).
-    variable g 1.0          ;# half the gap between the left and right instances
+    variable g 3.0          ;# half the gap between the left and right instances, where TAIL crosses
     variable half 16.47     ;# half the width of a 64-finger instance
     variable pitch 0.51     ;# finger pitch of the generator at l = 0.13 um
     variable cell_dy 0.095  ;# the device cell's origin above its active area's centre
@@ -11,8 +11,22 @@ namespace eval osc_core {
     variable ychain 11.0    ;# centre of the quench chain
     variable top 22.7       ;# top edge
     variable bottom -7.6    ;# bottom edge
-    variable edge 37.1      ;# half the width of the cell
+    variable ring 2.66      ;# instances' outer edge to the substrate ring
+    variable edge [expr {$g + 2 * $half + $ring + 0.5}]   ;# half the width of the cell
     variable ports {TP TN TAIL A K KB OUTP OUTN VDD VSS}
+
+    # drain and source buses of the rows, and the reach of the drain aprons into the rows
+    variable u1 [expr {$yt - 2.9}]
+    variable u2 [expr {$yt - 1.7}]
+    variable l1 [expr {$yb + 1.7}]
+    variable l2 [expr {$yb + 2.9}]
+    variable apron 4.5
+    variable source_in 4.75
+    variable source_out 5.85
+
+    # TopMetal1 pieces over the drain aprons, kept 1.64 um apart across the channel
+    variable piece_in 0.82
+    variable piece_out 6.9
 }
 
 # A micron value on Magic's 5 nm grid.
@@ -144,25 +158,15 @@ proc osc_core::draw_pair {} {
     pair_instance $ng XM2A $xc $yt -1
     pair_instance $ng XM2B [expr {-$xc}] $yb 1
     pair_instance $ng XM1B $xc $yb 1
-    # The source buses run on across the axis, and a Metal2 strap on the axis joins
-    # them and leaves at the bottom edge as TAIL.
+    # The source buses run on across the axis, and a strap on the axis joins them and
+    # leaves at the bottom edge as TAIL.
     source_bus -$g [expr {$yt + 1.15}] $g [expr {$yt + 2.35}] -1
     source_bus -$g [expr {$yb - 1.15}] $g [expr {$yb - 2.35}] 1
-    variable bottom
-    rect m2 -0.6 $bottom 0.6 [expr {$yt + 2.35}]
-
-    # The X in the channel: TL's drain bus (TP) to BR's on Metal3, TR's (TN) to BL's on
-    # Metal4, both through the same Z on the axis.
-    set u1 [expr {$yt - 2.9}]; set u2 [expr {$yt - 1.7}]
-    set l1 [expr {$yb + 1.7}]; set l2 [expr {$yb + 2.9}]
-    rect m3 -$g $u1 0.4 $u2
-    rect m3 -0.4 $l1 0.4 $u2
-    rect m3 -0.4 $l1 $g $l2
-    rect m4 -0.4 $u1 [expr {$g + 2.1}] $u2
-    rect m4 -0.4 $l1 0.4 $u2
-    rect m4 [expr {-$g - 2.1}] $l1 0.4 $l2
-    rect via3 [expr {$g + 0.1}] [expr {$u1 + 0.1}] [expr {$g + 2.0}] [expr {$u2 - 0.1}]
-    rect via3 [expr {-$g - 2.0}] [expr {$l1 + 0.1}] [expr {-$g - 0.1}] [expr {$l2 - 0.1}]
+    draw_tail_strap
+    variable u1
+    variable u2
+    variable l1
+    variable l2
 
     # Gate straps at the outer ends, Metal3. Left: the inner one (cin) is TN, joining
     # BL's drain bus to TL's gates; the outer one (cout) is TP, joining TL's drain bus
@@ -198,7 +202,10 @@ proc osc_core::draw_pair {} {
 
 # The substrate ring around the pair: VSS.
 proc osc_core::draw_ring {} {
-    set x1 36.6; set x2 37.1; set y1 6.5; set y2 7.0
+    variable g
+    variable half
+    variable ring
+    set x1 [expr {$g + 2 * $half + $ring}]; set x2 [expr {$x1 + 0.5}]; set y1 6.5; set y2 7.0
     foreach {a b c d} [list -$x2 -$y2 $x2 -$y1  -$x2 $y1 $x2 $y2 \
                            -$x2 -$y2 -$x1 $y2   $x1 -$y2 $x2 $y2] {
         rect psd $a $b $c $d
@@ -213,18 +220,106 @@ proc osc_core::draw_ring {} {
     pin VSS m1 [expr {-$x2 + 0.25}] 0
 }
 
-# TP and TN: TopMetal1 wires from the channel, where they land on TL's and TR's drain
-# buses, to the top edge.
+# TP and TN: TopMetal1 wires from the drain pieces to the top edge.
 proc osc_core::draw_tank_wires {} {
-    variable yt
     variable top
-    set u1 [expr {$yt - 2.9}]; set u2 [expr {$yt - 1.7}]
-    sym m6 -8.0 [expr {$u1 - 0.6}] -4.0 $top
-    foreach s {-1 1} {
-        stack3to6 [expr {$s * 7.5}] [expr {$u1 + 0.1}] [expr {$s * 4.5}] [expr {$u2 - 0.1}]
-    }
+    variable piece_in
+    sym m6 -8.0 $piece_in -4.0 $top
     pin TP m6 -6.0 [expr {$top - 0.5}]
     pin TN m6 6.0 [expr {$top - 0.5}]
+}
+
+# tail strap
+proc osc_core::draw_tail_strap {} {
+    variable g
+    variable bottom
+    variable source_in
+    variable source_out
+    set w [expr {$g - 0.5}]
+
+    # Metal1 to Metal4 across the channel, stitched clear of the source buses' own vias
+    foreach layer {m1 m2 m3 m4} {
+        rect $layer -$w -$source_out $w $source_out
+    }
+    foreach layer {via1 via2} {
+        rect $layer [expr {0.1 - $w}] [expr {0.45 - $source_in}] [expr {$w - 0.1}] [expr {$source_in - 0.45}]
+    }
+    rect via3 [expr {0.1 - $w}] [expr {0.1 - $source_out}] [expr {$w - 0.1}] [expr {$source_out - 0.1}]
+
+    # entry from the bottom edge
+    rect m2 -4.0 $bottom 4.0 -$source_out
+    rect m3 -4.0 $bottom 4.0 -$source_out
+    rect via2 -3.9 [expr {$bottom + 0.1}] 3.9 [expr {0.35 - $source_out - 0.7}]
+}
+
+# One drain apron: Metal3 to Metal5 over a row's drain bus and the drain half of its fingers,
+# with Via2 on every drain finger and Via3 and Via4 arrays. dir is -1 for the top row.
+proc osc_core::drain_apron {centre dir} {
+    variable half
+    variable pitch
+    variable apron
+    variable u1
+    variable l2
+    set x1 [expr {$centre - $half}]
+    set x2 [expr {$centre + $half}]
+    if {$dir < 0} {
+        set y1 $u1; set y2 $apron
+    } else {
+        set y1 -$apron; set y2 $l2
+    }
+    foreach layer {m3 m4 m5} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach layer {via3 via4} {
+        rect $layer [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    for {set k 1} {$k < 64} {incr k 2} {
+        set x [expr {$centre + ($k - 32) * $pitch}]
+        rect via2 [expr {$x - 0.1}] [expr {-$dir * 1.95}] [expr {$x + 0.1}] [expr {-$dir * ($apron - 0.1)}]
+    }
+}
+
+# TP and TN over the pair. TopMetal1 pieces on the four drain aprons through TopVia1: TP joins
+# TL and BR through a jog on the axis, TN joins TR and BL through a TopMetal2 bridge over it.
+proc osc_core::draw_drains {} {
+    variable g
+    variable half
+    variable top
+    variable apron
+    variable piece_in
+    variable piece_out
+    set xc [expr {$g + $half}]
+    set xo [expr {$g + 2 * $half}]
+    set reach [expr {$xo + 0.46}]
+    set gap [expr {$piece_in + 1.64}]
+
+    foreach {centre dir} [list [expr {-$xc}] -1 $xc -1 [expr {-$xc}] 1 $xc 1] {
+        drain_apron $centre $dir
+    }
+
+    # TopMetal1: TP's Z and TN's two pieces
+    rect m6 -$reach $piece_in $piece_in $piece_out
+    rect m6 -$piece_in -$piece_out $piece_in $piece_out
+    rect m6 -$piece_in -$piece_out $reach -$piece_in
+    rect m6 $gap $piece_in $reach $piece_out
+    rect m6 -$reach -$piece_out -$gap -$piece_in
+    foreach s {-1 1} {
+        foreach row {-1 1} {
+            rect via5 [expr {$s * $g}] [expr {$row * ($piece_in + 0.32)}] [expr {$s * $xo}] [expr {$row * $apron}]
+        }
+    }
+
+    # TopMetal2: TN's bridge, and both rails from the top edge down to the pieces
+    rect m7 -$reach -$piece_out -$gap -1.0
+    rect m7 -5.0 -3.0 5.0 1.0
+    rect m7 $gap 1.0 $reach $piece_out
+    foreach s {-1 1} {
+        rect m7 [expr {$s * 7.0}] 1.0 [expr {$s * $reach}] $top
+        rect m7 [expr {$s * 4.0}] 3.0 [expr {$s * 7.0}] $top
+        rect via6 [expr {$s * 9.0}] 1.0 [expr {$s * $reach}] $piece_out
+        rect via6 [expr {$s * 4.0}] 3.0 [expr {$s * 8.0}] $top
+    }
+    rect via6 -$reach -$piece_out -$gap -1.0
 }
 
 # The quench chain on the axis: TP - XR1 - XSW1 - XR2 - TN.
@@ -310,6 +405,7 @@ proc draw_osc_core {} {
     load osc_core
     osc_core::draw_pair
     osc_core::draw_ring
+    osc_core::draw_drains
     osc_core::draw_tank_wires
     osc_core::draw_chain
     osc_core::draw_caps

@@ -62,7 +62,7 @@ proc tx_core::draw_tail {} {
     variable mirror_y
     variable core_y
     set y0 [expr {$mirror_y + 62.3}]
-    set y1 [expr {$core_y - 10.1}]
+    set y1 [expr {$mirror_y + 57.6}]
     set y2 [expr {$core_y - 8.1}]
     rect m3 -4.0 $y0 4.0 $y2
     rect m2 -4.0 $y1 4.0 $y2
@@ -70,20 +70,39 @@ proc tx_core::draw_tail {} {
     rect m2 -0.6 $y2 0.6 [expr {$core_y - 7.1}]
 }
 
+# TAIL: Metal3 and Metal4 over the mirror's tail bus on the mirror's side of the Via2 array that
+# joins it to the core, Metal2 on the core's side. Nothing else may join them, so that the
+# planted tail fault, which removes that array, leaves the two apart.
+proc tx_core::draw_tail_plates {} {
+    variable mirror_y
+    variable core_y
+    set y1 [expr {$mirror_y + 56.65}]
+    set y2 [expr {$mirror_y + 63.3}]
+    rect m3 -13.6 $y1 13.6 $y2
+    rect m4 -13.6 $y1 13.6 $y2
+    rect via3 -13.5 [expr {$y1 + 0.1}] 13.5 [expr {$y2 - 0.1}]
+    rect m2 -4.0 [expr {$core_y - 8.2}] 4.0 [expr {$core_y - 7.5}]
+}
+
+# TP and TN: TopMetal2 rails from the coil ports down to the core, where they meet the core's own,
+# stitched by TopVia2 to the TopMetal1 rails of the bank and the jogs between bank and core. A rail
+# stays under the 30 um that TopMetal2 may have without slits.
 proc tx_core::draw_tank {} {
     variable core_y
     variable bank_y
     variable top
+    set reach 33.9
     foreach s {-1 1} {
         # TopMetal1 jog from the core's wire (4 to 8 um off the axis) to the bank's rail (8 to 12)
         rect m6 [expr {$s * 4.0}] [expr {$core_y + 22.1}] [expr {$s * 12.0}] [expr {$bank_y + 1.0}]
 
-        # TopMetal2 to the coil port at the top edge, on the rail's last 22 um
-        rect m7 [expr {$s * 8.0}] [expr {$bank_y + 192.4}] [expr {$s * 12.0}] $top
-        stack 6 7 [expr {$s * 8.4}] [expr {$bank_y + 192.8}] [expr {$s * 11.6}] [expr {$bank_y + 214.4}]
+        rect m7 [expr {$s * 4.0}] [expr {$core_y + 20.0}] [expr {$s * $reach}] $top
+        rect via6 [expr {$s * 4.0}] [expr {$core_y + 23.8}] [expr {$s * 12.0}] [expr {$bank_y + 1.0}]
+        rect via6 [expr {$s * 8.0}] [expr {$bank_y + 2.1}] [expr {$s * 11.0}] \
+            [expr {$bank_y + $cap_bank::rail_top - 3.0}]
     }
-    pin TP m7 -12.0 [expr {$top - 1.0}] -8.0 $top
-    pin TN m7 8.0 [expr {$top - 1.0}] 12.0 $top
+    pin TP m7 -$reach [expr {$top - 1.0}] -4.0 $top
+    pin TN m7 4.0 [expr {$top - 1.0}] $reach $top
 }
 
 proc tx_core::draw_supplies {} {
@@ -104,7 +123,7 @@ proc tx_core::draw_supplies {} {
     rect via4 -$b 1.0 -$a [expr {$bus_bottom - 0.5}]
     rect m1 -$strap_out $mirror_y -27.2 [expr {$mirror_y + 0.8}]
     stack 1 4 -$b [expr {$mirror_y + 0.05}] -$a [expr {$mirror_y + 0.75}]
-    rect m1 -$strap_out [expr {$core_y - 0.4}] -36.9 [expr {$core_y + 0.4}]
+    rect m1 -$strap_out [expr {$core_y - 0.4}] [expr {0.2 - $osc_core::edge}] [expr {$core_y + 0.4}]
     stack 1 4 -$b [expr {$core_y - 0.35}] -$a [expr {$core_y + 0.35}]
     rect m2 -$strap_out [expr {$bank_y + 1.8}] -37.05 [expr {$bank_y + 2.6}]
     stack 2 4 -$b [expr {$bank_y + 1.85}] -$a [expr {$bank_y + 2.55}]
@@ -194,7 +213,7 @@ proc tx_core::draw_signals {} {
 
     # antenna outputs, Metal5 from the core's sides
     foreach {s name edge} [list -1 OUTP $left 1 OUTN $right] {
-        rect m5 $edge [expr {$core_y + 14.1}] [expr {$s * 37.1}] [expr {$core_y + 16.1}]
+        rect m5 $edge [expr {$core_y + 14.1}] [expr {$s * $osc_core::edge}] [expr {$core_y + 16.1}]
         pin $name m5 $edge [expr {$core_y + 14.1}] [expr {$edge - $s * 0.8}] [expr {$core_y + 16.1}]
     }
 
@@ -235,6 +254,7 @@ proc draw_tx_core {} {
     tx_core::place osc_core XCORE $tx_core::core_y
     tx_core::place cap_bank XBANK $tx_core::bank_y
     tx_core::draw_tail
+    tx_core::draw_tail_plates
     tx_core::draw_tank
     tx_core::draw_supplies
     tx_core::draw_returns

@@ -301,8 +301,8 @@ C {devices/iopin.sym} -500 520 0 0 {name=p14 lab=VDD}
 C {devices/iopin.sym} -500 560 0 0 {name=p15 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CF
 model=cap_cmim
-w=10.35u
-l=10.35u
+w=8.8u
+l=8.8u
 m=1
 spiceprefix=X
 }
