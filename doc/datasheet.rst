@@ -183,6 +183,234 @@ Layout
 
 tx_core, 92 um by 338 um, is drawn in Magic Tcl with the kit's device generators and explicit wires (``layout/``). The floorplan is symmetric about the TP/TN axis, with the pair in common centroid at the centre of the core, SW1 on the axis and the bank in two mirrored halves. ``signoff/tx_core.toml`` finds no DRC error and an LVS match, and the core starts within 1.64 ns at its slowest corner on its own.
 
+Supply decoupling
+-----------------
+
+tx_core carries 24.06 pF between VDD and VSS in ten cap_cmim units of 40 um by 40 um (the kit's MIM dielectric, 1.5 fF/um2 and 40 aF/um of perimeter at typical), 16,000 um2 of MIM in a block of 92 um by 216.1 um below the mirror, which makes tx_core 92 um by 557.1 um. The top plates form one TopMetal1 plane on VDD and the bottom plates one Metal5 plane on VSS, and a VSS bus of Metal2 to Metal5 runs along the block's top edge, where the legs' VSS straps land. Each supply has a pin at both side edges of the block. The decoupling sits at the far end of the macro from the coil ports, and none of its plates runs under or beside TP and TN.
+
+A MOS capacitor would need about an eighth of the area, but in operating-point and AC runs of a 10 um by 10 um device the kit's sg13_lv_nmos model draws 3.4 nA of gate current for each um2 of gate at ff, 1.32 V and 70 C and has about 12.7 fF/um2 at typical, so 24 pF of it would add about 6 uA to the sleep current. The sleep bench (``signoff sim`` at fast_hot) gives 0.338 uA with the decoupling in place, the same as without it.
+
+The droop is the fall of the macro's own supply, v(xfix.vddm) - v(xfix.vssm), below 1.2 V from the rise of PCLK until 0.5 ns after its fall, and the ring is its highest excursion above 1.2 V after that. Both come from one single pulse a channel at typical on the merged extraction, through the fixture's 1 nH and 0.5 ohm a rail, at 2 ps for 20 ns, in a ``signoff sim`` run of a derived configuration under ``build/`` that is not part of the project. The deepest point falls 0.6 ns after PCLK rises, as the tail turns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - Codes (FINE, TAIL)
+     - Droop
+     - Ring after the pulse
+     - Droop without decoupling
+   * - 3494.4 MHz
+     - 3, 2
+     - 29.7 mV
+     - 20.2 mV
+     - 69.5 mV
+   * - 3993.6 MHz
+     - 3, 1
+     - 25.6 mV
+     - 16.9 mV
+     - 75.1 mV
+   * - 4492.8 MHz
+     - 3, 1
+     - 26.1 mV
+     - 17.7 mV
+     - 80.8 mV
+
+The last column is the same run on the layout before the decoupling was drawn.
+
+Tank rails and straps
+---------------------
+
+The extraction is capacitance only, so the series resistance of the wiring that carries tank current is bounded from the drawing instead. Each rail and strap below stays under 0.2 ohm from its drawn length and width and the kit's typical sheet resistance: 11 mohm/sq for TopMetal2, 18 for TopMetal1, 88 for Metal2 to Metal5 and 110 for Metal1, from the CONDUCTOR entries of the kit's interconnect technology file, which its Magic extraction rules repeat. Layers that run together with via stitching count as one sheet (44 mohm/sq for two of Metal2 to Metal5, 29.3 for three, 22 for four, 23.2 for Metal1 to Metal4). The via arrays in series are listed apart, at the same file's resistance per cut: 1.1 ohm for TopVia2, 2.2 ohm for TopVia1 and 9 ohm for Via1 to Via4.
+
+TP and TN run from the coil ports at the top edge to the core on TopMetal2 rails 29.9 um wide, under the 30 um that TopMetal2 may have without slits, stitched by TopVia2 to the bank's TopMetal1 rails. In the core each of the pair's four drain buses carries an apron of Metal3 to Metal5 over the drain half of its row, with Via2 on every drain finger, and a TopMetal1 piece over it. TP joins its two pieces (top left and bottom right) by a TopMetal1 jog on the axis and TN its two by a TopMetal2 bridge over that jog. The arithmetic runs from the coil port to the piece of each drain bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Segment
+     - Layer
+     - Length (um)
+     - Width (um)
+     - Squares
+     - Sheet (mohm/sq)
+     - Resistance (mohm)
+   * - TP, TN
+     - coil port to the core's top edge
+     - TopMetal2
+     - 240.4
+     - 29.9
+     - 240.4 / 29.9 = 8.04
+     - 11
+     - 88.4
+   * - TP, TN
+     - core's top edge to the centre of the TopVia2 landing
+     - TopMetal2
+     - 18.75
+     - 32.4
+     - 18.75 / 32.4 = 0.58
+     - 11
+     - 6.4
+   * - TP to the bottom right bus
+     - jog on the axis
+     - TopMetal1
+     - 1.64
+     - 1.64
+     - 1.00
+     - 18
+     - 18.0
+   * - TN to the bottom left bus
+     - bridge across the axis
+     - TopMetal2
+     - 4.92
+     - 4.0
+     - 4.92 / 4.0 = 1.23
+     - 11
+     - 13.5
+
+TP and TN come to 94.8 mohm at the top row's buses, and to 112.8 mohm (TP) and 108.3 mohm (TN) at the bottom row's. The bank's TopMetal1 rails, 4 um wide and in parallel with the TopMetal2 over 214.9 um, are left out of the sum.
+
+.. list-table:: Via arrays from the rails to each drain bus
+   :header-rows: 1
+
+   * - Via
+     - Cuts
+     - Resistance (mohm)
+   * - TopVia2, rail to the TopMetal1 piece and wire
+     - 62 (TN's bridge to its bottom left piece: 51)
+     - 1.1 / 62 = 17.7 (21.6)
+   * - TopVia1, piece to apron
+     - 156
+     - 2.2 / 156 = 14.1
+   * - Via4
+     - 544
+     - 9 / 544 = 16.5
+   * - Via3
+     - 544
+     - 9 / 544 = 16.5
+   * - Via2, apron to the drain bus and fingers
+     - 432
+     - 9 / 432 = 20.8
+
+The vias add 85.6 mohm (89.5 mohm to TN's bottom left bus), so the worst rail with its vias is 198.4 mohm, TP to the bottom right bus.
+
+The tail strap runs from the mirror's SW2 tail bus through the Via2 array that joins it to the core (the array that the planted tail fault removes) and across the channel between the pair's left and right halves, widened to 6 um for it, to both source buses. The far end is the top row's source bus and the farthest switch is SW2 of the 160-unit leg, 6.2 um from the riser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Layers
+     - Length (um)
+     - Width (um)
+     - Squares
+     - Sheet (mohm/sq)
+     - Resistance (mohm)
+   * - tail bus, farthest switch to the riser
+     - Metal3, Metal4
+     - 6.2
+     - 6.65
+     - 0.93
+     - 44
+     - 41.0
+   * - riser to the mirror's top edge
+     - Metal2 to Metal4
+     - 6.05
+     - 8.0
+     - 0.76
+     - 29.3
+     - 22.2
+   * - gap to the core
+     - Metal2, Metal3
+     - 3.5
+     - 8.0
+     - 0.44
+     - 44
+     - 19.3
+   * - gap to the core, last 0.5 um
+     - Metal2
+     - 0.5
+     - 8.0
+     - 0.06
+     - 88
+     - 5.5
+   * - core's bottom edge to the bottom source bus
+     - Metal2, Metal3
+     - 1.75
+     - 8.0
+     - 0.22
+     - 44
+     - 9.6
+   * - channel, bottom to top source bus
+     - Metal1 to Metal4
+     - 10.6
+     - 5.0
+     - 2.12
+     - 23.2
+     - 49.2
+
+That is 146.8 mohm to the top row's sources and 97.6 mohm to the bottom row's. The joining Via2 array (304 cuts) adds 29.6 mohm, 176.4 mohm in all to the top row.
+
+The legs return their current through the mirror's Metal1 straps, which carry Metal2 to Metal4 straps 20.8 um wide (Via1 stitched, 224 cuts a side), down to the decoupling's VSS bus and along it to the VSS pin at each side edge. The twelve tap rows feed each strap evenly over 33.5 um that start 14.15 um above the mirror's bottom edge, which counts as 14.15 + 33.5 / 3 = 25.3 um. On the TP side the strap crosses the IBIAS and B wires below the mirror on Metal4 alone, and on the TN side the bus is Metal5 alone for its last 4.4 um, past the VDD strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Layers
+     - Length (um)
+     - Width (um)
+     - Squares
+     - Sheet (mohm/sq)
+     - Resistance (mohm)
+   * - strap, tap rows to the mirror's bottom edge
+     - Metal2 to Metal4
+     - 25.3
+     - 20.8
+     - 1.22
+     - 29.3
+     - 35.7
+   * - gap below the mirror, TP side
+     - Metal4
+     - 3.0
+     - 20.8
+     - 0.14
+     - 88
+     - 12.7
+   * - gap below the mirror, TN side
+     - Metal2 to Metal4
+     - 3.0
+     - 20.8
+     - 0.14
+     - 29.3
+     - 4.2
+   * - bus to the VSS pin, TP side
+     - Metal2 to Metal5
+     - 14.9
+     - 10.2
+     - 1.46
+     - 22
+     - 32.1
+   * - bus to the VSS strap clearance, TN side
+     - Metal2 to Metal5
+     - 10.5
+     - 10.2
+     - 1.03
+     - 22
+     - 22.6
+   * - bus to the VSS pin, TN side
+     - Metal5
+     - 4.4
+     - 10.2
+     - 0.43
+     - 88
+     - 38.0
+
+That is 80.5 mohm on the TP side and 100.5 mohm on the TN side, and the Via1 stitching adds at most 9 / 224 = 40.2 mohm. The coil's centre tap is on the macro's VDD pins, as in the bench fixture, so the tank current passes no VDD wiring inside the macro.
+
+Left out, because they belong to the devices and to the mirror's own drawing: the pair's drain and source buses (Metal2 and Metal3, 1.2 um by 33 um, into which the aprons and the tail strap land), the mirror's tap rows (Metal1 0.5 um wide, about 1.65 ohm a half row, 69 to 138 mohm over the 24 to 12 half rows that TAIL 3 to TAIL 0 switch on), and the one Via2 on each source finger of the SW2 switches (10, 4 and 7 cuts, 0.9, 2.25 and 1.29 ohm in series with the base leg and the 80 and 160-unit legs).
+
 Verification
 ------------
 

@@ -91,3 +91,18 @@ The swing ratio between the trimmed TAIL code and its neighbours is 1.46 at typi
 Three attempts were run with single pulses and are not in the design. A larger kick (30 fF instead of 18 fF) moved the swing on 3494.4 MHz by under 2%. A wider pair (320 um instead of 256 um) moved the ratio on 3494.4 MHz from 1.37 to 1.35 between TAIL 1 and 2, and took t_r/t_f at the lowest code on 4492.8 MHz at ff down to 1.05, close to losing the bracket. Leg weights in a near-geometric series (1, 1.22, 1.49 and 1.71 times the base leg, a span of 1.71:1 instead of 2:1) gave 1.31 on 3993.6 MHz between TAIL 0 and 1 and 1.29 around the code the trim would pick there. That span left t_r/t_f at the top code on 3494.4 MHz at ss only 0.96, and the trim on that channel would take the top code, so the tail range would no longer cover the process with margin.
 
 The row asks for a swing step of at most 1.3 while the plan spans the four codes over 2:1 in current, an average step of 1.26, and the swing grows faster than the current until the pulse is fully limited. The best figure is 1.46 in the design, and the row stays listed as unmet.
+
+Channels moved by the tank rails
+--------------------------------
+
+The first pulse-bench run after TP and TN were widened (``signoff sim`` of the pulse bench at typ, fixed capacitor still 10.35 um square) trimmed FINE 2, 1 and 1 with residuals of -12.1, +9.1 and -7.6 MHz, where all three channels had trimmed to FINE 3, so the ideal codes had fallen by 1.5, 2.0 and 2.6 codes. The TopMetal2 rails over the bank, the drain aprons over the pair's rows and the TopMetal1 pieces added about 100 fF to each side of the tank. Against the extraction before the change, each tank node gained 28 fF to VSS and 19 fF to the tail node, and TP gained 18 fF to TN. The fixed capacitor went from 10.35 um to 8.7 um and then to 8.8 um square, from the ideal codes of those runs, and every channel trims to FINE 3 again at typical (+10.1, +11.5 and +23.3 MHz).
+
+TopMetal2 rails without slits
+-----------------------------
+
+The first TopMetal2 rails over the bank were 32.4 um wide and failed Slt.c.TM2, which allows 30 um of TopMetal2 without slits. They are now 29.9 um wide.
+
+First drawing of the decoupling against DRC
+-------------------------------------------
+
+The first decoupling block and its straps failed V4.a, V4.b and V4.b1 where the VSS strap's Via4 array at the top level overlapped the block's own array on its bus, M2.f to M5.f where straps wider than 5 um stood 0.21 to 0.5 um from the mirror's bias spine, the B wire, the VDD strap and the VDD column, and TV1.d at the foot of the VDD column. Via arrays at the top level now stop short of the block's bus, wide shapes keep 0.6 um from their neighbours, and the TopVia1 array starts 0.5 um inside the TopMetal1 plane.
