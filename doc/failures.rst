@@ -116,3 +116,20 @@ Supply droop through the package network (open)
 -----------------------------------------------
 
 With the macro fed through 1 nH and 0.5 ohm a rail and no decoupling of its own, the three-period runs of the pulse bench at typical give 76.7, 82.8 and 88.8 mV of droop between the macro's VDD and VSS on the three channels at the trimmed codes, and up to 76.2 mV of rise above the supply after a pulse, against the 50 mV budgeted for a pulse. The deepest point lies about 0.3 ns after PCLK rises at the pin, at the start of the pulse, where the current steps through 2 nH of loop. The mend is the macro's own decoupling between VDD and VSS in tx_core.
+
+The row asks for a swing step of at most 1.3 while the plan spans the four codes over 2:1 in current, an average step of 1.26, and the swing grows faster than the current until the pulse is fully limited. The best figure is 1.46 in the design, and the row stays listed as unmet.
+
+Channels moved by the tank rails
+--------------------------------
+
+The first pulse-bench run after TP and TN were widened (``signoff sim`` of the pulse bench at typ, fixed capacitor still 10.35 um square) trimmed FINE 2, 1 and 1 with residuals of -12.1, +9.1 and -7.6 MHz, where all three channels had trimmed to FINE 3, so the ideal codes had fallen by 1.5, 2.0 and 2.6 codes. The TopMetal2 rails over the bank, the drain aprons over the pair's rows and the TopMetal1 pieces added about 100 fF to each side of the tank. Against the extraction before the change, each tank node gained 28 fF to VSS and 19 fF to the tail node, and TP gained 18 fF to TN. The fixed capacitor went from 10.35 um to 8.7 um and then to 8.8 um square, from the ideal codes of those runs, and every channel trims to FINE 3 again at typical (+10.1, +11.5 and +23.3 MHz).
+
+TopMetal2 rails without slits
+-----------------------------
+
+The first TopMetal2 rails over the bank were 32.4 um wide and failed Slt.c.TM2, which allows 30 um of TopMetal2 without slits. They are now 29.9 um wide.
+
+First drawing of the decoupling against DRC
+-------------------------------------------
+
+The first decoupling block and its straps failed V4.a, V4.b and V4.b1 where the VSS strap's Via4 array at the top level overlapped the block's own array on its bus, M2.f to M5.f where straps wider than 5 um stood 0.21 to 0.5 um from the mirror's bias spine, the B wire, the VDD strap and the VDD column, and TV1.d at the foot of the VDD column. Via arrays at the top level now stop short of the block's bus, wide shapes keep 0.6 um from their neighbours, and the TopVia1 array starts 0.5 um inside the TopMetal1 plane.
