@@ -73,14 +73,24 @@ proc tx_core::draw_tail {} {
 # TAIL: Metal3 and Metal4 over the mirror's tail bus on the mirror's side of the Via2 array that
 # joins it to the core, Metal2 on the core's side. Nothing else may join them, so that the
 # planted tail fault, which removes that array, leaves the two apart.
+# The mirror's channel switches and their CB lines sit between the tail bus and the top edge, so
+# the plates cover the tail bus, the riser on the axis and the band above the channel switches;
+# Metal4 on the riser breaks where the CB0 line crosses the axis.
 proc tx_core::draw_tail_plates {} {
     variable mirror_y
     variable core_y
-    set y1 [expr {$mirror_y + 56.65}]
-    set y2 [expr {$mirror_y + 63.3}]
-    rect m3 -13.6 $y1 13.6 $y2
-    rect m4 -13.6 $y1 13.6 $y2
-    rect via3 -13.5 [expr {$y1 + 0.1}] 13.5 [expr {$y2 - 0.1}]
+    set bus [expr {$mirror_y + 56.65}]
+    set top [expr {$mirror_y + 63.3}]
+    foreach {x1 y1 x2 y2} [list -13.6 $bus 13.6 [expr {$bus + 1.2}] -13.6 [expr {$mirror_y + 61.65}] 13.6 $top] {
+        rect m3 $x1 $y1 $x2 $y2
+        rect m4 $x1 $y1 $x2 $y2
+        rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    rect m3 -4.0 $bus 4.0 $top
+    foreach {y1 y2} [list $bus [expr {$mirror_y + 60.6}] [expr {$mirror_y + 61.7}] $top] {
+        rect m4 -4.0 $y1 4.0 $y2
+        rect via3 -3.9 [expr {$y1 + 0.1}] 3.9 [expr {$y2 - 0.1}]
+    }
     rect m2 -4.0 [expr {$core_y - 8.2}] 4.0 [expr {$core_y - 7.5}]
 }
 
