@@ -295,7 +295,7 @@ TP and TN come to 94.8 mohm at the top row's buses, and to 112.8 mohm (TP) and 1
 
 The vias add 85.6 mohm (89.5 mohm to TN's bottom left bus), so the worst rail with its vias is 198.4 mohm, TP to the bottom right bus.
 
-The tail strap runs from the mirror's SW2 tail bus through the Via2 array that joins it to the core (the array that the planted tail fault removes) and across the channel between the pair's left and right halves, widened to 6 um for it, to both source buses. The far end is the top row's source bus and the farthest switch is SW2 of the 160-unit leg, 6.2 um from the riser.
+The tail strap runs from the riser on the axis above the mirror's SW2 tail bus through the Via2 array that joins it to the core (the array that the planted tail fault removes) and across the channel between the pair's left and right halves, widened to 6 um for it, to both source buses. The base leg's switch sits under the riser, and each other leg reaches the riser through its own stretch of the tail bus or, for the channel legs, through its CB switch and the Metal3 and Metal4 band above it. The far end is the top row's source bus. Metal4 on the riser breaks for 1.1 um where the CB0 line crosses the axis.
 
 .. list-table::
    :header-rows: 1
@@ -307,20 +307,20 @@ The tail strap runs from the mirror's SW2 tail bus through the Via2 array that j
      - Squares
      - Sheet (mohm/sq)
      - Resistance (mohm)
-   * - tail bus, farthest switch to the riser
-     - Metal3, Metal4
-     - 6.2
-     - 6.65
-     - 0.93
-     - 44
-     - 41.0
    * - riser to the mirror's top edge
      - Metal2 to Metal4
-     - 6.05
+     - 4.95
      - 8.0
-     - 0.76
+     - 0.62
      - 29.3
-     - 22.2
+     - 18.1
+   * - riser where the CB0 line crosses
+     - Metal2, Metal3
+     - 1.1
+     - 8.0
+     - 0.14
+     - 44
+     - 6.1
    * - gap to the core
      - Metal2, Metal3
      - 3.5
@@ -350,9 +350,9 @@ The tail strap runs from the mirror's SW2 tail bus through the Via2 array that j
      - 23.2
      - 49.2
 
-That is 146.8 mohm to the top row's sources and 97.6 mohm to the bottom row's. The joining Via2 array (304 cuts) adds 29.6 mohm, 176.4 mohm in all to the top row.
+That is 107.8 mohm to the top row's sources and 58.6 mohm to the bottom row's. The joining Via2 array (304 cuts) adds 29.6 mohm, 137.4 mohm in all to the top row.
 
-The legs return their current through the mirror's Metal1 straps, which carry Metal2 to Metal4 straps 20.8 um wide (Via1 stitched, 224 cuts a side), down to the decoupling's VSS bus and along it to the VSS pin at each side edge. The twelve tap rows feed each strap evenly over 33.5 um that start 14.15 um above the mirror's bottom edge, which counts as 14.15 + 33.5 / 3 = 25.3 um. On the TP side the strap crosses the IBIAS and B wires below the mirror on Metal4 alone, and on the TN side the bus is Metal5 alone for its last 4.4 um, past the VDD strap.
+The legs return their current through the mirror's Metal1 straps, which carry Metal2 to Metal4 straps 20.8 um wide (Via1 stitched, 224 cuts a side), down to the decoupling's VSS bus and along it to the VSS pin at each side edge. The twelve tap rows feed each strap evenly over 33 um that start 17.15 um above the mirror's bottom edge, which counts as 17.15 + 33 / 3 = 28.15 um. On the TP side the strap crosses the IBIAS and B wires below the mirror on Metal4 alone, and on the TN side the bus is Metal5 alone for its last 4.4 um, past the VDD strap.
 
 .. list-table::
    :header-rows: 1
@@ -366,11 +366,11 @@ The legs return their current through the mirror's Metal1 straps, which carry Me
      - Resistance (mohm)
    * - strap, tap rows to the mirror's bottom edge
      - Metal2 to Metal4
-     - 25.3
+     - 28.15
      - 20.8
-     - 1.22
+     - 1.35
      - 29.3
-     - 35.7
+     - 39.7
    * - gap below the mirror, TP side
      - Metal4
      - 3.0
@@ -407,9 +407,9 @@ The legs return their current through the mirror's Metal1 straps, which carry Me
      - 88
      - 38.0
 
-That is 80.5 mohm on the TP side and 100.5 mohm on the TN side, and the Via1 stitching adds at most 9 / 224 = 40.2 mohm. The coil's centre tap is on the macro's VDD pins, as in the bench fixture, so the tank current passes no VDD wiring inside the macro.
+That is 84.5 mohm on the TP side and 104.5 mohm on the TN side, and the Via1 stitching adds at most 9 / 224 = 40.2 mohm. The coil's centre tap is on the macro's VDD pins, as in the bench fixture, so the tank current passes no VDD wiring inside the macro.
 
-Left out, because they belong to the devices and to the mirror's own drawing: the pair's drain and source buses (Metal2 and Metal3, 1.2 um by 33 um, into which the aprons and the tail strap land), the mirror's tap rows (Metal1 0.5 um wide, about 1.65 ohm a half row, 69 to 138 mohm over the 24 to 12 half rows that TAIL 3 to TAIL 0 switch on), and the one Via2 on each source finger of the SW2 switches (10, 4 and 7 cuts, 0.9, 2.25 and 1.29 ohm in series with the base leg and the 80 and 160-unit legs).
+Left out, because they belong to the devices and to the mirror's own drawing: the pair's drain and source buses (Metal2 and Metal3, 1.2 um by 33 um, into which the aprons and the tail strap land), the mirror's tap rows (Metal1 0.5 um wide, about 1.65 ohm a half row, 75 to 165 mohm over the 22 to 10 half rows that the codes switch on), each leg's own stretch from its switch to the riser (at most 7.9 um of the 1.2 um tail bus, 0.29 ohm, for the 80-unit TAIL leg), and the one Via2 on each finger of the SW2 and CB switches (9 ohm a cut, 1.1 to 4.5 ohm). Each of those is in series with one leg and its switches, whose on-resistance is tens of ohms.
 
 Verification
 ------------
