@@ -2,12 +2,12 @@
 
 Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels at 3494.4, 3993.6 and 4492.8 MHz. A NAND of the data bit and a 10 MHz pulse clock starts a quenched LC oscillator for the clock's high time. The antenna sees one pulse of near-triangular envelope for each data bit that is 1, and nothing for a 0. Between pulses the tail current is switched off, so the macro draws only leakage and its 10 uA bias current.
 
-The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/Pulse OOK CMOS Transmitter for Multiband UWB Impulse Radio" (IEEE Microwave and Wireless Components Letters, 2007), Section III. SW2 gates the tail current of an NMOS cross-coupled pair, and SW1 shorts the tank through R_D to quench it. The pulse rises by the oscillator's own growth and falls with the quench, and a 2-bit tail trim sets the rise against the fall.
+The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/Pulse OOK CMOS Transmitter for Multiband UWB Impulse Radio" (IEEE Microwave and Wireless Components Letters, 2007), Section III. SW2 gates the tail current of an NMOS cross-coupled pair, and SW1 shorts the tank through R_D to quench it. The pulse rises by the oscillator's own growth and falls with the quench, and a 2-bit tail trim sets the rise against the fall. The tail current follows the channel, because the coarse bits that select the channel also switch two legs of the mirror, so the four TAIL codes of each channel cover that channel's own process range in steps of 1.1 to 1.2. The production trim keeps the tank's peak within a bound that holds every device under the kit's 1.6 V at 1.32 V, and the macro carries 24 pF of its own decoupling.
 
 ```
                  +---------+  A, B: enable       +-------------------------------------+
   DATA --------->| ook_mod |-------------------->| tx_core                             |
-  PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A       |
+  PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A, CB   |
                  +---------+                     |   osc_core     pair, SW1 and R_D,   |---> OUTP
   BAND[1:0] ---->+----------+  CB[1:0] FE[8:0]   |                kick, Cc             |---> OUTN
   FINE[2:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 3 fine   |   100 ohm
@@ -102,7 +102,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 | IBIAS | in | 10 uA sunk from a source on VDD, removed in sleep, wake-up within 1 us |
 | BAND[1:0] | in, static | 00 3494.4 MHz, 01 3993.6 MHz, 10 4492.8 MHz, 11 decoded as 01 |
 | FINE[2:0] | in, static | fine code of the selected channel, a higher code lowers the frequency |
-| TAIL[1:0] | in, static | tail current code, 240, 320, 400 and 480 times IBIAS by the mirror ratio |
+| TAIL[1:0] | in, static | tail current code: 200, 240, 280 and 320 times IBIAS on 4492.8 MHz, 40 more on 3993.6 MHz and 120 more on 3494.4 MHz |
 | OUTP, OUTN | out | 100 ohm differential antenna, coupled through 0.25 pF a side |
 
 ## Use
@@ -135,9 +135,9 @@ Longer runs that CI does not make are make targets that write their record into 
 
 ## Layout
 
-tx_core (mirror, core and bank) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and TP and TN leave at the top edge on TopMetal2 for the coil.
+tx_core (decoupling, mirror, core and bank, 92 um by 557.1 um) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and its channel switches sit between its tail bus and its top edge. TP and TN run on TopMetal2 rails 29.9 um wide from the core to the coil ports at the top edge, and the 24 pF of cap_cmim decoupling sits below the mirror, at the far end from the coil. TP, TN and the straps that carry tank current stay under 0.2 ohm from their drawn size and the kit's sheet resistance (datasheet, Tank rails and straps).
 
-`make extracted` runs `signoff extract` and merges the parallel gate fingers of its netlist into one instance each (`scripts/merge_fingers.py`), which turns 1,065 extracted MOSFETs into 77 and keeps every wiring capacitor. That netlist is the `extracted` view of tx_core in both configurations.
+`make extracted` runs `signoff extract` and merges the parallel gate fingers of its netlist into one instance each (`scripts/merge_fingers.py`), which turns 1,040 extracted MOSFETs into 83 and keeps every wiring capacitor. Each merged instance carries the finger count as ng and the summed junction areas, the form that the kit's MOS wrapper asks of an extractor; `make extraction-forms` records how far the other forms move the pulse (`doc/extraction_forms.rst`). That netlist is the `extracted` view of tx_core in both configurations, and `make counts` (part of `make all`) prints the MOSFET count of each bench's netlist.
 
 ## Sign-off
 
