@@ -1,14 +1,18 @@
 Crossing runs
 =============
 
-Made by ``make crossings`` (scripts/crossings.py) with ``signoff sim`` on the netlists that the
+Made by ``make crossings`` (scripts/crossings.py) at revision 70db791 with ``signoff sim`` on the netlists that the
 sign-off configuration names, at the crossings below and, for the device-stress figures, at
 fast_hot. Each case runs the function and sleep benches and one trimmed single pulse a channel
 (the production trim at 1.2 V and 27 C of that process and those passives, codes held at the
-case's supply and temperature). Peak tank voltages and the largest junction forward bias come
-from single pulses at the trimmed codes and at TAIL 3. A p+ diffusion in an n-well at VDD (SW1
-and the bank's pull-ups) is forward-biased by its voltage above VDD, an n+ diffusion in the
-substrate by its voltage below 0 V. Figures outside a limit are marked MISS.
+case's supply and temperature), with every terminal of the macro's MOSFETs saved, at the
+trimmed codes and at TAIL 3, and the three-period run at the trimmed codes for the supply's
+droop and its ring after the pulse. The device figures count the MOSFETs whose largest
+terminal difference exceeds the kit's 1.6 V. A p+ diffusion in an n-well at VDD (SW1 and the
+bank's pull-ups) is forward-biased by its voltage above the supply source, an n+ diffusion in
+the substrate by its voltage below 0 V, and junction_ua is the current that the kit's model
+gives SW1's drain junction at the largest forward bias of the trimmed codes (DC, channel off).
+Figures outside a limit are marked MISS; the TAIL 3 figures are records without a limit.
 
 slow_cold_high: slow and cold at high supply
 --------------------------------------------
@@ -26,13 +30,13 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 0
    * - function
      - startup_ns
-     - 0.8228
+     - 0.9592
    * - function
      - vpp_min_mv
-     - 281.97
+     - 241.83
    * - sleep
      - sleep_ua
-     - 0.0033434
+     - 0.0033512
    * - crossing
      - fine_ch1
      - 0
@@ -41,13 +45,13 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 2
    * - crossing
      - fc_error_mhz_ch1
-     - 11.95
+     - 19.68
    * - crossing
      - bw_mhz_ch1
-     - 567.57
+     - 570.77
    * - crossing
      - vpp_mv_ch1
-     - 285.19
+     - 288.06
    * - crossing
      - fine_ch2
      - 1
@@ -56,13 +60,13 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -1.48
+     - -1.4
    * - crossing
      - bw_mhz_ch2
-     - 548.36
+     - 559.87
    * - crossing
      - vpp_mv_ch2
-     - 313.7
+     - 270.65
    * - crossing
      - fine_ch3
      - 2
@@ -71,34 +75,55 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch3
-     - 2.03
+     - -9.8
    * - crossing
      - bw_mhz_ch3
-     - 545.2
+     - 563.8
    * - crossing
      - vpp_mv_ch3
-     - 419.62
+     - 305.9
    * - crossing
      - f_low_ch1_mhz
-     - 3222.6
+     - 3228.7
    * - crossing
      - tank_max_v
-     - 1.627
+     - 1.587
    * - crossing
      - tank_min_v
-     - 1.032
+     - 1.08
    * - crossing
      - pwell_forward_v
-     - 0.299
+     - 0.266
    * - crossing
      - nsub_forward_v
-     - 0.021
+     - 0.034
+   * - crossing
+     - junction_ua
+     - 4.4e-05
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.578
    * - crossing
      - tank_max_top_v
-     - 1.783
+     - 1.631
    * - crossing
      - pwell_forward_top_v
-     - 0.449
+     - 0.31
+   * - crossing
+     - stress_devices_top
+     - 2
+   * - crossing
+     - stress_worst_top_v
+     - 1.633
+   * - crossing
+     - supply_ring_mv
+     - 16.64
+   * - crossing
+     - droop_mv
+     - 31.2
 
 fast_hot_low: fast and hot at low supply
 ----------------------------------------
@@ -116,28 +141,28 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 1.0406
+     - 1.1722
    * - function
      - vpp_min_mv
-     - 292.85
+     - 248.4
    * - sleep
      - sleep_ua
-     - 0.24731
+     - 0.23653
    * - crossing
      - fine_ch1
-     - 7
+     - 6
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -9.5
+     - 12.26
    * - crossing
      - bw_mhz_ch1
-     - 619.16
+     - 634.42
    * - crossing
      - vpp_mv_ch1
-     - 234.35
+     - 207.11
    * - crossing
      - fine_ch2
      - 6
@@ -146,13 +171,13 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -1.51
+     - -13.29
    * - crossing
      - bw_mhz_ch2
-     - 593.08
+     - 611.73
    * - crossing
      - vpp_mv_ch2
-     - 277.85
+     - 233.5
    * - crossing
      - fine_ch3
      - 5
@@ -161,34 +186,55 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - -1.81
+     - -28.98
    * - crossing
      - bw_mhz_ch3
-     - 592.15
+     - 610.34
    * - crossing
      - vpp_mv_ch3
-     - 285.38
+     - 226.73
    * - crossing
      - f_low_ch1_mhz
-     - 3175.3
+     - 3189.4
    * - crossing
      - tank_max_v
-     - 1.347
+     - 1.302
    * - crossing
      - tank_min_v
-     - 0.83
+     - 0.86
    * - crossing
      - pwell_forward_v
-     - 0.257
+     - 0.214
    * - crossing
      - nsub_forward_v
-     - 0.022
+     - 0.026
+   * - crossing
+     - junction_ua
+     - 0.004152
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.297
    * - crossing
      - tank_max_top_v
-     - 1.548
+     - 1.41
    * - crossing
      - pwell_forward_top_v
-     - 0.427
+     - 0.321
+   * - crossing
+     - stress_devices_top
+     - 0
+   * - crossing
+     - stress_worst_top_v
+     - 1.412
+   * - crossing
+     - supply_ring_mv
+     - 21.84
+   * - crossing
+     - droop_mv
+     - 31.5
 
 fast_cold: fast and cold
 ------------------------
@@ -206,28 +252,28 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 0.7182
+     - 0.8461
    * - function
      - vpp_min_mv
-     - 331.29
+     - 285.15
    * - sleep
      - sleep_ua
-     - 0.059701
+     - 0.059268
    * - crossing
      - fine_ch1
-     - 7
+     - 6
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -7.86
+     - 19.17
    * - crossing
      - bw_mhz_ch1
-     - 569.94
+     - 582.86
    * - crossing
      - vpp_mv_ch1
-     - 276.68
+     - 248.29
    * - crossing
      - fine_ch2
      - 6
@@ -236,13 +282,13 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - 6.32
+     - -4.58
    * - crossing
      - bw_mhz_ch2
-     - 551.92
+     - 565.6
    * - crossing
      - vpp_mv_ch2
-     - 314.36
+     - 269.3
    * - crossing
      - fine_ch3
      - 5
@@ -251,34 +297,55 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - 14.8
+     - -12.51
    * - crossing
      - bw_mhz_ch3
-     - 558.78
+     - 573.14
    * - crossing
      - vpp_mv_ch3
-     - 312.44
+     - 253.87
    * - crossing
      - f_low_ch1_mhz
-     - 3201.6
+     - 3222.1
    * - crossing
      - tank_max_v
-     - 1.618
+     - 1.583
    * - crossing
      - tank_min_v
-     - 1.033
+     - 1.052
    * - crossing
      - pwell_forward_v
-     - 0.295
+     - 0.262
    * - crossing
      - nsub_forward_v
-     - 0.026
+     - 0.027
+   * - crossing
+     - junction_ua
+     - 0.0059
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.578
    * - crossing
      - tank_max_top_v
-     - 1.832
+     - 1.691
    * - crossing
      - pwell_forward_top_v
-     - 0.461
+     - 0.357
+   * - crossing
+     - stress_devices_top
+     - 36
+   * - crossing
+     - stress_worst_top_v
+     - 1.688
+   * - crossing
+     - supply_ring_mv
+     - 25.82
+   * - crossing
+     - droop_mv
+     - 35.68
 
 ss_bcs_low: ss with res and cap bcs, held at 1.08 V
 ---------------------------------------------------
@@ -296,79 +363,100 @@ ss, 1.08 V, 27 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 1.1491
+     - 1.2861
    * - function
      - vpp_min_mv
-     - 271.58
+     - 228.16
    * - sleep
      - sleep_ua
-     - 0.0014659
+     - 0.0014525
    * - crossing
      - fine_ch1
      - 7
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - 10.82
+     - -0.89
    * - crossing
      - bw_mhz_ch1
-     - 611.7
+     - 635.81
    * - crossing
      - vpp_mv_ch1
-     - 213.31
+     - 180.74
    * - crossing
      - fine_ch2
-     - 7
+     - 6
    * - crossing
      - tail_ch2
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -14.5
+     - 1.67
    * - crossing
      - bw_mhz_ch2
-     - 587.88
+     - 607.56
    * - crossing
      - vpp_mv_ch2
-     - 249.96
+     - 215.87
    * - crossing
      - fine_ch3
-     - 6
+     - 5
    * - crossing
      - tail_ch3
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - -17.95
+     - -2.19
    * - crossing
      - bw_mhz_ch3
-     - 591.43
+     - 614.31
    * - crossing
      - vpp_mv_ch3
-     - 259.45
+     - 214.1
    * - crossing
      - f_low_ch1_mhz
-     - 3199.4
+     - 3175.6
    * - crossing
      - tank_max_v
-     - 1.318
+     - 1.28
    * - crossing
      - tank_min_v
-     - 0.85
+     - 0.877
    * - crossing
      - pwell_forward_v
-     - 0.238
+     - 0.199
    * - crossing
      - nsub_forward_v
-     - 0.02
+     - 0.022
+   * - crossing
+     - junction_ua
+     - 2.519e-05
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.281
    * - crossing
      - tank_max_top_v
-     - 1.544
+     - 1.4
    * - crossing
      - pwell_forward_top_v
-     - 0.454
+     - 0.319
+   * - crossing
+     - stress_devices_top
+     - 0
+   * - crossing
+     - stress_worst_top_v
+     - 1.4
+   * - crossing
+     - supply_ring_mv
+     - 15.27
+   * - crossing
+     - droop_mv
+     - 25.88
 
 ss_bcs_high: ss with res and cap bcs, held at 1.32 V
 ----------------------------------------------------
@@ -386,79 +474,100 @@ ss, 1.32 V, 27 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 0.7886
+     - 0.9143
    * - function
      - vpp_min_mv
-     - 313.53
+     - 268.32
    * - sleep
      - sleep_ua
-     - 0.0042176
+     - 0.0042096
    * - crossing
      - fine_ch1
      - 7
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - 11.95
+     - 1.4
    * - crossing
      - bw_mhz_ch1
-     - 579.81
+     - 593.22
    * - crossing
      - vpp_mv_ch1
-     - 255.36
+     - 222.43
    * - crossing
      - fine_ch2
-     - 7
+     - 6
    * - crossing
      - tail_ch2
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -4.9
+     - 11.39
    * - crossing
      - bw_mhz_ch2
-     - 560.82
+     - 573.59
    * - crossing
      - vpp_mv_ch2
-     - 289.7
+     - 252.95
    * - crossing
      - fine_ch3
-     - 6
+     - 5
    * - crossing
      - tail_ch3
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - -2
+     - 12.68
    * - crossing
      - bw_mhz_ch3
-     - 564.33
+     - 580.29
    * - crossing
      - vpp_mv_ch3
-     - 291.05
+     - 241.33
    * - crossing
      - f_low_ch1_mhz
-     - 3216.4
+     - 3199.2
    * - crossing
      - tank_max_v
-     - 1.599
+     - 1.561
    * - crossing
      - tank_min_v
-     - 1.054
+     - 1.082
    * - crossing
      - pwell_forward_v
-     - 0.273
+     - 0.238
    * - crossing
      - nsub_forward_v
-     - 0.02
+     - 0.033
+   * - crossing
+     - junction_ua
+     - 3.484e-05
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.557
    * - crossing
      - tank_max_top_v
-     - 1.826
+     - 1.679
    * - crossing
      - pwell_forward_top_v
-     - 0.488
+     - 0.356
+   * - crossing
+     - stress_devices_top
+     - 29
+   * - crossing
+     - stress_worst_top_v
+     - 1.679
+   * - crossing
+     - supply_ring_mv
+     - 21.85
+   * - crossing
+     - droop_mv
+     - 32.13
 
 ff_wcs_low: ff with res and cap wcs, held at 1.08 V
 ---------------------------------------------------
@@ -476,28 +585,28 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 0
    * - function
      - startup_ns
-     - 1.0925
+     - 1.2294
    * - function
      - vpp_min_mv
-     - 267.59
+     - 224.74
    * - sleep
      - sleep_ua
-     - 0.057022
+     - 0.055249
    * - crossing
      - fine_ch1
      - 0
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -8.1
+     - -6.86
    * - crossing
      - bw_mhz_ch1
-     - 596.99
+     - 609.52
    * - crossing
      - vpp_mv_ch1
-     - 270.92
+     - 235.22
    * - crossing
      - fine_ch2
      - 1
@@ -506,13 +615,13 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -26.19
+     - -23.81
    * - crossing
      - bw_mhz_ch2
-     - 577.95
+     - 591.6
    * - crossing
      - vpp_mv_ch2
-     - 301.89
+     - 257.61
    * - crossing
      - fine_ch3
      - 1
@@ -521,34 +630,55 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch3
-     - 6.1
+     - 6.28
    * - crossing
      - bw_mhz_ch3
-     - 560.13
+     - 584.07
    * - crossing
      - vpp_mv_ch3
-     - 420.36
+     - 309.02
    * - crossing
      - f_low_ch1_mhz
-     - 3187.8
+     - 3182.8
    * - crossing
      - tank_max_v
-     - 1.381
+     - 1.302
    * - crossing
      - tank_min_v
-     - 0.797
+     - 0.861
    * - crossing
      - pwell_forward_v
-     - 0.294
+     - 0.219
    * - crossing
      - nsub_forward_v
-     - 0.022
+     - 0.027
+   * - crossing
+     - junction_ua
+     - 0.00429
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.302
    * - crossing
      - tank_max_top_v
-     - 1.516
+     - 1.386
    * - crossing
      - pwell_forward_top_v
-     - 0.407
+     - 0.301
+   * - crossing
+     - stress_devices_top
+     - 0
+   * - crossing
+     - stress_worst_top_v
+     - 1.388
+   * - crossing
+     - supply_ring_mv
+     - 15.23
+   * - crossing
+     - droop_mv
+     - 28.53
 
 ff_wcs_high: ff with res and cap wcs, held at 1.32 V
 ----------------------------------------------------
@@ -566,28 +696,28 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 0
    * - function
      - startup_ns
-     - 0.762
+     - 0.8962
    * - function
      - vpp_min_mv
-     - 301.2
+     - 257.02
    * - sleep
      - sleep_ua
-     - 0.10217
+     - 0.10019
    * - crossing
      - fine_ch1
      - 0
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -7.65
+     - -3.36
    * - crossing
      - bw_mhz_ch1
-     - 567.52
+     - 579.5
    * - crossing
      - vpp_mv_ch1
-     - 306.1
+     - 268.89
    * - crossing
      - fine_ch2
      - 1
@@ -596,13 +726,13 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -20.78
+     - -17.38
    * - crossing
      - bw_mhz_ch2
-     - 549.02
+     - 560.15
    * - crossing
      - vpp_mv_ch2
-     - 333.44
+     - 287.15
    * - crossing
      - fine_ch3
      - 1
@@ -611,34 +741,55 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch3
-     - 16.29
+     - 21.08
    * - crossing
      - bw_mhz_ch3
-     - 541.35
+     - 561.44
    * - crossing
      - vpp_mv_ch3
-     - 451.13
+     - 333.68
    * - crossing
      - f_low_ch1_mhz
-     - 3203
+     - 3201.3
    * - crossing
      - tank_max_v
-     - 1.641
+     - 1.569
    * - crossing
      - tank_min_v
-     - 1.016
+     - 1.078
    * - crossing
      - pwell_forward_v
-     - 0.312, MISS
+     - 0.247
    * - crossing
      - nsub_forward_v
-     - 0.027
+     - 0.028
+   * - crossing
+     - junction_ua
+     - 0.005265
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.561
    * - crossing
      - tank_max_top_v
-     - 1.79
+     - 1.655
    * - crossing
      - pwell_forward_top_v
-     - 0.424
+     - 0.331
+   * - crossing
+     - stress_devices_top
+     - 17
+   * - crossing
+     - stress_worst_top_v
+     - 1.651
+   * - crossing
+     - supply_ring_mv
+     - 17.73
+   * - crossing
+     - droop_mv
+     - 32.57
 
 fast_hot: fast_hot corner of CI
 -------------------------------
@@ -653,19 +804,19 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - Value
    * - crossing
      - fine_ch1
-     - 7
+     - 6
    * - crossing
      - tail_ch1
-     - 2
+     - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -11.51
+     - 15.39
    * - crossing
      - bw_mhz_ch1
-     - 585.92
+     - 599.46
    * - crossing
      - vpp_mv_ch1
-     - 269.88
+     - 241.04
    * - crossing
      - fine_ch2
      - 6
@@ -674,13 +825,13 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - 0.7
+     - -8.58
    * - crossing
      - bw_mhz_ch2
-     - 562.54
+     - 576.39
    * - crossing
      - vpp_mv_ch2
-     - 309.45
+     - 264.44
    * - crossing
      - fine_ch3
      - 5
@@ -689,36 +840,57 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - 9.8
+     - -15.41
    * - crossing
      - bw_mhz_ch3
-     - 567.07
+     - 580
    * - crossing
      - vpp_mv_ch3
-     - 310.64
+     - 250.91
    * - crossing
      - f_low_ch1_mhz
-     - 3189.9
+     - 3210.1
    * - crossing
      - tank_max_v
-     - 1.612
+     - 1.58
    * - crossing
      - tank_min_v
-     - 1.04
+     - 1.058
    * - crossing
      - pwell_forward_v
-     - 0.286
+     - 0.254
    * - crossing
      - nsub_forward_v
-     - 0.023
+     - 0.027
+   * - crossing
+     - junction_ua
+     - 0.005561
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.569
    * - crossing
      - tank_max_top_v
-     - 1.823
+     - 1.679
    * - crossing
      - pwell_forward_top_v
-     - 0.442
+     - 0.343
+   * - crossing
+     - stress_devices_top
+     - 33
+   * - crossing
+     - stress_worst_top_v
+     - 1.681
+   * - crossing
+     - supply_ring_mv
+     - 26.4
+   * - crossing
+     - droop_mv
+     - 36.36
 
 Misses
 ------
 
-- ff_wcs_high crossing.pwell_forward_v = 0.312
+No figure missed its limit.

@@ -31,7 +31,7 @@ The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tai
      - decodes BAND into the coarse enables and passes FINE to the selected channel's fine bank (``doc/decoder.rst``)
    * - tail_mirror
      - xschem, drawn
-     - NMOS mirror from IBIAS, legs of 240, 80 and 160 units switched by SW2 on A
+     - NMOS mirror from IBIAS, a 200-unit base leg and TAIL legs of 40 and 80 units switched by SW2 on A, and channel legs of 40 and 80 units on CB0 and CB1, each behind its A switch and a static CB switch
    * - osc_core
      - xschem, drawn
      - cross-coupled pair (2 x 256 um), PMOS SW1 with its rppd resistors, 18 fF kick capacitors, 0.25 pF coupling to the antenna
@@ -71,7 +71,7 @@ Pins
      - fine code of the selected channel, a higher code lowers the frequency
    * - TAIL[1:0]
      - in, static
-     - tail current, 240, 320, 400 and 480 times IBIAS
+     - tail current: 200, 240, 280 and 320 times IBIAS on 4492.8 MHz, 40 more on 3993.6 MHz and 120 more on 3494.4 MHz
    * - TP, TN
      - analog
      - tank, to the ends of the external coil, whose centre tap is on VDD
@@ -105,7 +105,7 @@ A pulse is emitted for each PCLK high time in which DATA is high. With DATA low 
 Production trim
 ---------------
 
-Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it needs four or five pulses a channel and never more than six. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
+Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it needs four or five pulses a channel and never more than six. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
 
 The trim at each process corner of the CI run picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
 
@@ -181,7 +181,7 @@ Layout
 
 .. image:: tx_core_layout.png
 
-tx_core, 92 um by 338 um, is drawn in Magic Tcl with the kit's device generators and explicit wires (``layout/``). The floorplan is symmetric about the TP/TN axis, with the pair in common centroid at the centre of the core, SW1 on the axis and the bank in two mirrored halves. ``signoff/tx_core.toml`` finds no DRC error and an LVS match, and the core starts within 1.64 ns at its slowest corner on its own.
+tx_core, 92 um by 557.1 um with its decoupling, is drawn in Magic Tcl with the kit's device generators and explicit wires (``layout/``). The floorplan is symmetric about the TP/TN axis, with the pair in common centroid at the centre of the core, SW1 on the axis and the bank in two mirrored halves. ``signoff/tx_core.toml`` finds no DRC error and an LVS match, and the core starts within 1.64 ns at its slowest corner on its own.
 
 Supply decoupling
 -----------------

@@ -1,7 +1,7 @@
 Extraction forms
 ================
 
-Made by ``make extraction-forms`` (scripts/extraction_forms.py) at revision fe3caed,
+Made by ``make extraction-forms`` (scripts/extraction_forms.py) at revision 70c8285,
 in ``signoff sim`` runs at the typical corner (tt, 1.2 V, 27 C) under ``build/extraction_forms``.
 Each channel runs one single pulse at its typical trimmed codes with the pulse bench's deck
 and 2 ps step, on the netlists that the sign-off configuration names, with tx_core's
@@ -25,15 +25,15 @@ mean over the three single pulses of a form.
      - ngspice CPU (s)
    * - merged with ng the finger count (in use)
      - ``build/extracted/tx_core_merged.spice``
-     - 77
-     - 11
+     - 83
+     - 10
    * - finger by finger, as Magic extracts it
      - ``build/extracted/tx_core.spice``
-     - 1065
-     - 113
+     - 1040
+     - 64
    * - merged with W summed and ng left at 1
      - ``build/extraction_forms/tx_core_ng1.spice``
-     - 77
+     - 83
      - 10
 
 .. list-table::
@@ -47,68 +47,68 @@ mean over the three single pulses of a form.
      - Peak-to-peak (mV)
      - Energy (pJ)
    * - 3494.4 MHz
-     - 3, 2
+     - 3, 1
      - merged with ng the finger count (in use)
-     - 3499.7
-     - 595.5
-     - 260
-     - 14.20
+     - 3497.7
+     - 603.7
+     - 230
+     - 12.50
    * - 3494.4 MHz
-     - 3, 2
+     - 3, 1
      - finger by finger, as Magic extracts it
-     - 3341.4
-     - 612.1
-     - 235
-     - 14.43
+     - 3334.8
+     - 619.1
+     - 205
+     - 12.69
    * - 3494.4 MHz
-     - 3, 2
+     - 3, 1
      - merged with W summed and ng left at 1
-     - 3290.2
-     - 530.4
-     - 517
-     - 27.50
+     - 3314.0
+     - 535.1
+     - 427
+     - 22.46
    * - 3993.6 MHz
      - 3, 1
      - merged with ng the finger count (in use)
-     - 4004.2
-     - 573.5
-     - 297
-     - 11.30
+     - 3996.4
+     - 581.1
+     - 257
+     - 9.72
    * - 3993.6 MHz
      - 3, 1
      - finger by finger, as Magic extracts it
-     - 3749.6
-     - 598.5
-     - 263
-     - 11.45
+     - 3741.1
+     - 608.8
+     - 223
+     - 9.85
    * - 3993.6 MHz
      - 3, 1
      - merged with W summed and ng left at 1
-     - 3691.1
-     - 527.9
-     - 537
-     - 21.50
+     - 3723.7
+     - 535.6
+     - 448
+     - 17.65
    * - 4492.8 MHz
      - 3, 1
      - merged with ng the finger count (in use)
-     - 4517.6
-     - 562.5
-     - 411
-     - 11.31
+     - 4500.2
+     - 579.3
+     - 304
+     - 8.34
    * - 4492.8 MHz
      - 3, 1
      - finger by finger, as Magic extracts it
-     - 4149.0
-     - 579.2
-     - 360
-     - 11.46
+     - 4127.5
+     - 597.2
+     - 258
+     - 8.44
    * - 4492.8 MHz
      - 3, 1
      - merged with W summed and ng left at 1
-     - 4020.8
-     - 521.1
-     - 676
-     - 21.50
+     - 4094.6
+     - 532.1
+     - 499
+     - 15.52
 
 Form in use
 -----------
@@ -125,8 +125,8 @@ Model-form uncertainty
 ----------------------
 
 Against the form in use, the finger-by-finger netlist moves the centre frequency by
--158.3, -254.6 and -368.6 MHz (-4.5, -6.4 and -8.2%) on the three channels. That difference
-is the model-form uncertainty of the centre frequency, up to 8.2% on one drawn layout.
-With ng left at 1 the frequency moves by -209.5, -313.1 and -496.8 MHz (-6.0, -7.8 and -11.0%), and
-the swing grows 1.65 to 1.99 times and the energy 1.90 to 1.94 times with the
+-162.9, -255.3 and -372.7 MHz (-4.7, -6.4 and -8.3%) on the three channels. That difference
+is the model-form uncertainty of the centre frequency, up to 8.3% on one drawn layout.
+With ng left at 1 the frequency moves by -183.7, -272.7 and -405.6 MHz (-5.3, -6.8 and -9.0%), and
+the swing grows 1.64 to 1.85 times and the energy 1.80 to 1.86 times with the
 tail current, so that form simulates a different bias as well as different capacitances.

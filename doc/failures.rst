@@ -78,10 +78,10 @@ Port buffers of the routed decoder
 
 The first netlist of trim_dec from its routed design held 33 cells, 21 of them buffers that the stock flow puts on every port. That added 72 MOSFETs to every run of the chain, about a third more devices, and the pulse bench went from 235 to 360 s a corner in the CI run of a3f4fe7, which took 4993 CPU seconds in all. The decoder's pins are static, so the flow now adds no port buffers, and the netlist has the 15 cells of the synthesised logic.
 
-Junction forward bias on the tank (open)
-----------------------------------------
+Junction forward bias on the tank
+---------------------------------
 
-SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, and they follow the tank nodes, which swing about VDD. Such a junction is therefore forward-biased by the node's amplitude. In ``make crossings`` (``doc/crossings.rst``) the trimmed codes give 0.24 to 0.31 V, highest on SW1's drain on 4492.8 MHz, and the highest TAIL code gives up to 0.49 V. Only one case passes the 0.3 V set for a mend: ff with res and cap wcs, held at 1.32 V, at 0.312 V. The CI corner fast_hot gives 0.286 V. Neither a split switch nor a well tied to a switch terminal lowers the bias, because every such node still swings by the same amplitude, so a mend needs a smaller swing on the tank or no p+ diffusion on it. The case is listed in ``signoff/pending``.
+SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, and they follow the tank nodes, which swing about VDD. Such a junction is therefore forward-biased by the node's amplitude. Before the tank bound, ``make crossings`` gave 0.24 to 0.31 V at the trimmed codes, highest on SW1's drain on 4492.8 MHz, and one case passed the 0.3 V set for a mend: ff with res and cap wcs, held at 1.32 V, at 0.312 V. Neither a split switch nor a well tied to a switch terminal lowers the bias, because every such node still swings by the same amplitude, so the mend is a smaller swing on the tank: the trim's bound of 0.25 V of tank peak over the supply at the trim conditions (``Tank over the kit's device limits`` above). The crossings at 70db791 (``doc/crossings.rst``) give at most 0.266 V at the trimmed codes (ss, 1.32 V, 0 C), and the kit's junction model gives SW1's drain 5.9 nA at the largest forward bias of a crossing (ff, 1.32 V, 0 C, 0.262 V). TAIL 3, which the trim no longer picks where the bound binds, still reaches 0.357 V.
 
 Swing step between TAIL codes
 -----------------------------

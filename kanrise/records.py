@@ -52,3 +52,15 @@ def worst_where(row, found):
     if not found:
         raise MeasurementError(f"row {row.get('name')} has no values")
     return max(found, key=lambda where: distance(row, found[where]))
+
+
+def revision(root, record):
+    """Short hash of the checkout, marked where files other than the record being written differ
+    from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                             capture_output=True, text=True)
+    if head.returncode != 0 or changed.returncode != 0 or not head.stdout.strip():
+        raise MeasurementError("git could not name the revision")
+    edits = [line for line in changed.stdout.splitlines() if not line.endswith(record)]
+    return head.stdout.strip() + (" with uncommitted changes" if edits else "")

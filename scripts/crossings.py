@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import MeasurementError, pulse, run_bench
 from kanrise.ngspice import Simulator
-from kanrise.records import signoff_sim
+from kanrise.records import revision, signoff_sim
 from kanrise.stress import LIMIT, over_limit
 
 FOLDER = os.path.join("build", "crossings")
@@ -177,13 +177,14 @@ def simulate(bench_name, corner):
 
 
 def main():
+    at = revision(ROOT, "doc/crossings.rst")
     write_config()
     cases = [(b, c) for c in CROSSINGS for b in BENCHES] + [("crossing", c) for c in STRESS_ONLY]
     with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "7"))) as pool:
         results = dict(zip(cases, pool.map(lambda case: simulate(*case), cases)))
 
     lines = ["Crossing runs", "=============", "",
-             "Made by ``make crossings`` (scripts/crossings.py) with ``signoff sim`` on the netlists that the",
+             f"Made by ``make crossings`` (scripts/crossings.py) at revision {at} with ``signoff sim`` on the netlists that the",
              "sign-off configuration names, at the crossings below and, for the device-stress figures, at",
              "fast_hot. Each case runs the function and sleep benches and one trimmed single pulse a channel",
              "(the production trim at 1.2 V and 27 C of that process and those passives, codes held at the",

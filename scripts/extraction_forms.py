@@ -2,7 +2,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -14,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import merge_fingers
 from kanrise import MeasurementError, run_bench
 from kanrise.ngspice import Simulator
-from kanrise.records import signoff_sim
+from kanrise.records import revision, signoff_sim
 from kanrise.waveform import check_trace
 
 from kanrise.pulse import CHANNELS, EDGE, NOMINAL, T_HIGH, TRIM_TEMP, TRIM_VDD, PulseBench
@@ -131,16 +130,6 @@ def write_config():
         handle.write("\n".join(lines))
 
 
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True)
-    if head.returncode != 0 or changed.returncode != 0:
-        raise SystemExit("git could not name the revision")
-    edits = [line for line in changed.stdout.splitlines() if not line.endswith("doc/extraction_forms.rst")]
-    return head.stdout.strip() + (" with uncommitted changes" if edits else "")
-
-
 def simulate(name):
     return signoff_sim(ROOT, CONFIG, name, "typ", os.path.join(FOLDER, name))
 
@@ -153,7 +142,7 @@ def table(header, rows):
 
 
 def main():
-    at = revision()
+    at = revision(ROOT, "doc/extraction_forms.rst")
     write_config()
 
     # the slow finger-by-finger runs go first, beside the others
