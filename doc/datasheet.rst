@@ -411,6 +411,27 @@ That is 84.5 mohm on the TP side and 104.5 mohm on the TN side, and the Via1 sti
 
 Left out, because they belong to the devices and to the mirror's own drawing: the pair's drain and source buses (Metal2 and Metal3, 1.2 um by 33 um, into which the aprons and the tail strap land), the mirror's tap rows (Metal1 0.5 um wide, about 1.65 ohm a half row, 75 to 165 mohm over the 22 to 10 half rows that the codes switch on), each leg's own stretch from its switch to the riser (at most 7.9 um of the 1.2 um tail bus, 0.29 ohm, for the 80-unit TAIL leg), and the one Via2 on each finger of the SW2 and CB switches (9 ohm a cut, 1.1 to 4.5 ohm). Each of those is in series with one leg and its switches, whose on-resistance is tens of ohms.
 
+Device voltages
+---------------
+
+The coil's centre tap holds TP and TN at VDD, so every device with a terminal on the tank and its bulk on VSS (the pair's drains, SW1 at the quench, the bank's plates and switches) sees the supply plus the tank's single-ended peak, which must stay under 0.28 V at 1.32 V for the kit's 1.6 V limit on each terminal pair. The production trim takes only TAIL codes whose tank peaks at most 0.25 V over the supply at 1.2 V and 27 C, and the same codes peak about 20 mV higher at ff, 1.32 V and 70 C.
+
+The pulse bench saves every terminal of the macro's 181 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the ``signoff sim`` runs of the pulse bench at 70db791 no device exceeds 1.6 V and the kit's check names none: the largest difference is 1.421 V at typical and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, 70db791) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
+
+SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, so they are forward-biased by the tank's amplitude. At the trimmed codes the crossings give at most 0.266 V, and the kit's junction model gives SW1's drain 5.9 nA at the largest case (ff, 1.32 V, 0 C, 0.262 V).
+
+Transmit spectrum
+-----------------
+
+The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. The pulses miss the mask on 3494.4 MHz, by 2.89 dB at typical in the ``signoff sim`` run at 50e0b0f and about 3.2 dB at the slow and fast corners, always at +400 MHz on the high-side skirt. The other channels miss by 0.2 to 1.1 dB at typical. The skirt follows the -10 dB bandwidth, the chirp of the growing pulse and the centring error, and the 3-bit trim cannot centre the lowest channel closely enough, so the project row ``hrp_mask`` stands in ``signoff/pending``.
+
+The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical in the same run.
+
+Extraction form
+---------------
+
+The simulated extraction merges each group of parallel gate fingers into one device with ng the finger count and the junction areas and perimeters summed, the form that the kit's MOS wrapper asks of an extractor. The kit's model scales its outer fringe capacitance as 2e-16/ng per micron of finger width, so the form moves the physics. ``make extraction-forms`` (``doc/extraction_forms.rst``, 70c8285) runs one pulse a channel at typical in three forms. Magic's finger-by-finger netlist puts the centre 4.7 to 8.3% lower (163 to 373 MHz), and the merge with ng left at 1, as the kit's KLayout LVS netlist writes a device, 5.3 to 9.0% lower with 1.6 to 1.9 times the swing, because the mirror's 0.5 um fingers then lose their narrow-width behaviour. Up to 8.3% of the centre frequency is therefore a model-form uncertainty of one drawn layout, which the trim's fine span does not cover on its own.
+
 Verification
 ------------
 
