@@ -1,15 +1,15 @@
 Kanrise IR-UWB transmitter
 ==========================
 
-Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 555 to 620 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 15.4 pJ per pulse at typical on the lowest channel and 12.5 pJ on the other two, and its sleep current is 0.34 uA at the fast corner.
+Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 575 to 605 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 13.8 pJ per pulse at typical on the lowest channel, 11.0 pJ on the middle one and 9.7 pJ on the highest, and its sleep current is 0.32 uA at the fast corner.
 
-The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall.
+The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall. The tail current follows the channel through two mirror legs that the coarse bits switch, so each channel's four tail codes cover its own process range, and the trim keeps the tank's peak within the kit's device limits at the highest supply. The macro carries 24 pF of its own decoupling.
 
 .. code-block:: text
 
                     +---------+  A, B: enable       +-------------------------------------+
      DATA --------->| ook_mod |-------------------->| tx_core                             |
-     PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A       |
+     PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A, CB   |
                     +---------+                     |   osc_core     pair, SW1 and R_D,   |---> OUTP
      BAND[1:0] ---->+----------+  CB[1:0] FE[8:0]   |                kick, Cc             |---> OUTN
      FINE[2:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 3 fine   |   100 ohm
@@ -100,7 +100,7 @@ Operating conditions
    * - Static pins
      - changed only while PCLK is low
 
-A pulse is emitted for each PCLK high time in which DATA is high. With DATA low the oscillator stays off, and the antenna sees more than 110 dB less energy than in an on period. The macro has no sleep pin: sleep is IBIAS removed with DATA and PCLK low, and the first pulse 1 us after IBIAS returns matches the third within 0.29% in swing and 0.33 MHz in centre frequency.
+A pulse is emitted for each PCLK high time in which DATA is high. With DATA low the oscillator stays off, and the antenna sees more than 97 dB less energy than in an on period. The macro has no sleep pin: sleep is IBIAS removed with DATA and PCLK low, and the first pulse 1 us after IBIAS returns matches the third within 1.5% in swing and 0.4 MHz in centre frequency at every corner.
 
 Production trim
 ---------------
@@ -117,19 +117,19 @@ The trim at each process corner of the CI run picked these FINE codes (TAIL in b
      - 3993.6 MHz
      - 4492.8 MHz
    * - tt
-     - 3 (2), +8.0 MHz
-     - 3 (1), +10.4 MHz
-     - 3 (1), +23.8 MHz
+     - 3 (1), +3.3 MHz
+     - 3 (1), +2.8 MHz
+     - 3 (1), +7.4 MHz
    * - ss, res and cap wcs
-     - 0 (2), +10.2 MHz
-     - 1 (1), -6.5 MHz
-     - 2 (1), -6.6 MHz
+     - 0 (2), +16.3 MHz
+     - 1 (1), -6.6 MHz
+     - 2 (1), -18.1 MHz
    * - ff, res and cap bcs
-     - 7 (2), -9.0 MHz
-     - 6 (1), +3.2 MHz
-     - 5 (0), +8.4 MHz
+     - 6 (1), +15.7 MHz
+     - 6 (1), -8.1 MHz
+     - 5 (0), -18.7 MHz
 
-The lowest channel uses its whole fine span over the process corners, so a die beyond them is trimmed to an end code and its residual grows.
+The lowest channel uses nearly its whole fine span over the process corners, so a die beyond them is trimmed to an end code and its residual grows. The tank bound decides the TAIL code on seven of the nine pairs of channel and process in the run: there the next code up would peak more than 0.25 V over the supply, so the rise runs 1.1 to 1.3 times the fall rather than equal to it.
 
 Results
 -------
@@ -138,7 +138,7 @@ Every figure comes from one ``.ci/run`` on a clean clone, the run named in the R
 
 .. include:: results.rst
 
-Every row is met except ``tail_step``, at 1.454 against 1.3, and the stretch row ``sidelobe_stretch`` at fast_hot, at 19.7 dB against 20 dB.
+Every row is met except the project row ``hrp_mask``, at -2.89 dB at typical and -4.56 dB at slow_hot, on 3494.4 MHz at +400 MHz (Transmit spectrum). The stretch row ``sidelobe_stretch`` is met at every corner, at 20.7 to 21.9 dB.
 
 .. image:: pulses_typ.png
 
@@ -146,7 +146,7 @@ The three trimmed pulses and their energy spectra at typical (``scripts/plot_pul
 
 .. image:: prbs_psd.png
 
-The Welch PSD of 127-bit PRBS trains at 10 MHz on the model, at the model's trimmed codes at each corner, into the 100 ohm antenna, with the FCC indoor UWB mask (``scripts/plot_psd.py``). The estimate has 10 MHz bins, one pulse-clock period a segment, so each comb line of the pulse clock is spread over its bin, and a 1 MHz resolution bandwidth would read an OOK train with equal ones and zeros up to about 7 dB higher. The highest point, -52.1 dBm/MHz on 4492.8 MHz at fast_hot, is 10.8 dB under the mask, so about 4 dB remain after that correction. The figures assume a 0 dBi antenna.
+The Welch PSD of 127-bit PRBS trains at 10 MHz on the model, at the model's trimmed codes at each corner, into the 100 ohm antenna, with the FCC indoor UWB mask (``scripts/plot_psd.py``). The estimate has 10 MHz bins, one pulse-clock period a segment, so each comb line of the pulse clock is spread over its bin, and a 1 MHz resolution bandwidth would read an OOK train with equal ones and zeros up to about 7 dB higher. The highest point, -53.9 dBm/MHz on 4492.8 MHz at slow_hot, is 12.6 dB under the mask, so about 5 dB remain after that correction, in line with the transistor pulses' exact comb-line figure of 6.7 dB at typical (Transmit spectrum). The figures assume a 0 dBi antenna.
 
 .. image:: corners.png
 
@@ -155,26 +155,27 @@ Figures against corner (``scripts/plot_corners.py``, from the run's ``values.csv
 Energy budget
 -------------
 
-The energy per pulse counts the supply and the bias source over a whole 100 ns period with DATA high. At typical it is 15.4 pJ on 3494.4 MHz (TAIL 2) and 12.5 pJ on the other two channels (TAIL 1). The split below is an estimate from the operating-point tail current of the model bench and the PCLK high time, because the run has no separate supplies.
+The energy per pulse counts the supply and the bias source over a whole 100 ns period with DATA high. At typical the trim picks TAIL 1 on every channel, and the pulse bench gives the figures below. The tail current below is the mirror's nominal one, its units times IBIAS, which puts about 12.5, 9.7 and 8.4 pJ into the 2.9 ns high time, and the bias branch takes 1.2 pJ of each period. The run has no separate supplies, so that split is an estimate and was not measured.
 
 .. list-table::
    :header-rows: 1
 
-   * - Share
-     - 3494.4 MHz, TAIL 2
-     - 3993.6 MHz, TAIL 1
-   * - Tail current over the 2.9 ns high time (3.81 and 3.05 mA at 1.2 V)
-     - 13.3 pJ
-     - 10.6 pJ
-   * - Bias branch, 10 uA for 100 ns
-     - 1.2 pJ
-     - 1.2 pJ
-   * - Modulator, drivers, bank and the tail's turn-on and turn-off, by difference
-     - 1.0 pJ
-     - 0.7 pJ
-   * - Total, pulse bench
-     - 15.4 pJ
-     - 12.5 pJ
+   * - Channel
+     - Mirror units at TAIL 1
+     - Nominal tail current
+     - Energy per pulse
+   * - 3494.4 MHz
+     - 360
+     - 3.6 mA
+     - 13.80 pJ
+   * - 3993.6 MHz
+     - 280
+     - 2.8 mA
+     - 11.03 pJ
+   * - 4492.8 MHz
+     - 240
+     - 2.4 mA
+     - 9.68 pJ
 
 Layout
 ------
@@ -188,35 +189,37 @@ Supply decoupling
 
 tx_core carries 24.06 pF between VDD and VSS in ten cap_cmim units of 40 um by 40 um (the kit's MIM dielectric, 1.5 fF/um2 and 40 aF/um of perimeter at typical), 16,000 um2 of MIM in a block of 92 um by 216.1 um below the mirror, which makes tx_core 92 um by 557.1 um. The top plates form one TopMetal1 plane on VDD and the bottom plates one Metal5 plane on VSS, and a VSS bus of Metal2 to Metal5 runs along the block's top edge, where the legs' VSS straps land. Each supply has a pin at both side edges of the block. The decoupling sits at the far end of the macro from the coil ports, and none of its plates runs under or beside TP and TN.
 
-A MOS capacitor would need about an eighth of the area, but in operating-point and AC runs of a 10 um by 10 um device the kit's sg13_lv_nmos model draws 3.4 nA of gate current for each um2 of gate at ff, 1.32 V and 70 C and has about 12.7 fF/um2 at typical, so 24 pF of it would add about 6 uA to the sleep current. The sleep bench (``signoff sim`` at fast_hot) gives 0.338 uA with the decoupling in place, the same as without it.
+A MOS capacitor would need about an eighth of the area, but in operating-point and AC runs of a 10 um by 10 um device the kit's sg13_lv_nmos model draws 3.4 nA of gate current for each um2 of gate at ff, 1.32 V and 70 C and has about 12.7 fF/um2 at typical, so 24 pF of it would add about 6 uA to the sleep current. The sleep bench gives 0.322 uA at fast_hot in the CI run, with the decoupling in place.
 
-The droop is the fall of the macro's own supply, v(xfix.vddm) - v(xfix.vssm), below 1.2 V from the rise of PCLK until 0.5 ns after its fall, and the ring is its highest excursion above 1.2 V after that. Both come from one single pulse a channel at typical on the merged extraction, through the fixture's 1 nH and 0.5 ohm a rail, at 2 ps for 20 ns, in a ``signoff sim`` run of a derived configuration under ``build/`` that is not part of the project. The deepest point falls 0.6 ns after PCLK rises, as the tail turns on.
+The droop is the largest fall of the macro's own supply, v(xfix.vddm) - v(xfix.vssm), below the source's voltage during an on period, and the ring its largest rise above it after a pulse, both from the three-period runs of the pulse bench at the trimmed codes, through the fixture's 1 nH and 0.5 ohm a rail. The project row ``droop`` holds it to 50 mV at typical. Before the decoupling was drawn the same bench gave 94.7, 79.9 and 76.4 mV of droop at typical (``signoff sim`` at 18f9959).
 
-.. list-table::
+.. list-table:: Droop and ring in the CI run
    :header-rows: 1
 
    * - Channel
-     - Codes (FINE, TAIL)
-     - Droop
-     - Ring after the pulse
-     - Droop without decoupling
+     - Droop, typical
+     - Ring, typical
+     - Droop, fast_hot
+     - Ring, fast_hot
    * - 3494.4 MHz
-     - 3, 2
-     - 29.7 mV
-     - 20.2 mV
-     - 69.5 mV
+     - 30.2 mV
+     - 17.0 mV
+     - 36.4 mV
+     - 26.4 mV
    * - 3993.6 MHz
-     - 3, 1
-     - 25.6 mV
-     - 16.9 mV
-     - 75.1 mV
+     - 24.2 mV
+     - 15.4 mV
+     - 29.6 mV
+     - 25.1 mV
    * - 4492.8 MHz
-     - 3, 1
-     - 26.1 mV
-     - 17.7 mV
-     - 80.8 mV
+     - 21.3 mV
+     - 15.7 mV
+     - 23.8 mV
+     - 23.4 mV
 
-The last column is the same run on the layout before the decoupling was drawn.
+.. image:: supply_typ.png
+
+The supply current of one pulse at the ideal source and the macro's own VDD to VSS behind the network, from the three-period runs of the pulse bench at typical in the CI run (``scripts/plot_supply.py``). The current at the source peaks at 4 to 6 mA after the tail turns on, and the 2 nH of the loop and the 24 pF of decoupling ring at about 0.7 GHz for some 8 ns after each step.
 
 Tank rails and straps
 ---------------------
@@ -416,16 +419,16 @@ Device voltages
 
 The coil's centre tap holds TP and TN at VDD, so every device with a terminal on the tank and its bulk on VSS (the pair's drains, SW1 at the quench, the bank's plates and switches) sees the supply plus the tank's single-ended peak, which must stay under 0.28 V at 1.32 V for the kit's 1.6 V limit on each terminal pair. The production trim takes only TAIL codes whose tank peaks at most 0.25 V over the supply at 1.2 V and 27 C, and the same codes peak about 20 mV higher at ff, 1.32 V and 70 C.
 
-The pulse bench saves every terminal of the macro's 181 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the ``signoff sim`` runs of the pulse bench at 70db791 no device exceeds 1.6 V and the kit's check names none: the largest difference is 1.421 V at typical and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, 70db791) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
+The pulse bench saves every terminal of the macro's 181 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the CI run no device exceeds 1.6 V at any corner and the kit's check names none: the largest difference is 1.437 V at typical, 1.30 V at the slow corners and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, 70db791) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
 
 SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, so they are forward-biased by the tank's amplitude. At the trimmed codes the crossings give at most 0.266 V, and the kit's junction model gives SW1's drain 5.9 nA at the largest case (ff, 1.32 V, 0 C, 0.262 V).
 
 Transmit spectrum
 -----------------
 
-The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. The pulses miss the mask on 3494.4 MHz, by 2.89 dB at typical in the ``signoff sim`` run at 50e0b0f and about 3.2 dB at the slow and fast corners, always at +400 MHz on the high-side skirt. The other channels miss by 0.2 to 1.1 dB at typical. The skirt follows the -10 dB bandwidth, the chirp of the growing pulse and the centring error, and the 3-bit trim cannot centre the lowest channel closely enough, so the project row ``hrp_mask`` stands in ``signoff/pending``.
+The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. In the CI run the pulses miss the mask on 3494.4 MHz, by 2.89 dB at typical, 3.15 dB at slow_cold, 4.56 dB at slow_hot and 3.16 dB at fast_hot, always at +400 MHz on the high-side skirt. The other channels miss by 0.02 to 2.5 dB (0.2 and 1.1 dB at typical). At t_hi + 0.2 ns the narrower pulses come to -0.2 to -2.1 dB, and at t_hi - 0.2 ns to -4.5 to -5.6 dB. The skirt follows the -10 dB bandwidth, the chirp of the growing pulse and the centring error, and the 3-bit trim cannot centre the lowest channel closely enough, so the project row ``hrp_mask`` stands in ``signoff/pending``.
 
-The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical in the same run.
+The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical and 7.8 to 8.4 dB at the other corners in the CI run.
 
 Extraction form
 ---------------
@@ -456,13 +459,12 @@ CI (``.ci/run``) builds everything from source, runs the tests of the measuremen
      - K and KB swapped at the top level of the layout
      - LVS in ``signoff/tx_core.toml``
 
-Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record`` and ``make rd-sweep``.
+Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record`` and ``make rd-sweep``. The step-check, model-step, tail-fault and R_D records were made before the supply network, the decoupling and the channel legs, and were not run again.
 
 Open items
 ----------
 
 These stand in ``signoff/pending``, which CI prints:
 
-- ``tail_step``: the swing ratio between the trimmed TAIL code and its neighbours is 1.454 at typical on 3993.6 MHz, against 1.3. Three attempts are recorded in ``doc/failures.rst``.
-- ``device_stress``: SW1's p+ drain is forward-biased by 0.312 V at ff with res and cap wcs held at 1.32 V, one crossing outside CI, against 0.3 V (``doc/crossings.rst``).
-- ``sidelobe_stretch``: the stretch goal of 20 dB is missed at fast_hot by 0.3 dB.
+- ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask on 3494.4 MHz, by 2.89 dB at typical and 4.56 dB at slow_hot, on the high-side skirt (Transmit spectrum). Shaping the pulse and centring it within about 10 MHz are later work with the 7-bit trim.
+- ``fll_calibration``: the 7-bit fine trim with on-chip frequency-locked calibration, which the specification names as later work, is not built.
