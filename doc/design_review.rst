@@ -116,7 +116,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Magic extracts every gate finger as its own device, so the extracted tx_core holds 1,065 MOSFETs against 77 in the schematic and every extracted run costs about five times as much. The stage 2 and 3 runs then exceed half the CPU time of the first CI.
      - ``scripts/merge_fingers.py`` merges the parallel fingers of the sign-off command's own extraction into one instance each, and the result is the cell's ``extracted`` netlist. Mismatch samples start their trim at the nominal codes and run only their own rows.
-     - The build prints the instance count (1,065 merged into 77); ``.ci/run`` prints its wall and CPU seconds, compared with the first design's CI in the README.
+     - The build prints the instance count (1,040 merged into 83 since the channel legs); ``.ci/run`` prints its wall and CPU seconds, and those of each configuration.
    * - R22
      - serious
      - The cap_cmim corners move the ideal fine code on 3494.4 MHz by about 6.3 codes, and the extraction (pre_layout=0, drawn wiring, the off-state load of the coarse bits) moves every channel by up to 4 codes.

@@ -65,7 +65,7 @@ The block pulse is one transistor pulse of tx_core driven by the modulator. The 
 Bench
 -----
 
-For each channel the bench runs the small-signal cases, then trims a first model built on the design's large-swing shares (``DESIGN`` in the bench), so that the block pulse runs at the codes that the final trim will come close to. The final model is trimmed with ``kanrise.trim.production_trim`` at the corner's own supply and temperature, because its parameters come from that corner. One transistor single pulse at the model's codes is then compared with the model's single pulse, and the model runs a 127-bit PRBS train at 10 MHz. A corner costs six transistor transients (three block pulses and three comparison pulses) and three small-signal runs.
+For each channel the bench runs the small-signal cases, then trims a first model built on the design's large-swing shares (``DESIGN`` in the bench), so that the block pulse runs at the codes that the final trim will come close to. The final model is trimmed with ``kanrise.trim.production_trim`` at the corner's own supply and temperature, because its parameters come from that corner. The model has no supply node, so its trim takes half its differential tank amplitude as the tank's peak over the supply for the trim's bound, which can land on another TAIL code than the transistor trim (TAIL 2 against TAIL 1 on every channel at typical in the CI run of b58a0ac). One transistor single pulse at the model's codes is then compared with the model's single pulse, and the model runs a 127-bit PRBS train at 10 MHz. A corner costs six transistor transients (three block pulses and three comparison pulses) and three small-signal runs.
 
 .. list-table::
    :header-rows: 1
