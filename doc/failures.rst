@@ -131,3 +131,8 @@ First drawing of the decoupling against DRC
 -------------------------------------------
 
 The first decoupling block and its straps failed V4.a, V4.b and V4.b1 where the VSS strap's Via4 array at the top level overlapped the block's own array on its bus, M2.f to M5.f where straps wider than 5 um stood 0.21 to 0.5 um from the mirror's bias spine, the B wire, the VDD strap and the VDD column, and TV1.d at the foot of the VDD column. Via arrays at the top level now stop short of the block's bus, wide shapes keep 0.6 um from their neighbours, and the TopVia1 array starts 0.5 um inside the TopMetal1 plane.
+
+Tail plates over the channel switches
+-------------------------------------
+
+The tank-rail work and the channel legs were drawn apart and first joined at 01903b1. The rail work had covered the mirror's top 6.65 um, from the tail bus to the top edge, with Metal3 and Metal4 plates on TAIL for a wider tail strap, and the channel legs had put their CB switches, feed buses and CB lines in that same band. The joined layout failed LVS with CB1 and CB0 shorted through the Metal4 plate, and DRC on merged Via3. The plates now cover the tail bus, the riser on the axis and the band above the CB switches only, Metal4 on the riser breaks where the CB0 line crosses, and the tail strap's resistance was worked again (datasheet, Tank rails and straps). The planted feed fault's wire, which ran down the mirror's TP edge, now runs beside the bias spine, clear of the VSS return straps, and its patched copy still passes DRC and LVS and moves ``model_swing`` to -22.9% at typical.
