@@ -119,7 +119,7 @@ The main job, the production trim and the pulse measurements of all three channe
 
     make pulse-typ
 
-It prints every row that the pulse bench judges, and exits non-zero while one of them misses. The run leaves its decks, ngspice logs and tables in `build/signoff/kanrise.sim.pulse/spec/pulse/typ/`, with the bench's own printout in `command.log` there, and the figures in `build/signoff/kanrise.sim.pulse/spec/values.csv` and `table.md`. The bench takes about 6 minutes of one core; `signoff sim` keeps the bench's standard error in `command.log`, so the progress line of each ngspice run (`* ngspice run N: deck`) can be followed with `tail -f` on that file.
+It prints every row that the pulse bench judges, and exits non-zero while one of them misses, as `hrp_mask` does now. The run leaves its decks, ngspice logs and tables in `build/signoff/kanrise.sim.pulse/spec/pulse/typ/`, with the bench's own printout in `command.log` there, and the figures in `build/signoff/kanrise.sim.pulse/spec/values.csv` and `table.md`. The bench takes about 6 minutes of one core; `signoff sim` keeps the bench's standard error in `command.log`, so the progress line of each ngspice run (`* ngspice run N: deck`) can be followed with `tail -f` on that file.
 
 The tests of the measurement and build code:
 
@@ -163,7 +163,7 @@ The project needs the `signoff` tool, which CI runs on every configuration in `s
 | `model/` | the Verilog-A resonator model, compiled by `make model` |
 | `flow/` | the OpenROAD flow configuration of trim_dec, its constraints and the CDL step |
 | `benches/` | ngspice decks, the pulse and model benches, and the logic and flow benches of trim_dec |
-| `kanrise/` | spectrum, sidelobe, envelope, tank, symbol and trim measurements |
-| `scripts/` | finger merging, records outside CI and plots |
+| `kanrise/` | the single-pulse bench, spectrum, transmit masks, sidelobe, envelope, tank, symbol, device-stress, SOA-log and trim measurements, and the model's parameters |
+| `scripts/` | finger merging, MOSFET counts, records outside CI and plots |
 | `tests/` | tests of the measurement and build code, test inputs in `tests/cases/`, and the planted faults |
 | `doc/` | the datasheet, the model and the trim decoder, design review, design failures and recorded runs |
