@@ -28,7 +28,7 @@ NOMINAL = {1: (3, 1), 2: (3, 1), 3: (3, 1)}
 # tail current of each TAIL code in mirror units of 10 uA: the base leg, the channel legs that CB
 # turns on, and the code legs of 40 and 80
 TAIL_UNITS = {1: (320, 360, 400, 440), 2: (240, 280, 320, 360), 3: (200, 240, 280, 320)}
-TAIL_CODES = 4
+TAIL_CODES = len(TAIL_UNITS[1])
 
 TANK = ("v(xfix.tp)", "v(xfix.tn)")
 RAILS = ("v(xfix.vddm)", "v(xfix.vssm)")
@@ -100,8 +100,8 @@ class PulseBench:
             self._devices = placed
         return self._devices
 
-    def _run(self, kind, channel, fine, tail, thi, vdd, temp, probes=()):
-        key = (kind, channel, fine, tail, round(thi * 1e12), vdd, temp, tuple(probes))
+    def _run(self, kind, channel, fine, tail, thi, vdd, temp):
+        key = (kind, channel, fine, tail, round(thi * 1e12), vdd, temp)
         if key in self.cache:
             return self.cache[key]
 
@@ -109,13 +109,12 @@ class PulseBench:
         if kind == "periods":
             step, trtol, stop, second = 50e-12 * self.step_scale, self.step_scale, 3 * PERIOD, 0
             nodes = RAILS
-        elif kind == "corner":
-            step, trtol, stop, second = 2e-12 * self.step_scale, 7, EDGE + thi + 4.5e-9, 1
-            terminals = probe_nodes(self.devices())
-            nodes = tuple(dict.fromkeys((*TANK, *(node_name(node) for node in terminals))))
         else:
             step, trtol, stop, second = 2e-12 * self.step_scale, 7, EDGE + thi + 4.5e-9, 1
-            nodes = TANK if kind == "single" else tuple(f"v({node})" for node in probes)
+            nodes = TANK
+            if kind == "corner":
+                terminals = probe_nodes(self.devices())
+                nodes = tuple(dict.fromkeys((*TANK, *(node_name(node) for node in terminals))))
         saves = "".join(f" {node}" for node in nodes)
         body = DECK.format(includes=self.includes, temp=temp, vdd=vdd, band=BAND[channel], fine=fine,
                            tail=tail, thi=thi, second=second, edge=EDGE, step=step, trtol=trtol, stop=stop,
@@ -134,10 +133,8 @@ class PulseBench:
                       "stress": terminal_stress(self.devices(), voltages),
                       "extremes": {node: (float(np.min(v)), float(np.max(v))) for node, v in voltages.items()},
                       "soa": soa_excesses(os.path.join(self.sim.run_dir, f"{name}.log"), transient=True)}
-        elif kind == "periods":
-            result = self._periods(table, vdd)
         else:
-            result = {node: (float(table[f"v({node})"].min()), float(table[f"v({node})"].max())) for node in probes}
+            result = self._periods(table, vdd)
         self.cache[key] = result
         return result
 
@@ -183,10 +180,6 @@ class PulseBench:
         pulse's figures, 'stress' as kanrise.stress.terminal_stress gives it, and 'soa', the devices
         that the kit's own check names in the transient of the run's log."""
         return self._run("corner", channel, fine, tail, T_HIGH, self.vdd, self.temp)
-
-    def stress(self, channel, fine, tail, probes):
-        """Lowest and highest voltage of each probed node over a single pulse at the corner."""
-        return self._run("stress", channel, fine, tail, T_HIGH, self.vdd, self.temp, probes)
 
     def periods(self, channel, fine, tail):
         return self._run("periods", channel, fine, tail, T_HIGH, self.vdd, self.temp)
