@@ -136,3 +136,13 @@ Tail plates over the channel switches
 -------------------------------------
 
 The tank-rail work and the channel legs were drawn apart and first joined at 01903b1. The rail work had covered the mirror's top 6.65 um, from the tail bus to the top edge, with Metal3 and Metal4 plates on TAIL for a wider tail strap, and the channel legs had put their CB switches, feed buses and CB lines in that same band. The joined layout failed LVS with CB1 and CB0 shorted through the Metal4 plate, and DRC on merged Via3. The plates now cover the tail bus, the riser on the axis and the band above the CB switches only, Metal4 on the riser breaks where the CB0 line crosses, and the tail strap's resistance was worked again (datasheet, Tank rails and straps). The planted feed fault's wire, which ran down the mirror's TP edge, now runs beside the bias spine, clear of the VSS return straps, and its patched copy still passes DRC and LVS and moves ``model_swing`` to -22.9% at typical.
+
+Quench ramp as the mask lever
+-----------------------------
+
+The first lever tried for the 802.15.4 mask was a rounded peak: the quench and the tail's turn-off spread over a ramp in place of one driver edge. Before drawing it, the ramp was applied to the trimmed pulses of the pulse bench at 171548f (``make shape-levers``, ``doc/shape_levers.rst``), with the growth rate turned into the decay rate along a linear ramp centred on the peak and the pulse rebuilt on its own carrier. A 0.8 ns ramp gained 0.1 to 0.7 dB at typical and 0.1 to 0.6 dB at slow_hot, with 3494.4 MHz still at -2.31 dB and -3.95 dB, while the peak fell by 5 to 10%. The pulse already limits near its peak, so its top is round and the ramp has little kink to remove. What sets the skirt at +400 MHz is the bandwidth itself (the pulse's length), the chirp of the early growth (94 to 114 MHz under the channel at 10 to 30% of the peak at typical) and the centring. The ramp was not drawn.
+
+Channel-selected pulse length
+-----------------------------
+
+With t_hi at 3.1 ns and each channel's trim target set under the channel (Transmit spectrum), 3494.4 and 3993.6 MHz still missed the mask at slow_hot by about 0.5 dB, at 584 and 577 MHz, while 4492.8 MHz passed by 1.3 dB. The next lever was a longer pulse on the two lower channels alone, a slower fall of A selected by CB0. It was tried on transistors with longer PCLK high times standing in for the delayed quench, at the trimmed codes of the run at 171548f. At slow_hot, 3.16 ns gave -0.40 dB on 3494.4 MHz and 3.2 ns gave +0.06 dB on 3494.4 MHz and +0.24 dB on 3993.6 MHz (centred 16 and 24 MHz under the channels). At fast_hot the same pulses 0.2 ns longer gave 514.2 MHz at 3.36 ns (3494.4 MHz) and 493.9 MHz at 3.4 ns (3993.6 MHz), so bw_long would miss on 3993.6 MHz. The window between the mask at slow_hot and 500 MHz at t_hi + 0.2 ns at fast_hot is under 20 ps of pulse length on those channels (``doc/window_budget.rst``), and the lever was not drawn. The spread of the bandwidth between slow_hot and fast_hot (26 to 33 MHz at the same codes' high time) and the 38 to 44 MHz drop for 0.2 ns take the window, so the next levers are those that narrow the spread.
