@@ -5,8 +5,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import run_bench
 from kanrise.ngspice import Simulator
-from kanrise.pulse import (CHANNELS, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes, tail_bracket,
-                           tail_step)
+from kanrise.pulse import (CHANNELS, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes, shape_figures,
+                           tail_bracket, tail_step)
 from kanrise.spectrum import fcc_margin, hrp_mask_margin
 from kanrise.stress import LIMIT, over_limit
 from kanrise.trim import MIN_VPP, TANK_PEAK_MAX, worst_abs, worst_max, worst_min
@@ -27,6 +27,7 @@ def main():
     errors, widths, widths_long, vpps, energies, off_ons = {}, {}, {}, {}, {}, {}
     scans, neighbours, masks, masks_long, masks_short, masks_shift = {}, {}, {}, {}, {}, {}
     fccs, tanks, droops, rings, stressed, worst_stress, checked = {}, {}, {}, {}, {}, {}, {}
+    masks_centred = {}
     for channel, target in CHANNELS.items():
         fine, tail, reached, measured, scanned = bench.trim(channel, full=not sample)
         residual = bench.single(channel, fine, tail, trim=True)["fc"] - target
@@ -77,6 +78,22 @@ def main():
               f"{masks_shift[channel]:.2f} dB moved by {MASK_SHIFT / 1e6:g} MHz; FCC comb line "
               f"{fccs[channel]:.2f} dB under the limit at {fcc.frequency / 1e6:.0f} MHz; tank "
               f"{tanks[channel] * 1e3:.0f} mV over the supply")
+
+        # the pulse's shape: centred mask margin, carrier by phase, edges
+        shape = shape_figures(channel, nominal)
+        masks_centred[channel] = shape[f"mask_margin_centred_ch{channel}_db"]
+        for name, value in shape.items():
+            print(f"{name} = {value:.3f}" if name.endswith("_ns") else f"{name} = {value:.2f}")
+        carrier = nominal["carrier"]
+        phases = []
+        for phase in ("early", "late", "quench", "decay"):
+            read = getattr(carrier, phase)
+            phases.append(f"{phase} {(read.frequency - target) / 1e6:+.1f} MHz at {read.time * 1e9:.3f} ns "
+                          f"({read.periods} period{'s' if read.periods > 1 else ''})")
+        print(f"* ch{channel}: centred on the channel the mask margin is {masks_centred[channel]:.2f} dB; carrier "
+              f"{', '.join(phases)}; envelope peak at {carrier.peak_time * 1e9:.3f} ns, A down to a tenth at "
+              f"{carrier.quench_time * 1e9:.3f} ns; rise {nominal['rise_10_90'] * 1e9:.3f} ns and fall "
+              f"{nominal['fall_90_10'] * 1e9:.3f} ns (10 to 90%); {nominal['end_share']:.2%} of the peak left at the stop")
         if sample:
             continue
 
@@ -102,6 +119,7 @@ def main():
     print(f"bw_worst_mhz = {worst_min(widths) / 1e6:.2f}")
     print(f"mask_margin_db = {worst_min(masks):.2f}")
     print(f"mask_margin_shift_db = {worst_min(masks_shift):.2f}")
+    print(f"mask_margin_centred_db = {worst_min(masks_centred):.2f}")
     print(f"fcc_margin_db = {worst_min(fccs):.2f}")
     print(f"tank_peak_v = {worst_max(tanks):.3f}")
     print(f"stress_devices = {worst_max(stressed)}")

@@ -136,3 +136,18 @@ Tail plates over the channel switches
 -------------------------------------
 
 The tank-rail work and the channel legs were drawn apart and first joined at 01903b1. The rail work had covered the mirror's top 6.65 um, from the tail bus to the top edge, with Metal3 and Metal4 plates on TAIL for a wider tail strap, and the channel legs had put their CB switches, feed buses and CB lines in that same band. The joined layout failed LVS with CB1 and CB0 shorted through the Metal4 plate, and DRC on merged Via3. The plates now cover the tail bus, the riser on the axis and the band above the CB switches only, Metal4 on the riser breaks where the CB0 line crosses, and the tail strap's resistance was worked again (datasheet, Tank rails and straps). The planted feed fault's wire, which ran down the mirror's TP edge, now runs beside the bias spine, clear of the VSS return straps, and its patched copy still passes DRC and LVS and moves ``model_swing`` to -22.9% at typical.
+
+Period across the quench read at the envelope's peak
+----------------------------------------------------
+
+The first carrier reading took the period across the quench as the one that spans the envelope's peak. On the corner pulses of ``signoff sim signoff/kanrise.toml pulse --corner typ`` at 171548f it read +67.6, +4.3 and +112.6 MHz on the three channels, and the decay from 6.2 MHz over to 19.9 MHz under the late growth. The antenna envelope peaks between 50 ps before and 5 ps after A starts to fall, while the decay sets in near the end of A's fall, so on 3993.6 MHz the period across the peak ended before the short periods. On every channel two short periods are followed by a long one (-26.5 MHz on 3494.4 MHz), and the decay took in those that started after the peak. The period across the quench is now the one that spans A's fall through a tenth of the supply (+43.7, +34.4 and +42.3 MHz), and the decay starts after that period (9.7 to 33.4 MHz under the late growth).
+
+Model tank peak without a supply node
+-------------------------------------
+
+The model's trim took half its differential tank peak as the tank's peak over the supply. At typical (``signoff sim signoff/kanrise.toml model --corner typ`` at 171548f) that read 231, 228 and 240 mV at TAIL 2, where the transistors reach 262, 263 and 284 mV at the same codes, so the model kept TAIL 2 under the 0.25 V bound on every channel while the transistor trim takes TAIL 1. The model's differential tank ran 9 to 13% under the transistors', and their common mode adds 5 to 9 mV more on the higher node. The model's estimate is now scaled by what the block pulse's own TP and TN reached, and the model trims to TAIL 1 on every channel at typical, 222, 223 and 237 mV against the transistors' 227, 221 and 235 mV.
+
+Single pulses stopped 3 ns after the quench
+-------------------------------------------
+
+Stopping the single pulses at EDGE + t_hi + 3 ns rather than 4.5 ns took a pulse from 3,945 to 3,195 time points. In ``signoff sim signoff/kanrise.toml pulse --corner typ`` it moved the centre frequencies by at most 0.03 MHz and the bandwidths by at most 0.28 MHz, but every mask margin fell, by 0.03 dB on 3494.4 MHz and by 0.04 dB at the longest PCLK high time. The output is still at 0.11 to 0.48% of its peak at that stop, and cutting it off square spreads into the skirt at +400 MHz, where the mask binds at -18 dB. A stop at 3.5 ns (3,445 points, 0.04 to 0.14% left) moved no mask margin by more than 0.01 dB and no frequency by more than 0.05 MHz. The single pulses still stop 4.5 ns after PCLK falls, and the bench fails a single pulse that is still above 1% of its peak at the stop.

@@ -4,9 +4,10 @@ import os
 import numpy as np
 
 from . import MeasurementError
+from .carrier import carrier_phases
 from .envelope import edge_times, envelope
 from .soa import soa_excesses
-from .spectrum import band_edges, energy_spectrum
+from .spectrum import band_edges, centred_mask_margin, energy_spectrum
 from .stress import devices, node_name, probe_nodes, terminal_stress
 from .symbols import off_on_db, peak_to_peak, rail_droop, rail_rise, startup_time, window_energy
 from .trim import production_trim, worst_max, worst_min
@@ -22,6 +23,13 @@ TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 TRIM_PULSES = 6
 SPECTRUM_TOP = 12e9
 
+# single pulses stop this long after PCLK falls, and must by then be under a hundredth of their
+# peak, or the spectrum would cut off a live ring. Half the longest carrier period holds one crest
+# of the output, so its largest magnitude there stands for the envelope at the stop
+AFTER_QUENCH = 4.5e-9
+END_WINDOW = 0.16e-9
+END_SHARE = 0.01
+
 # typical trimmed codes (FINE, TAIL), where every die's search starts
 NOMINAL = {1: (3, 1), 2: (3, 1), 3: (3, 1)}
 
@@ -31,6 +39,7 @@ TAIL_UNITS = {1: (320, 360, 400, 440), 2: (240, 280, 320, 360), 3: (200, 240, 28
 TAIL_CODES = len(TAIL_UNITS[1])
 
 TANK = ("v(xfix.tp)", "v(xfix.tn)")
+ENABLE = "v(xfix.xdut.a)"
 RAILS = ("v(xfix.vddm)", "v(xfix.vssm)")
 FIXTURE = "XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture"
 MACRO = "xfix.xdut."
@@ -110,11 +119,11 @@ class PulseBench:
             step, trtol, stop, second = 50e-12 * self.step_scale, self.step_scale, 3 * PERIOD, 0
             nodes = RAILS
         else:
-            step, trtol, stop, second = 2e-12 * self.step_scale, 7, EDGE + thi + 4.5e-9, 1
+            step, trtol, stop, second = 2e-12 * self.step_scale, 7, EDGE + thi + AFTER_QUENCH, 1
             nodes = TANK
             if kind == "corner":
                 terminals = probe_nodes(self.devices())
-                nodes = tuple(dict.fromkeys((*TANK, *(node_name(node) for node in terminals))))
+                nodes = tuple(dict.fromkeys((*TANK, ENABLE, *(node_name(node) for node in terminals))))
         saves = "".join(f" {node}" for node in nodes)
         body = DECK.format(includes=self.includes, temp=temp, vdd=vdd, band=BAND[channel], fine=fine,
                            tail=tail, thi=thi, second=second, edge=EDGE, step=step, trtol=trtol, stop=stop,
@@ -125,11 +134,18 @@ class PulseBench:
             body = ".param swsoa=1\n" + body
         name = deck_name(kind, channel, fine, tail, thi, vdd, temp)
         table = self.sim.run(name, body, ["vout", "v(xfix.pclk)", "supply", *nodes])
+        if kind != "periods":
+            end = ending_share(table["time"], table["vout"])
+            if end > END_SHARE:
+                raise MeasurementError(f"{name}: the pulse is still at {end:.1%} of its peak when the run stops")
         if kind == "single":
-            result = {**self._single(table), "tank_peak": tank_peak(table, vdd)}
+            result = {**self._single(table), "tank_peak": tank_peak(table, vdd), "end_share": end}
         elif kind == "corner":
             voltages = {node: _column(table, node_name(node)) for node in terminals}
             result = {**self._single(table), "tank_peak": tank_peak(table, vdd),
+                      "carrier": carrier_phases(table["time"], table["vout"],
+                                                enable_fall(table["time"], _column(table, ENABLE), vdd)),
+                      "end_share": end,
                       "stress": terminal_stress(self.devices(), voltages),
                       "extremes": {node: (float(np.min(v)), float(np.max(v))) for node, v in voltages.items()},
                       "soa": soa_excesses(os.path.join(self.sim.run_dir, f"{name}.log"), transient=True)}
@@ -194,6 +210,39 @@ class PulseBench:
         if pulses > TRIM_PULSES:
             raise MeasurementError(f"channel {channel}: trim took {pulses} pulses, more than {TRIM_PULSES}")
         return result
+
+
+def enable_fall(time, enable, vdd):
+    """Time at which A falls through a tenth of the supply, the end of its edge, near which the decay
+    sets in. A single pulse has exactly one such fall."""
+    falls = crossings(time, enable, 0.1 * vdd, rising=False)
+    if len(falls) != 1:
+        raise MeasurementError(f"A falls through {0.1 * vdd:.3f} V {len(falls)} times, expected once")
+    return float(falls[0])
+
+
+def ending_share(time, vout):
+    """Largest magnitude of the output over the last END_WINDOW of a run against the envelope's peak."""
+    t, env = envelope(time, vout)
+    if not env.max() > 0:
+        raise MeasurementError("the pulse is zero")
+    return float(np.max(np.abs(vout[time >= time[-1] - END_WINDOW])) / env.max())
+
+
+PHASES = ("early", "late", "decay", "quench")
+
+
+def shape_figures(channel, entry):
+    """Figures of a corner pulse's shape, named for the channel: the mask margin with the -10 dB
+    midpoint moved onto the channel, the carrier of each phase as an offset from the channel in MHz,
+    sign kept, and the 10 to 90% rise and fall in ns."""
+    target = CHANNELS[channel]
+    figures = {f"mask_margin_centred_ch{channel}_db": centred_mask_margin(*entry["spectrum"], target)[0].margin_db}
+    for phase in PHASES:
+        figures[f"carrier_{phase}_ch{channel}_mhz"] = (getattr(entry["carrier"], phase).frequency - target) / 1e6
+    figures[f"rise_ch{channel}_ns"] = entry["rise_10_90"] * 1e9
+    figures[f"fall_ch{channel}_ns"] = entry["fall_90_10"] * 1e9
+    return figures
 
 
 def describe(channel, fine, code, entry):

@@ -303,6 +303,13 @@ def hrp_mask_margin(f, density, centre, shift=0.0, tp=HRP_TP, band=HRP_BAND):
     return Margin(float(margin[worst]), float(freq[worst]))
 
 
+def centred_mask_margin(f, density, centre, tp=HRP_TP, band=HRP_BAND):
+    """hrp_mask_margin with the spectrum moved so that the midpoint of its -10 dB edges sits on centre,
+    which leaves the margin to the pulse's shape alone. Returns (Margin, shift)."""
+    shift = centre - band_edges(f, density).centre
+    return hrp_mask_margin(f, density, centre, shift, tp, band), shift
+
+
 def comb_line_dbm(density, rate=OOK_RATE, ones=OOK_ONES, rbw=FCC_RBW, resistance=100.0):
     """Power in dBm that a resolution bandwidth rbw reads on a spectral line of a random OOK
     train of one pulse, the pulse given by its one-sided energy spectral density across

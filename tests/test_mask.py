@@ -5,7 +5,8 @@ import pytest
 from scipy.optimize import brentq
 
 from kanrise import MeasurementError
-from kanrise.spectrum import comb_line_dbm, energy_spectrum, fcc_margin, hrp_mask_margin, psd_dbm_mhz
+from kanrise.spectrum import (band_edges, centred_mask_margin, comb_line_dbm, energy_spectrum, fcc_margin,
+                              hrp_mask_margin, psd_dbm_mhz)
 
 STEP = 1e-12
 TOP = 12e9
@@ -86,6 +87,36 @@ def test_mask_margin_of_a_shifted_spectrum(shift):
     assert margin.margin_db == pytest.approx(expected, abs=0.002)
     assert margin.frequency == pytest.approx(where, abs=1e3)
     assert margin.margin_db < hrp_mask_margin(f, density, CENTRE).margin_db
+
+
+@pytest.mark.parametrize("offset", [60e6, -45e6])
+def test_a_shift_moves_the_spectrum_up(offset):
+    # a pulse off the channel by offset, moved back by -offset, reads as the centred pulse
+    f, density = pulse(CENTRE + offset, 590e6)
+    back = hrp_mask_margin(f, density, CENTRE, -offset)
+    assert back.margin_db == pytest.approx(expected_margin(CENTRE, 590e6)[0], abs=0.01)
+    assert back.margin_db == pytest.approx(2.53, abs=0.05)
+    away = hrp_mask_margin(f, density, CENTRE, offset)
+    assert away.margin_db == pytest.approx(expected_margin(CENTRE + 2 * offset, 590e6)[0], abs=0.01)
+    assert math.copysign(1, away.frequency - CENTRE) == math.copysign(1, offset)
+
+
+@pytest.mark.parametrize("offset,bandwidth,documented", [(40e6, 590e6, 2.53), (-55e6, 620e6, 0.62), (0.0, 556e6, 4.47)])
+def test_centred_margin_takes_the_pulse_onto_the_channel(offset, bandwidth, documented):
+    f, density = pulse(CENTRE + offset, bandwidth)
+    margin, shift = centred_mask_margin(f, density, CENTRE)
+    assert shift == pytest.approx(CENTRE - band_edges(f, density).centre, abs=1.0)
+    assert shift == pytest.approx(-offset, abs=1e6)
+    assert margin.margin_db == pytest.approx(documented, abs=0.05)
+    assert margin.margin_db > hrp_mask_margin(f, density, CENTRE).margin_db - 1e-9
+
+
+def test_centred_margin_fails_on_a_garbled_spectrum():
+    f, density = pulse(CENTRE, 590e6)
+    for frequency, values in ((f, np.where(f > 5e9, np.nan, density)), (f[::-1], density[::-1]),
+                              (f, np.zeros_like(density)), (f[f <= 8e9], density[f <= 8e9])):
+        with pytest.raises(MeasurementError):
+            centred_mask_margin(frequency, values, CENTRE)
 
 
 def test_mask_margin_fails_on_a_garbled_spectrum():

@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.pulse import (EDGE, PERIOD, PulseBench, deck_name, neighbour_codes, tail_bracket, tail_step,
-                           tank_peak)
+from kanrise.carrier import carrier_phases
+from kanrise.pulse import (CHANNELS, EDGE, END_SHARE, PERIOD, PulseBench, deck_name, enable_fall, ending_share,
+                           neighbour_codes, shape_figures, tail_bracket, tail_step, tank_peak)
+from kanrise.spectrum import hrp_mask_margin
 
 VDD = 1.2
 
@@ -122,3 +124,70 @@ def test_periods_fail_without_the_rails():
         broken = {key: value for key, value in table.items() if key != name}
         with pytest.raises(MeasurementError, match="no column"):
             PulseBench._periods(broken, VDD)
+
+
+RISE, FALL = np.log(9) / 1.7e-9, np.log(9) / 1.0e-9
+T_PEAK = 4e-9
+
+
+def shape(time):
+    offset = time - T_PEAK
+    return np.where(offset < 0, np.exp(RISE * np.minimum(offset, 0)), np.exp(-FALL * np.maximum(offset, 0)))
+
+
+def corner_entry(channel, offset, step=0.0, stop=9e-9):
+    """A corner pulse's result for a pulse offset from the channel, its carrier moved by step at the peak."""
+    time = np.arange(0.0, stop, 2e-12)
+    phase = (CHANNELS[channel] + offset) * time + step * np.maximum(time - T_PEAK, 0)
+    vout = 0.25 * shape(time) * np.sin(2 * np.pi * phase)
+    return {**PulseBench._single({"time": time, "vout": vout}), "carrier": carrier_phases(time, vout)}
+
+
+@pytest.mark.parametrize("channel,offset,step", [(2, 20e6, -30e6), (1, -35e6, 15e6)])
+def test_shape_figures_of_a_known_pulse(channel, offset, step):
+    figures = shape_figures(channel, corner_entry(channel, offset, step))
+    assert list(figures) == [f"mask_margin_centred_ch{channel}_db",
+                             *(f"carrier_{phase}_ch{channel}_mhz" for phase in ("early", "late", "decay", "quench")),
+                             f"rise_ch{channel}_ns", f"fall_ch{channel}_ns"]
+    assert figures[f"carrier_early_ch{channel}_mhz"] == pytest.approx(offset / 1e6, abs=1.0)
+    assert figures[f"carrier_late_ch{channel}_mhz"] == pytest.approx(offset / 1e6, abs=1.0)
+    assert figures[f"carrier_decay_ch{channel}_mhz"] == pytest.approx((offset + step) / 1e6, abs=1.0)
+    between = sorted((offset / 1e6, (offset + step) / 1e6))
+    assert between[0] < figures[f"carrier_quench_ch{channel}_mhz"] < between[1]
+    assert figures[f"rise_ch{channel}_ns"] == pytest.approx(1.7, abs=0.05)
+    assert figures[f"fall_ch{channel}_ns"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("channel,offset", [(3, 30e6), (1, -50e6)])
+def test_centred_margin_of_a_pulse_off_the_channel_is_that_of_the_pulse_on_it(channel, offset):
+    off = corner_entry(channel, offset)
+    on = corner_entry(channel, 0.0)
+    figure = shape_figures(channel, off)[f"mask_margin_centred_ch{channel}_db"]
+    assert figure == pytest.approx(hrp_mask_margin(*on["spectrum"], CHANNELS[channel]).margin_db, abs=0.1)
+    assert figure > hrp_mask_margin(*off["spectrum"], CHANNELS[channel]).margin_db + 0.3
+
+
+def test_ending_share_reads_the_envelope_at_the_stop():
+    time = np.arange(0.0, 9e-9, 2e-12)
+    vout = 0.25 * shape(time) * np.sin(2 * np.pi * 3494.4e6 * time)
+    for stop in (5.5e-9, 7e-9):
+        kept = time <= stop
+        share = ending_share(time[kept], vout[kept])
+        at_stop = float(shape(np.array(stop)))
+        assert at_stop <= share <= at_stop * np.exp(FALL * 0.16e-9) * 1.001
+    assert ending_share(time[time <= 5.5e-9], vout[time <= 5.5e-9]) > END_SHARE
+    assert ending_share(time[time <= 7e-9], vout[time <= 7e-9]) < END_SHARE
+    with pytest.raises(MeasurementError):
+        ending_share(time, np.zeros_like(time))
+
+
+def test_enable_fall_is_the_end_of_a_falling_edge():
+    time = np.arange(0.0, 6e-9, 1e-12)
+    enable = VDD * np.clip((time - 0.6e-9) / 80e-12, 0, 1) * np.clip((3.7e-9 - time) / 100e-12, 0, 1)
+    assert enable_fall(time, enable, VDD) == pytest.approx(3.69e-9, abs=1e-12)
+    assert enable_fall(time, enable * 1.08 / VDD, 1.08) == pytest.approx(3.69e-9, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        enable_fall(time, VDD * np.clip((time - 0.6e-9) / 80e-12, 0, 1), VDD)
+    second = VDD * ((time > 4.5e-9) & (time < 5.5e-9))
+    with pytest.raises(MeasurementError):
+        enable_fall(time, enable + second, VDD)
