@@ -10,13 +10,12 @@ from kanrise import MeasurementError, run_bench
 from kanrise.envelope import edge_times, envelope
 from kanrise.ngspice import Simulator
 from kanrise.pulse import BAND, CHANNELS, EDGE, NOMINAL, PERIOD, T_HIGH, TAIL_CODES, TAIL_UNITS, PulseBench, describe
-from kanrise.resonator import ANTENNA, COIL, capacitance, compare, parameters
+from kanrise.resonator import ANTENNA, COIL, OSDI, PRBS_STEP, PRBS_TRTOL, capacitance, compare, parameters
 from kanrise.tank import coupling_time, parallel_tank, resonance, ring_fit
 from kanrise.spectrum import prbs7, psd_dbm_mhz, sidelobe_rejection, welch_psd
 from kanrise.trim import production_trim, worst_abs, worst_min
 from kanrise.waveform import crossings, read_table
 
-OSDI = "build/model/kanrise_resonator.osdi"
 BIAS = 10e-6
 FINE_CODES = range(8)
 SWEEP = (0.80, 1.15, 20e6)
@@ -27,12 +26,11 @@ KICK = (0.15e-9, 1.0e-9)
 QUENCH_EARLY = 0.2e-9
 TRANSIENTS = 6
 
-# large-swing shares of the small-signal capacitances, R_D, kick and coupling at the typical
-# corner, used only to place the block pulse near the codes that the model will pick
+# large-swing shares of the small-signal capacitances, R_D, kick, coupling and tank peak at the
+# typical corner, used only to place the block pulse near the codes that the model will pick
 DESIGN = {"cg_share": 0.043, "cd_share": 0.015, "rd": 930.0, "ck": 19e-15, "cc": 131e-15, "quench": 0.1e-9,
-          "spread": 0.4e-9}
+          "spread": 0.4e-9, "tank_share": 1.15}
 SPREADS = tuple(k * 0.15e-9 for k in range(11))
-PRBS_STEP, PRBS_TRTOL = 50e-12, 0.15
 
 # tx_core with its pin drivers, coil and antenna, the tank reached from outside
 BLOCK = """
@@ -79,7 +77,7 @@ let vout = v(outp) - v(outn)
 let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata @TABLE@ tank vout v(xdut.a) v(xdut.b) supply
+wrdata @TABLE@ tank vout v(xdut.a) v(xdut.b) supply v(tp) v(tn)
 """
 
 MODEL = """
@@ -204,7 +202,7 @@ class Block:
         body = self._deck(channel, fine, tail, "10u", pclk, "DC 0", RING.format(stop=stop))
         self.transients += 1
         table = self.sim.run(f"block_ch{channel}_f{fine}_t{tail}", body,
-                             ["tank", "vout", "v(xdut.a)", "v(xdut.b)", "supply"])
+                             ["tank", "vout", "v(xdut.a)", "v(xdut.b)", "supply", "v(tp)", "v(tn)"])
         time, tank, vout = table["time"], table["tank"], table["vout"]
         edges = Edges(time, table["v(xdut.a)"], table["v(xdut.b)"], self.vdd)
 
@@ -236,8 +234,9 @@ class Block:
         if not -QUENCH_EARLY < edges.quench < 1e-9:
             raise MeasurementError(f"block_ch{channel}: quench {edges.quench * 1e12:.0f} ps after A falls")
         shape = edge_times(*envelope(time, vout))
+        node_peak = max(float(np.max(table[node])) for node in ("v(tp)", "v(tn)")) - self.vdd
         return {"codes": (fine, tail), "edges": edges, "kick": kick, "cg": capacitance(growth.frequency), "it": current,
-                "fall": shape.fall_90_10,
+                "fall": shape.fall_90_10, "tank_peak": node_peak, "tank_half": float(np.max(np.abs(tank))) / 2,
                 "cd": decay_c, "decay_r": decay_r,
                 "cc": coupling_time(decay.frequency, decay_out.amplitude / decay.amplitude) / ANTENNA}
 
@@ -255,9 +254,14 @@ class Model:
         self.fine, self.tail = calibration["codes"]
         self.cache = {}
         self.kick = calibration.get("ck", 1e-15)
+        self.tank_share = calibration.get("tank_share", 1.0)
         if "kick" in calibration:
             self.kick = 1e-15 * calibration["kick"] / self._kick(self.parameters(self.fine, self.tail))
             self._fit_spread(calibration["fall"])
+
+            # the model has no supply node, so its tank peak over the supply is half its differential
+            # peak scaled to what the block pulse's own nodes reached at the same codes
+            self.tank_share = calibration["tank_peak"] / self._pulse(self.fine, self.tail)["tank_half"]
 
     def _fit_spread(self, target):
         """Spread of the quench whose model pulse falls from 90 to 10% in the block pulse's time:
@@ -285,7 +289,8 @@ class Model:
         on, off = small[("on", *codes)], small[("off", *codes)]
         calibration = {"codes": codes, "edges": Edges.design(vdd), "ck": DESIGN["ck"], "cc": DESIGN["cc"],
                        "cg": capacitance(on[0]) * (1 - DESIGN["cg_share"]),
-                       "cd": capacitance(off[0]) * (1 - DESIGN["cd_share"]), "rd": DESIGN["rd"]}
+                       "cd": capacitance(off[0]) * (1 - DESIGN["cd_share"]), "rd": DESIGN["rd"],
+                       "tank_share": DESIGN["tank_share"]}
         return cls(sim, channel, small, calibration, vdd)
 
     def parameters(self, fine, tail):
@@ -302,6 +307,11 @@ class Model:
         return kick_amplitude(table["time"], table["v(tp)"], edges)
 
     def single(self, fine, tail):
+        """The model's pulse at (fine, tail) with its tank peak over the supply as the trim takes it."""
+        entry = self._pulse(fine, tail)
+        return {**entry, "tank_peak": entry["tank_half"] * self.tank_share}
+
+    def _pulse(self, fine, tail):
         key = (fine, tail)
         if key not in self.cache:
             edges = self.calibration["edges"]
@@ -311,7 +321,7 @@ class Model:
             table["vout"] = table["v(out)"]
 
             # the model's tank is differential, and each node of the centre-tapped tank swings half of it
-            self.cache[key] = {**PulseBench._single(table), "tank_peak": float(np.abs(table["v(tp)"]).max()) / 2}
+            self.cache[key] = {**PulseBench._single(table), "tank_half": float(np.abs(table["v(tp)"]).max()) / 2}
         return self.cache[key]
 
 
@@ -347,6 +357,9 @@ def main():
               f"at the operating point")
         print(f"* ch{channel}: {pulse['edges'].describe()}; 90-10% fall {model.fall[0] * 1e12:.0f} ps in the block "
               f"pulse, {model.fall[1] * 1e12:.0f} ps at the nearest spread of the model")
+        print(f"* ch{channel}: tank {pulse['tank_peak'] * 1e3:.0f} mV over the supply in the block pulse, half its "
+              f"differential peak {pulse['tank_half'] * 1e3:.0f} mV; the model's trim takes its own half differential "
+              f"peak times {model.tank_share:.3f}")
 
         # trim the model, then one transistor pulse at its codes
         fine, tail, reached, _, _ = production_trim(model.single, target, first[:2], TAIL_UNITS[channel])

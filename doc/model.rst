@@ -65,7 +65,7 @@ The block pulse is one transistor pulse of tx_core driven by the modulator. The 
 Bench
 -----
 
-For each channel the bench runs the small-signal cases, then trims a first model built on the design's large-swing shares (``DESIGN`` in the bench), so that the block pulse runs at the codes that the final trim will come close to. The final model is trimmed with ``kanrise.trim.production_trim`` at the corner's own supply and temperature, because its parameters come from that corner. The model has no supply node, so its trim takes half its differential tank amplitude as the tank's peak over the supply for the trim's bound, which can land on another TAIL code than the transistor trim (TAIL 2 against TAIL 1 on every channel at typical in the CI run of b58a0ac). One transistor single pulse at the model's codes is then compared with the model's single pulse, and the model runs a 127-bit PRBS train at 10 MHz. A corner costs six transistor transients (three block pulses and three comparison pulses) and three small-signal runs.
+For each channel the bench runs the small-signal cases, then trims a first model built on the design's large-swing shares (``DESIGN`` in the bench), so that the block pulse runs at the codes that the final trim will come close to. The final model is trimmed with ``kanrise.trim.production_trim`` at the corner's own supply and temperature, because its parameters come from that corner. The model has no supply node, so the tank's peak over the supply that its trim holds to the bound is half the model's differential tank peak, scaled by the ratio that the block pulse shows between the higher of its own TP and TN over the supply and the model's half differential peak at the block pulse's codes (1.10 to 1.18 at typical). Half the differential peak alone read 31 to 44 mV under the transistors' tank peak at TAIL 2 and kept that code on every channel, where the transistor trim takes TAIL 1 (``signoff sim signoff/kanrise.toml model --corner typ`` at 171548f). The first model takes a typical ratio of 1.15 from ``DESIGN``. One transistor single pulse at the model's codes is then compared with the model's single pulse, and the model runs a 127-bit PRBS train at 10 MHz. A corner costs six transistor transients (three block pulses and three comparison pulses) and three small-signal runs.
 
 .. list-table::
    :header-rows: 1

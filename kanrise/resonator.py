@@ -5,6 +5,12 @@ from . import MeasurementError
 COIL = 1.5e-9
 ANTENNA = 100.0
 
+# compiled model, from the project's root
+OSDI = "build/model/kanrise_resonator.osdi"
+
+# PRBS trains of the model on truncation error control
+PRBS_STEP, PRBS_TRTOL = 50e-12, 0.15
+
 
 def capacitance(frequency, inductance=COIL):
     if not (frequency > 0 and math.isfinite(frequency)):

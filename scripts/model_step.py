@@ -9,12 +9,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 from kanrise import MeasurementError, run_bench
 from kanrise.pulse import PulseBench
+from kanrise.resonator import OSDI, PRBS_STEP, PRBS_TRTOL
 from kanrise.spectrum import band_edges, sidelobe_rejection, welch_psd
 from kanrise.waveform import read_table
-from model import OSDI, PRBS_STEP, PRBS_TRTOL
 
 FOLDER = os.path.join(ROOT, "build", "model_step")
 RECORD = os.path.join(ROOT, "doc", "model_step.rst")

@@ -71,3 +71,38 @@ def test_kick_amplitude_halfway_through_the_window(model):
     middle = rise + sum(model.KICK) / 2
     expected = 10e-3 * math.exp(growth * (middle - rise))
     assert model.kick_amplitude(time, tank, edges) == pytest.approx(expected, rel=0.03)
+
+
+def test_model_and_model_step_share_their_constants(model):
+    from kanrise import resonator
+    from test_benches import load_script
+
+    step = load_script("model_step")
+    assert model.OSDI == step.OSDI == resonator.OSDI
+    assert (model.PRBS_STEP, model.PRBS_TRTOL) == (step.PRBS_STEP, step.PRBS_TRTOL) == (50e-12, 0.15)
+
+
+def fake_model(model, share):
+    """A model of 3494.4 MHz whose pulses are known at every code: FINE 3 on the channel, and TAIL 2
+    with half its differential tank peak under the bound and its t_r nearest t_f."""
+    fake = model.Model.__new__(model.Model)
+    fake.tank_share = share
+    fake.cache = {}
+    for fine in range(8):
+        for tail, (vpp, half, rise) in enumerate([(0.195, 0.185, 1.36), (0.226, 0.200, 1.27), (0.260, 0.231, 1.15),
+                                                   (0.300, 0.270, 0.96)]):
+            fake.cache[(fine, tail)] = {"fc": 3494.4e6 / math.sqrt(1 + 0.024 * (fine - 3)), "vpp": vpp,
+                                        "tank_half": half, "t_r": rise * 1e-9, "t_f": 1.06e-9}
+    return fake
+
+
+def test_model_trim_holds_the_tank_peak_the_transistors_see(model):
+    from kanrise.pulse import TAIL_UNITS
+    from kanrise.trim import production_trim
+
+    # half the differential peak alone keeps TAIL 2; scaled as the block pulse's nodes were, 262 mV is over 250
+    bare, scaled = fake_model(model, 1.0), fake_model(model, 1.134)
+    assert scaled.single(3, 2)["tank_peak"] == pytest.approx(0.262, abs=1e-3)
+    assert scaled.cache[(3, 2)]["tank_half"] == 0.231 and "tank_peak" not in scaled.cache[(3, 2)]
+    assert production_trim(bare.single, 3494.4e6, (3, 1), TAIL_UNITS[1])[:3] == (3, 2, True)
+    assert production_trim(scaled.single, 3494.4e6, (3, 1), TAIL_UNITS[1])[:3] == (3, 1, True)

@@ -5,11 +5,12 @@ import subprocess
 import numpy as np
 import pytest
 
+from kanrise import resonator
 from kanrise.tank import parallel_tank, ring_fit
 from kanrise.waveform import read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OSDI = os.path.join(ROOT, "build", "model", "kanrise_resonator.osdi")
+OSDI = os.path.join(ROOT, resonator.OSDI)
 BASE = {"l": 1.5e-9, "cg": 1.1e-12, "cd": 1.0e-12, "rt": 300.0, "rd": 1000.0, "it": 3e-3, "gm": 20e-3,
         "ck": 20e-15, "vdd": 1.2, "cc": 0.125e-12, "ra": 100.0}
 
