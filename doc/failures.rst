@@ -146,3 +146,17 @@ Channel-selected pulse length
 -----------------------------
 
 With t_hi at 3.1 ns and each channel's trim target set under the channel (Transmit spectrum), 3494.4 and 3993.6 MHz still missed the mask at slow_hot by about 0.5 dB, at 584 and 577 MHz, while 4492.8 MHz passed by 1.3 dB. The next lever was a longer pulse on the two lower channels alone, a slower fall of A selected by CB0. It was tried on transistors with longer PCLK high times standing in for the delayed quench, at the trimmed codes of the run at 171548f. At slow_hot, 3.16 ns gave -0.40 dB on 3494.4 MHz and 3.2 ns gave +0.06 dB on 3494.4 MHz and +0.24 dB on 3993.6 MHz (centred 16 and 24 MHz under the channels). At fast_hot the same pulses 0.2 ns longer gave 514.2 MHz at 3.36 ns (3494.4 MHz) and 493.9 MHz at 3.4 ns (3993.6 MHz), so bw_long would miss on 3993.6 MHz. The window between the mask at slow_hot and 500 MHz at t_hi + 0.2 ns at fast_hot is under 20 ps of pulse length on those channels (``doc/window_budget.rst``), and the lever was not drawn. The spread of the bandwidth between slow_hot and fast_hot (26 to 33 MHz at the same codes' high time) and the 38 to 44 MHz drop for 0.2 ns take the window, so the next levers are those that narrow the spread.
+Period across the quench read at the envelope's peak
+----------------------------------------------------
+
+The first carrier reading took the period across the quench as the one that spans the envelope's peak. On the corner pulses of ``signoff sim signoff/kanrise.toml pulse --corner typ`` at 171548f it read +67.6, +4.3 and +112.6 MHz on the three channels, and the decay from 6.2 MHz over to 19.9 MHz under the late growth. The antenna envelope peaks between 50 ps before and 5 ps after A starts to fall, while the decay sets in near the end of A's fall, so on 3993.6 MHz the period across the peak ended before the short periods. On every channel two short periods are followed by a long one (-26.5 MHz on 3494.4 MHz), and the decay took in those that started after the peak. The period across the quench is now the one that spans A's fall through a tenth of the supply (+43.7, +34.4 and +42.3 MHz), and the decay starts after that period (9.7 to 33.4 MHz under the late growth).
+
+Model tank peak without a supply node
+-------------------------------------
+
+The model's trim took half its differential tank peak as the tank's peak over the supply. At typical (``signoff sim signoff/kanrise.toml model --corner typ`` at 171548f) that read 231, 228 and 240 mV at TAIL 2, where the transistors reach 262, 263 and 284 mV at the same codes, so the model kept TAIL 2 under the 0.25 V bound on every channel while the transistor trim takes TAIL 1. The model's differential tank ran 9 to 13% under the transistors', and their common mode adds 5 to 9 mV more on the higher node. The model's estimate is now scaled by what the block pulse's own TP and TN reached, and the model trims to TAIL 1 on every channel at typical, 222, 223 and 237 mV against the transistors' 227, 221 and 235 mV.
+
+Single pulses stopped 3 ns after the quench
+-------------------------------------------
+
+Stopping the single pulses at EDGE + t_hi + 3 ns rather than 4.5 ns took a pulse from 3,945 to 3,195 time points. In ``signoff sim signoff/kanrise.toml pulse --corner typ`` it moved the centre frequencies by at most 0.03 MHz and the bandwidths by at most 0.28 MHz, but every mask margin fell, by 0.03 dB on 3494.4 MHz and by 0.04 dB at the longest PCLK high time. The output is still at 0.11 to 0.48% of its peak at that stop, and cutting it off square spreads into the skirt at +400 MHz, where the mask binds at -18 dB. A stop at 3.5 ns (3,445 points, 0.04 to 0.14% left) moved no mask margin by more than 0.01 dB and no frequency by more than 0.05 MHz. The single pulses still stop 4.5 ns after PCLK falls, and the bench fails a single pulse that is still above 1% of its peak at the stop.
