@@ -1,7 +1,7 @@
 Kanrise core bench, tx_core alone with its coil and antenna, one pulse on 3993.6 MHz at FINE 4 and TAIL 1
 .include spice/coil.spice
 
-.param vdd=1.2 thi=2.9n
+.param vdd=1.2 thi=3.1n
 
 VDD VDD 0 {vdd}
 VDRV VDRV 0 {vdd}

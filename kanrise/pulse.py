@@ -15,7 +15,7 @@ from .waveform import crossings
 
 CHANNELS = {1: 3494.4e6, 2: 3993.6e6, 3: 4492.8e6}
 BAND = {1: 0, 2: 1, 3: 2}
-T_HIGH = 2.9e-9
+T_HIGH = 3.1e-9
 T_TOLERANCE = 0.2e-9
 PERIOD = 100e-9
 EDGE = 0.45e-9
@@ -26,9 +26,13 @@ SPECTRUM_TOP = 12e9
 # single pulses stop this long after PCLK falls, and must by then be under a hundredth of their
 # peak, or the spectrum would cut off a live ring. Half the longest carrier period holds one crest
 # of the output, so its largest magnitude there stands for the envelope at the stop
-AFTER_QUENCH = 4.5e-9
+AFTER_QUENCH = 3.5e-9
 END_WINDOW = 0.16e-9
 END_SHARE = 0.01
+
+# trim target under each channel, where the skirts of the 802.15.4 mask come nearest equal margin over
+# the corners with the drift from the trim conditions counted (doc/window_budget.rst)
+TRIM_OFFSET = {1: -10e6, 2: -24e6, 3: -10e6}
 
 # typical trimmed codes (FINE, TAIL), where every die's search starts
 NOMINAL = {1: (3, 1), 2: (3, 1), 3: (3, 1)}
@@ -204,7 +208,8 @@ class PulseBench:
         """Production trim of one channel at 1.2 V and 27 C, see kanrise.trim.production_trim."""
         first = self.sim.count
         result = production_trim(lambda fine, tail: self.single(channel, fine, tail, trim=True),
-                                 CHANNELS[channel], NOMINAL[channel], TAIL_UNITS[channel], full)
+                                 CHANNELS[channel] + TRIM_OFFSET[channel], NOMINAL[channel], TAIL_UNITS[channel],
+                                 full)
         pulses = self.sim.count - first
         print(f"* ch{channel}: trim took {pulses} pulses")
         if pulses > TRIM_PULSES:
