@@ -20,7 +20,9 @@ T_TOLERANCE = 0.2e-9
 PERIOD = 100e-9
 EDGE = 0.45e-9
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
-TRIM_PULSES = 6
+# a target between two codes where the TAIL move shifts the frequency by most of a code takes the
+# FINE search after TAIL two more pulses than the usual six
+TRIM_PULSES = 8
 SPECTRUM_TOP = 12e9
 
 # single pulses stop this long after PCLK falls, and must by then be under a hundredth of their
