@@ -160,3 +160,8 @@ Single pulses stopped 3 ns after the quench
 -------------------------------------------
 
 Stopping the single pulses at EDGE + t_hi + 3 ns rather than 4.5 ns took a pulse from 3,945 to 3,195 time points. In ``signoff sim signoff/kanrise.toml pulse --corner typ`` it moved the centre frequencies by at most 0.03 MHz and the bandwidths by at most 0.28 MHz, but every mask margin fell, by 0.03 dB on 3494.4 MHz and by 0.04 dB at the longest PCLK high time. The output is still at 0.11 to 0.48% of its peak at that stop, and cutting it off square spreads into the skirt at +400 MHz, where the mask binds at -18 dB. A stop at 3.5 ns (3,445 points, 0.04 to 0.14% left) moved no mask margin by more than 0.01 dB and no frequency by more than 0.05 MHz. The single pulses still stop 4.5 ns after PCLK falls, and the bench fails a single pulse that is still above 1% of its peak at the stop.
+
+Low bits of the 7-bit trim one code off
+---------------------------------------
+
+The first 7-bit trim predicted the low four bits from the design weight of 0.075% taken at the anchor pulse's own frequency, and corrected along the plain secant of the anchor and the confirmation pulse. On random synthetic dice with a DNL of up to 0.5 LSB, a low bank up to 25% off its design weight and carries up to 25% long, the plain secant left 32 of 3000 targets above the bound of LSB/2 plus 1 MHz, and weighing the secant by the codes it spans against the predicted slope, counted as two codes, left 17. With that correction, maps with one low bit half an LSB off still put 1 to 5 of 384 targets (every code and a quarter LSB either side) one code past the nearest, 1.0 to 1.1 LSB off. The relative step of a bank that is linear in capacitance falls by about 19% over the 127 codes, so one relative weight is up to 10% wrong at the ends of the span. The design weight is now given at code 64 and moved to the anchor's code, and the die's own FINE[4] step over 16 replaces it where the final TAIL has one. Every target of those maps then meets the bound, and the trim tests hold them.
