@@ -5,7 +5,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import run_bench
 from kanrise.ngspice import Simulator
-from kanrise.pulse import (CHANNELS, TRIM_OFFSET, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
+from kanrise.pulse import (CHANNELS, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
                            shape_figures, tail_bracket, tail_step)
 from kanrise.spectrum import fcc_margin, hrp_mask_margin
 from kanrise.stress import LIMIT, over_limit
@@ -30,7 +30,7 @@ def main():
     masks_centred = {}
     for channel, target in CHANNELS.items():
         fine, tail, reached, measured, scanned = bench.trim(channel, full=not sample)
-        residual = bench.single(channel, fine, tail, trim=True)["fc"] - target - TRIM_OFFSET[channel]
+        residual = bench.single(channel, fine, tail, trim=True)["fc"] - target
         print(f"trim_ch{channel}_fine = {fine}")
         print(f"trim_ch{channel}_tail = {tail}")
         print(f"trim_ch{channel}_residual_mhz = {residual / 1e6:.2f}")

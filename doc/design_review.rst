@@ -202,3 +202,28 @@ The plan was reviewed before design work by readers who had only the specificati
      - On 3494.4 MHz the high-side -18 dB point of the mask needs a centring error under 373 - 0.64 B, which a 3-bit trim cannot give.
      - The bench prints the margin with the spectrum moved by 10 MHz each way; a trim target below nominal on that channel and the 7-bit centring are later work.
      - ``mask_margin_shift_db`` printed by the pulse bench at every corner; row ``hrp_mask``.
+   * - R39
+     - serious
+     - The present fine bits are not binary: each switched node carries a parasitic that does not scale with the bit, so the carry step FINE 3 to 4 is 13 to 25% longer than the step that adds bit 0, and four bits below them can suit only one kind of step.
+     - The top bits drawn as 1, 2 and 4 copies of one unit cell and the four new bits sized against that cell's weight.
+     - Pending: the 7-bit bank and its record of bit weights and DNL are not built (``signoff/pending``).
+   * - R40
+     - serious
+     - DNL under 1 LSB allows a die 1 LSB from both codes, and a prediction from the secant of two top codes or from pulses at other TAIL codes lands up to 1.6 codes short.
+     - DNL of at most 0.5 LSB; the low bits predicted from the low bank's own weight, anchored on a pulse at the final TAIL and top code, and corrected along the secant of the low-code pulses.
+     - ``kanrise.trim.production_trim7`` with known-answer tests on synthetic code maps (25% long carry, 15 MHz TAIL offsets, both ends of the span, bits half an LSB off), each failing above LSB/2 plus 1 MHz or on a third extra pulse. The bench does not call it until the bank is built.
+   * - R41
+     - serious
+     - Two more pulses a channel for the 7-bit trim and a larger bank and decoder would take CI from about 4,300 to 6,400 to 8,700 CPU seconds.
+     - Runs and MOSFETs counted before drawing; single pulses stop sooner after the quench; the build prints MOSFETs per bench.
+     - Single pulses stop 3.5 ns after PCLK falls (12.7% fewer time points, mask margins within 0.01 dB of the 4.5 ns stop at typical) and fail when still ringing; ``.ci/run`` prints CPU seconds per configuration.
+   * - R42
+     - serious
+     - The decay runs under the late growth, and the low carrier is the early growth; a capacitance switched in at the quench moves the decay further down, and a smaller pair runs into the tank bound.
+     - Both levers dropped as first written; any carrier correction sized from each phase's measured carrier, sign included.
+     - The pulse bench prints the carrier of the early growth, late growth and decay and the period across A's fall for each trimmed corner pulse (``kanrise.carrier``, with known-answer tests).
+   * - R43
+     - serious
+     - One shaping for all channels leaves a window of a few MHz between the mask at the nominal t_hi and 500 MHz at t_hi + 0.2 ns.
+     - A window budget for each channel written before drawing; each lever checked on the trimmed pulses before it is drawn.
+     - ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``); rows ``hrp_mask`` and ``bw_long`` at every corner; the levers tried are in ``doc/failures.rst``.

@@ -165,3 +165,8 @@ Low bits of the 7-bit trim one code off
 ---------------------------------------
 
 The first 7-bit trim predicted the low four bits from the design weight of 0.075% taken at the anchor pulse's own frequency, and corrected along the plain secant of the anchor and the confirmation pulse. On random synthetic dice with a DNL of up to 0.5 LSB, a low bank up to 25% off its design weight and carries up to 25% long, the plain secant left 32 of 3000 targets above the bound of LSB/2 plus 1 MHz, and weighing the secant by the codes it spans against the predicted slope, counted as two codes, left 17. With that correction, maps with one low bit half an LSB off still put 1 to 5 of 384 targets (every code and a quarter LSB either side) one code past the nearest, 1.0 to 1.1 LSB off. The relative step of a bank that is linear in capacitance falls by about 19% over the 127 codes, so one relative weight is up to 10% wrong at the ends of the span. The design weight is now given at code 64 and moved to the anchor's code, and the die's own FINE[4] step over 16 replaces it where the final TAIL has one. Every target of those maps then meets the bound, and the trim tests hold them.
+
+Trim targets under the channels with the 3-bit bank
+---------------------------------------------------
+
+With t_hi at 3.1 ns, the best position of each channel's spectrum for the 802.15.4 mask over the four CI corners, counting the drift of the centre from the trim conditions to each corner, lies 10, 24 and 10 MHz under the three channels (from the runs at 171548f). The trim was given those targets at 8938938 and run at typ, slow_hot and fast_hot (``signoff sim`` of the pulse bench). With a fine step of about 40 MHz the nearest code often lay far under the target: fc_ch2 came to -42.1 MHz at typical and -50.1 MHz at slow_hot, 10 MHz from the specification's 60 MHz, while the worst mask margin improved only from about -2.1 to -2.05 dB (3993.6 MHz at slow_hot; -0.57 dB at typical, +0.96 dB at fast_hot). The targets were taken out again, so the trim aims at the channel, and they wait for the 7-bit bank, whose step of about 3 MHz can hold them.
