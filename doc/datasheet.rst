@@ -59,7 +59,7 @@ Pins
      - OOK bit, stable from 1 ns before PCLK rises until PCLK falls
    * - PCLK
      - in
-     - 10 MHz pulse clock, high time 2.9 ns ± 0.2 ns at the pin, edges 100 ps
+     - 10 MHz pulse clock, high time 3.1 ns ± 0.2 ns at the pin, edges 100 ps
    * - IBIAS
      - in
      - 10 uA sunk from a source on VDD, removed in sleep
@@ -92,7 +92,7 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - Pulse clock
-     - 10 MHz, high time 2.9 ns ± 0.2 ns, edges 100 ps
+     - 10 MHz, high time 3.1 ns ± 0.2 ns, edges 100 ps
    * - Bias
      - 10 uA, applied at least 1 us before the first pulse
    * - Load

@@ -102,7 +102,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | DATA | in | OOK bit, stable from 1 ns before PCLK rises until PCLK falls |
-| PCLK | in | 10 MHz pulse clock, high time 2.9 ns ± 0.2 ns at the pin, edges 100 ps |
+| PCLK | in | 10 MHz pulse clock, high time 3.1 ns ± 0.2 ns at the pin, edges 100 ps |
 | IBIAS | in | 10 uA sunk from a source on VDD, removed in sleep, wake-up within 1 us |
 | BAND[1:0] | in, static | 00 3494.4 MHz, 01 3993.6 MHz, 10 4492.8 MHz, 11 decoded as 01 |
 | FINE[2:0] | in, static | fine code of the selected channel, a higher code lowers the frequency |
@@ -136,10 +136,12 @@ Longer runs that CI does not make are make targets that write their record into 
 | `make tail-fault-record` | `doc/tail_fault_run.txt`, the function bench with the planted tail fault |
 | `make extraction-forms` | `doc/extraction_forms.rst`, one pulse a channel at typical in three device forms of the extraction |
 | `make layout-plot` | `doc/tx_core_layout.png`, drawn with KLayout's Python module (`PYTHON_EXE`) |
+| `make window-budget` | `doc/window_budget.rst`, the PCLK high times at which each channel passes the transmit mask at every corner against those that keep 500 MHz at t_hi + 0.2 ns, from pulse bench runs at the four corners (`PULSE_RUNS`, CI's folders by default, `RUNS_AT` their revision) |
+| `make shape-levers` | `doc/shape_levers.rst`, a quench ramp applied to the trimmed pulses of the same runs at typ and slow_hot |
 
 ## Layout
 
-tx_core (decoupling, mirror, core and bank, 92 um by 557.1 um) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and its channel switches sit between its tail bus and its top edge. TP and TN run on TopMetal2 rails 29.9 um wide from the core to the coil ports at the top edge, and the 24 pF of cap_cmim decoupling sits below the mirror, at the far end from the coil. TP, TN and the straps that carry tank current stay under 0.2 ohm from their drawn size and the kit's sheet resistance (datasheet, Tank rails and straps).
+tx_core (decoupling, mirror, core and bank, 92 um by 557.1 um) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block, which share the drawing procedures of `layout/draw.tcl`. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and its channel switches sit between its tail bus and its top edge. TP and TN run on TopMetal2 rails 29.9 um wide from the core to the coil ports at the top edge, and the 24 pF of cap_cmim decoupling sits below the mirror, at the far end from the coil. TP, TN and the straps that carry tank current stay under 0.2 ohm from their drawn size and the kit's sheet resistance (datasheet, Tank rails and straps).
 
 `make extracted` runs `signoff extract` and merges the parallel gate fingers of its netlist into one instance each (`scripts/merge_fingers.py`), which turns 1,040 extracted MOSFETs into 83 and keeps every wiring capacitor. Each merged instance carries the finger count as ng and the summed junction areas, the form that the kit's MOS wrapper asks of an extractor; `make extraction-forms` records how far the other forms move the pulse (`doc/extraction_forms.rst`). That netlist is the `extracted` view of tx_core in both configurations, and `make counts` (part of `make all`) prints the MOSFET count of each bench's netlist.
 
