@@ -1,4 +1,5 @@
 import math
+import numbers
 
 import numpy as np
 
@@ -6,8 +7,16 @@ from . import MeasurementError
 
 # design values, used only until the die's own pulses give a fit
 LSB = 0.012
+LOW_LSB = 0.00075
 RATIO_SLOPE = -1.0
 SWING_SLOPE = 1.3
+
+# the 7-bit code: the three top bits of the 3-bit trim over four low bits, which the 3-bit
+# search holds at 1000
+LOW_BITS = 4
+LOW_MIDDLE = 8
+FINE_TOP = 127
+SECANT_PRIOR = 2
 
 # bounds of an accepted TAIL code at the trim conditions: the antenna's peak-to-peak swing, and
 # the tank's single-ended peak over the supply. The same codes at ff, 1.32 V and 70 C peak about
@@ -180,6 +189,98 @@ def production_trim(single, target, start, units, full=True):
     if tail != start_tail:
         fine, _, _, _ = search_fine(fine_at(tail), target, fine, slope=slope)
     return fine, tail, reached, measured, scanned
+
+
+def low_slope(anchor, frequency, top_pulses=None, lsb=LOW_LSB):
+    """Predicted rise of 1/f^2 per 7-bit code near the anchor. The die's own top-bit step
+    (two top codes 2k and 2k + 1 at the final TAIL, which differ in FINE[4] alone) over 16 where
+    one was measured, the one nearest the anchor; else the design weight lsb, the relative
+    frequency step at code 64, moved to the anchor's code along f ~ (C_0 + n*C_LSB)^(-1/2).
+    top_pulses: {7-bit code: frequency}."""
+    steps = []
+    for code, low in sorted((top_pulses or {}).items()):
+        high = code + (1 << LOW_BITS)
+        if code >> LOW_BITS & 1 or high not in top_pulses:
+            continue
+        step = (1.0 / top_pulses[high] ** 2 - 1.0 / low ** 2) / (1 << LOW_BITS)
+        if not (math.isfinite(step) and step > 0):
+            raise MeasurementError(f"codes {code} and {high}: frequencies {low} and {top_pulses[high]}")
+        steps.append((abs(code + (1 << (LOW_BITS - 1)) - anchor), step))
+    if steps:
+        return min(steps)[1]
+    local = lsb / (1 + 2 * lsb * (anchor - (FINE_TOP + 1) // 2))
+    return 2 * local / frequency ** 2
+
+
+def search_low(measure, target, anchor, frequency, slope):
+    """Low four bits of the 7-bit code around the anchor, the measured code 16n + 8.
+
+    1/f^2 is a line in the code. The first code is predicted from the anchor along slope (1/f^2
+    per code, low_slope), and measured. The second is predicted from that pulse along the secant
+    through the anchor, and measured unless it is one of the two. The nearest measured code is
+    taken. measure(code) -> frequency, at most two calls. Returns (code, frequency, seen)."""
+    seen = {anchor: float(frequency)}
+    _check_falling(seen)
+    if not (math.isfinite(slope) and slope > 0):
+        raise MeasurementError(f"low bank slope {slope}")
+    prior = slope
+    code = anchor
+    for _ in range(2):
+        step = (1.0 / target ** 2 - 1.0 / seen[code] ** 2) / slope
+        following = int(min(max(round(code + step), 0), FINE_TOP))
+        if following in seen:
+            break
+        seen[following] = float(measure(following))
+        _check_falling(seen)
+
+        # a DNL of 0.5 LSB tilts a secant of a few codes by a quarter or more, so the secant
+        # counts as many codes as it spans and the predicted slope as two
+        span = abs(following - anchor)
+        secant = (1.0 / seen[following] ** 2 - 1.0 / seen[anchor] ** 2) / (following - anchor)
+        slope = (span * secant + SECANT_PRIOR * prior) / (span + SECANT_PRIOR)
+        code = following
+    best = min(seen, key=lambda c: abs(seen[c] - target))
+    return best, seen[best], dict(sorted(seen.items()))
+
+
+def production_trim7(single, target, start, units, full=True, lsb=LOW_LSB):
+    """Production trim to the 7-bit FINE code. TAIL and the top three bits come from
+    production_trim on the codes 16n + 8, then the low four bits from search_low, anchored on
+    the pulse at the final TAIL and top code, at most two more pulses. single(fine, tail) -> dict
+    with fc, vpp, tank_peak, t_r, t_f, for 7-bit codes; start: (7-bit FINE, TAIL).
+    Returns a dict with fine, tail, reached, fc and residual (fc - target) of the 7-bit code;
+    top, top_fine (16 top + 8) and top_residual of the 3-bit code; measured, the TAIL codes'
+    pulses, taken at the 7-bit code scanned; and fine_pulses, {code: fc} at the final TAIL."""
+    start_fine, start_tail = start
+    if not 0 <= start_fine <= FINE_TOP:
+        raise MeasurementError(f"start code {start_fine} is not a 7-bit code")
+    pulses = {}
+
+    def pulse(code, tail):
+        if (code, tail) not in pulses:
+            result = single(code, tail)
+            fc = result.get("fc") if isinstance(result, dict) else None
+            if isinstance(fc, bool) or not (isinstance(fc, numbers.Real) and math.isfinite(fc) and fc > 0):
+                raise MeasurementError(f"FINE {code}, TAIL {tail}: no frequency in the pulse, got {fc!r}")
+            pulses[code, tail] = result
+        return pulses[code, tail]
+
+    def top_code(top):
+        return top << LOW_BITS | LOW_MIDDLE
+
+    top, tail, reached, measured, scanned = production_trim(lambda n, t: pulse(top_code(n), t), target,
+                                                            (start_fine >> LOW_BITS, start_tail), units, full)
+    anchor = top_code(top)
+    anchor_fc = pulse(anchor, tail)["fc"]
+    top_pulses = {code: pulses[code, t]["fc"] for code, t in sorted(pulses) if t == tail}
+    _check_falling(top_pulses)
+    slope = low_slope(anchor, anchor_fc, top_pulses, lsb)
+    fine, fc, _ = search_low(lambda code: pulse(code, tail)["fc"], target, anchor, anchor_fc, slope)
+    fine_pulses = {code: pulses[code, t]["fc"] for code, t in sorted(pulses) if t == tail}
+    _check_falling(fine_pulses)
+    return {"fine": fine, "tail": tail, "reached": reached, "fc": fc, "residual": fc - target,
+            "top": top, "top_fine": anchor, "top_residual": anchor_fc - target, "measured": measured,
+            "scanned": top_code(scanned), "fine_pulses": fine_pulses}
 
 
 def _values(values):

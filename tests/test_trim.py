@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.trim import (MIN_VPP, TANK_PEAK_MAX, choose_tail, predict_tail, production_trim, search_fine,
-                          search_tail, shortfall, worst_abs, worst_max, worst_min)
+from kanrise.trim import (LOW_LSB, MIN_VPP, TANK_PEAK_MAX, choose_tail, low_slope, predict_tail, production_trim,
+                          production_trim7, search_fine, search_low, search_tail, shortfall, worst_abs, worst_max,
+                          worst_min)
 
 # tail current of each code on the synthetic dies
 UNITS = (240, 320, 400, 480)
@@ -312,3 +313,201 @@ def test_worst_max_either_order():
     assert worst_max({"ch1": -3.0, "ch2": -2.0}) == -2.0
     with pytest.raises(MeasurementError):
         worst_max([])
+
+
+# 7-bit trim
+
+def code_map(f0, errors=(0, 0, 0, 0), carry=1.0, scale=1.0, lsb=LOW_LSB):
+    """Frequency of every 7-bit code on a bank of bit weights in low LSBs: the four low bits
+    with their own errors, the top bits 16, 32 and 64 with the carry step FINE[6:4] 011 to 100
+    made carry times the unit. scale is the die's low LSB over the design's, at code 64."""
+    weights = [scale * (2 ** bit + error) for bit, error in enumerate(errors)]
+    weights += [scale * 16, scale * 32, scale * (64 + 16 * (carry - 1))]
+    unit = 2 * lsb / (1 - 128 * lsb)
+    return [f0 / math.sqrt(1 + unit * sum(w for bit, w in enumerate(weights) if code >> bit & 1))
+            for code in range(128)]
+
+
+class Die7:
+    """Synthetic die for the 7-bit trim: a code map at TAIL 2, every other TAIL code offset by
+    shift a code, and t_r meeting t_f at TAIL 2."""
+
+    def __init__(self, frequencies, shift=15e6):
+        self.frequencies, self.shift = frequencies, shift
+        self.calls = []
+
+    def fc(self, code, tail):
+        return self.frequencies[code] + self.shift * (tail - 2)
+
+    def single(self, code, tail):
+        self.calls.append((code, tail))
+        current = UNITS[tail] / 240
+        return {"fc": self.fc(code, tail), "vpp": 0.15 * current ** 1.3, "tank_peak": 0.08 * current ** 1.3,
+                "t_r": (400 / 240) ** 1.2 * current ** -1.2, "t_f": 1.0}
+
+
+CHANNEL_MAPS = (3.7e9, 4.25e9, 4.78e9)
+
+
+def trim_every_code(frequencies, offsets=(-0.25, 0.0, 0.25), start=(56, 1), shift=15e6):
+    """Trims a target at every code of the map and a fraction of an LSB either side, checking the
+    bound and the pulse count on each. Returns {(code, offset): result}."""
+    lsb = (frequencies[0] - frequencies[-1]) / 127
+    results = {}
+    for code in range(128):
+        for offset in offsets:
+            die = Die7(frequencies, shift)
+            target = frequencies[code] + offset * lsb
+            result = production_trim7(die.single, target, start, UNITS)
+            low = [call for call in die.calls if call[0] % 16 != 8]
+            assert len(die.calls) == len(set(die.calls)), die.calls
+            assert len(low) <= 2, (code, offset, die.calls)
+            assert all(tail == 2 for _, tail in low), (code, offset, die.calls)
+            assert result["tail"] == 2
+            assert abs(result["residual"]) < lsb / 2 + 1e6, (code, offset, result["fine"], result["residual"])
+            assert result["fc"] == die.fc(result["fine"], 2)
+            results[code, offset] = result
+    return results
+
+
+@pytest.mark.parametrize("f0", CHANNEL_MAPS)
+def test_trim7_binary_bank_lands_on_every_ideal_code(f0):
+    results = trim_every_code(code_map(f0), offsets=(0.0,))
+    assert all(result["fine"] == code for (code, _), result in results.items())
+
+
+@pytest.mark.parametrize("f0", CHANNEL_MAPS)
+def test_trim7_carry_25_percent_long(f0):
+    trim_every_code(code_map(f0, carry=1.25))
+
+
+def test_trim7_does_not_take_the_low_weight_from_the_carry_secant():
+    # the 3-bit search measures codes 56 and 72 across the carry; their secant is 25% steep and
+    # would put the first low pulse at 66, the low bank's own weight puts it on 64
+    frequencies = code_map(4.25e9, carry=1.25)
+    die = Die7(frequencies)
+    result = production_trim7(die.single, frequencies[64], (56, 2), UNITS)
+    assert {(56, 2), (72, 2)} <= set(die.calls)
+    assert [call for call in die.calls if call[0] % 16 != 8] == [(64, 2)]
+    assert result["fine"] == 64 and result["residual"] == 0
+
+
+@pytest.mark.parametrize("shift", [15e6, -15e6])
+@pytest.mark.parametrize("start", [(56, 0), (40, 3)])
+def test_trim7_tail_offsets_of_15_mhz_a_code(shift, start):
+    trim_every_code(code_map(4.25e9), offsets=(-0.25, 0.25), start=start, shift=shift)
+
+
+@pytest.mark.parametrize("f0", CHANNEL_MAPS)
+def test_trim7_ideal_code_at_either_end(f0):
+    frequencies = code_map(f0)
+    for code, beyond in ((0, 1.01), (127, 0.99)):
+        for target in (frequencies[code], frequencies[code] * beyond):
+            die = Die7(frequencies)
+            result = production_trim7(die.single, target, (56, 1), UNITS)
+            assert result["fine"] == code
+            assert len([call for call in die.calls if call[0] % 16 != 8]) <= 2
+
+
+@pytest.mark.parametrize("bit", range(4))
+@pytest.mark.parametrize("error", [0.5, -0.5])
+def test_trim7_bit_weights_half_an_lsb_off(bit, error):
+    errors = [0.0] * 4
+    errors[bit] = error
+    for f0 in CHANNEL_MAPS:
+        trim_every_code(code_map(f0, errors=errors))
+
+
+@pytest.mark.parametrize("scale", [0.7, 1.4])
+def test_trim7_low_bank_weight_off_the_design(scale):
+    trim_every_code(code_map(4.25e9, scale=scale))
+
+
+def test_trim7_reports_the_3_bit_code_and_its_residual():
+    frequencies = code_map(4.25e9)
+    target = (frequencies[84] + frequencies[85]) / 2 * (1 + 1e-5)
+    die = Die7(frequencies)
+    result = production_trim7(die.single, target, (56, 1), UNITS)
+    assert (result["fine"], result["top"], result["top_fine"]) == (84, 5, 88)
+    assert result["top_residual"] == pytest.approx(frequencies[88] - target, abs=1)
+    assert result["residual"] == pytest.approx(frequencies[84] - target, abs=1)
+    assert result["fine_pulses"][88] == frequencies[88] and 84 in result["fine_pulses"]
+    assert result["scanned"] % 16 == 8 and set(result["measured"]) >= {0, 1, 3}
+
+
+def test_low_slope_known_answer():
+    f = 4e9
+    assert low_slope(64, f) == pytest.approx(2 * LOW_LSB / f ** 2, rel=1e-12, abs=0)
+    assert low_slope(8, f) == pytest.approx(2 * LOW_LSB / (1 - 112 * LOW_LSB) / f ** 2, rel=1e-12, abs=0)
+    assert low_slope(120, f) > low_slope(120, f * 1.01)
+
+    # the die's own FINE[4] step over 16 where the final TAIL has one, the pair nearest the anchor
+    top = {40: 4.1e9, 56: 4.0e9, 72: 3.85e9, 88: 3.8e9}
+    assert low_slope(56, 4.0e9, top) == pytest.approx((1 / 4.0e9 ** 2 - 1 / 4.1e9 ** 2) / 16, rel=1e-12, abs=0)
+    assert low_slope(88, 3.8e9, top) == pytest.approx((1 / 3.8e9 ** 2 - 1 / 3.85e9 ** 2) / 16, rel=1e-12, abs=0)
+
+    # 56 and 72 differ in three bits across the carry, so they give no step
+    assert low_slope(72, 3.85e9, {56: 4.0e9, 72: 3.85e9}) == low_slope(72, 3.85e9)
+    with pytest.raises(MeasurementError):
+        low_slope(56, 4.0e9, {40: 4.0e9, 56: 4.1e9})
+
+
+def test_search_low_corrects_along_the_secant_within_two_pulses():
+    # the low bank is 30% lighter than predicted, so the first pulse overshoots and the secant
+    # brings the second onto the code
+    frequencies = code_map(4.25e9, scale=0.7)
+    calls = []
+    code, fc, seen = search_low(lambda c: calls.append(c) or frequencies[c], frequencies[79], 72, frequencies[72],
+                                low_slope(72, frequencies[72]))
+    assert (code, fc) == (79, frequencies[79])
+    assert len(calls) == 2 and calls[-1] == 79 and set(seen) == {72, *calls}
+
+
+def test_search_low_takes_the_nearest_pulse_not_the_last():
+    # the correction steps past the target by more than the confirmation missed it
+    slope = low_slope(72, 4.0e9)
+    inverse = {72: 4.0e9 ** -2, 67: 4.0e9 ** -2 - 4.6 * slope, 66: 4.0e9 ** -2 - 6.5 * slope}
+    target = (4.0e9 ** -2 - 5.4 * slope) ** -0.5
+    calls = []
+    code, fc, _ = search_low(lambda c: calls.append(c) or inverse[c] ** -0.5, target, 72, 4.0e9, slope)
+    assert calls == [67, 66]
+    assert (code, fc) == (67, inverse[67] ** -0.5)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), 0.0, -4e9, None, "4e9", True])
+def test_trim7_fails_on_a_missing_or_garbled_pulse(garbled):
+    frequencies = code_map(4.25e9)
+    die = Die7(frequencies)
+
+    def single(code, tail):
+        result = die.single(code, tail)
+        if code % 16 != 8:
+            result["fc"] = garbled
+        return result
+
+    with pytest.raises(MeasurementError):
+        production_trim7(single, frequencies[60], (56, 1), UNITS)
+
+    def missing(code, tail):
+        result = die.single(code, tail)
+        return {key: value for key, value in result.items() if key != "fc" or code % 16 == 8}
+
+    with pytest.raises(MeasurementError):
+        production_trim7(missing, frequencies[60], (56, 1), UNITS)
+
+
+def test_trim7_fails_on_a_frequency_that_does_not_fall():
+    # the first low pulse lands on 66, which comes out below the anchor at 72
+    frequencies = code_map(4.25e9)
+    folded = list(frequencies)
+    folded[66] = frequencies[72] * 0.999
+    with pytest.raises(MeasurementError):
+        production_trim7(Die7(folded).single, frequencies[66], (72, 2), UNITS)
+    with pytest.raises(MeasurementError):
+        search_low(lambda c: frequencies[c], frequencies[66], 72, frequencies[72], -1e-22)
+
+
+def test_trim7_fails_on_a_start_code_beyond_seven_bits():
+    die = Die7(code_map(4.25e9))
+    with pytest.raises(MeasurementError):
+        production_trim7(die.single, 4e9, (128, 1), UNITS)
