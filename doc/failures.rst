@@ -136,3 +136,8 @@ Tail plates over the channel switches
 -------------------------------------
 
 The tank-rail work and the channel legs were drawn apart and first joined at 01903b1. The rail work had covered the mirror's top 6.65 um, from the tail bus to the top edge, with Metal3 and Metal4 plates on TAIL for a wider tail strap, and the channel legs had put their CB switches, feed buses and CB lines in that same band. The joined layout failed LVS with CB1 and CB0 shorted through the Metal4 plate, and DRC on merged Via3. The plates now cover the tail bus, the riser on the axis and the band above the CB switches only, Metal4 on the riser breaks where the CB0 line crosses, and the tail strap's resistance was worked again (datasheet, Tank rails and straps). The planted feed fault's wire, which ran down the mirror's TP edge, now runs beside the bias spine, clear of the VSS return straps, and its patched copy still passes DRC and LVS and moves ``model_swing`` to -22.9% at typical.
+
+Low bits of the 7-bit trim one code off
+---------------------------------------
+
+The first 7-bit trim predicted the low four bits from the design weight of 0.075% taken at the anchor pulse's own frequency, and corrected along the plain secant of the anchor and the confirmation pulse. On synthetic code maps with one low bit half an LSB off, 1 to 5 of 384 targets (every code and a quarter LSB either side) ended one code past the nearest, 1.0 to 1.1 LSB off, above the bound of LSB/2 plus 1 MHz. The relative step of a bank that is linear in capacitance falls by about 19% over the 127 codes, so one relative weight is up to 10% wrong at the ends of the span, and with a DNL of 0.5 LSB a secant over two or three codes tilts by a quarter or more. The design weight is now given at code 64 and moved to the anchor's code, the die's own FINE[4] step over 16 replaces it where the final TAIL has one, and the correction weighs the secant by the codes it spans against the predicted slope counted as two codes. Every such target then meets the bound.
