@@ -140,4 +140,4 @@ The tank-rail work and the channel legs were drawn apart and first joined at 019
 Low bits of the 7-bit trim one code off
 ---------------------------------------
 
-The first 7-bit trim predicted the low four bits from the design weight of 0.075% taken at the anchor pulse's own frequency, and corrected along the plain secant of the anchor and the confirmation pulse. On synthetic code maps with one low bit half an LSB off, 1 to 5 of 384 targets (every code and a quarter LSB either side) ended one code past the nearest, 1.0 to 1.1 LSB off, above the bound of LSB/2 plus 1 MHz. The relative step of a bank that is linear in capacitance falls by about 19% over the 127 codes, so one relative weight is up to 10% wrong at the ends of the span, and with a DNL of 0.5 LSB a secant over two or three codes tilts by a quarter or more. The design weight is now given at code 64 and moved to the anchor's code, the die's own FINE[4] step over 16 replaces it where the final TAIL has one, and the correction weighs the secant by the codes it spans against the predicted slope counted as two codes. Every such target then meets the bound.
+The first 7-bit trim predicted the low four bits from the design weight of 0.075% taken at the anchor pulse's own frequency, and corrected along the plain secant of the anchor and the confirmation pulse. On random synthetic dice with a DNL of up to 0.5 LSB, a low bank up to 25% off its design weight and carries up to 25% long, the plain secant left 32 of 3000 targets above the bound of LSB/2 plus 1 MHz, and weighing the secant by the codes it spans against the predicted slope, counted as two codes, left 17. With that correction, maps with one low bit half an LSB off still put 1 to 5 of 384 targets (every code and a quarter LSB either side) one code past the nearest, 1.0 to 1.1 LSB off. The relative step of a bank that is linear in capacitance falls by about 19% over the 127 codes, so one relative weight is up to 10% wrong at the ends of the span. The design weight is now given at code 64 and moved to the anchor's code, and the die's own FINE[4] step over 16 replaces it where the final TAIL has one. Every target of those maps then meets the bound, and the trim tests hold them.
