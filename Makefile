@@ -11,7 +11,7 @@ FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/trim_dec/base
 FLOW_SOURCES = rtl/trim_dec.sv $(addprefix flow/trim_dec/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl corner_slack.tcl)
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT = layout/build.tcl layout/tx_core.tcl layout/decap.tcl layout/tail_mirror.tcl layout/osc_core.tcl layout/cap_bank.tcl
+LAYOUT = layout/build.tcl layout/draw.tcl layout/tx_core.tcl layout/decap.tcl layout/tail_mirror.tcl layout/osc_core.tcl layout/cap_bank.tcl
 
 MODEL = build/model/kanrise_resonator.osdi
 

@@ -1,4 +1,8 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval cap_bank {
+    namespace import ::draw::*
+
     # capacitor sizes in um, w along x and l along y, by schematic instance
     variable size
     array set size {
@@ -62,7 +66,6 @@ namespace eval cap_bank {
     }
 
     variable ports {TP TN CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 VDD VSS}
-    variable cells {}
 
     # top of the tank rails, set when the bank is drawn
     variable rail_top
@@ -72,35 +75,9 @@ proc cap_bank::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
-proc cap_bank::rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
 # same rectangle on the TP side (side -1) or the TN side (side 1)
 proc cap_bank::side_rect {side layer x1 y1 x2 y2} {
     rect $layer [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
-}
-
-proc cap_bank::device {type args} {
-    variable cells
-    set name [magic::gencell_makecell sg13g2::$type {*}$args]
-    if {[lsearch $cells $name] < 0} {
-        lappend cells $name
-    }
-    return $name
-}
-
-proc cap_bank::place {cell x y name} {
-    box values 0 0 0 0
-    set use [getcell $cell child 0 0 parent [snap $x]um [snap $y]um]
-    select cell $use
-    identify $name
-    select clear
 }
 
 proc cap_bank::pin {name layer x1 y1 x2 y2} {
@@ -120,8 +97,7 @@ proc cap_bank::column_via {x y} {
 }
 
 proc draw_cap_bank {} {
-    namespace upvar cap_bank size size room room bits bits cells cells
-    set cells {}
+    namespace upvar cap_bank size size room room bits bits
 
     if {[lsearch [cellname list allcells] cap_bank] >= 0} {
         cellname delete cap_bank
@@ -152,15 +128,15 @@ proc draw_cap_bank {} {
     }
     set edge [cap_bank::snap [expr {$mim_x + $widest + 1.0}]]
 
-    set pull_down [cap_bank::device sg13_lv_nmos w 2 l 0.13 nf 1 guard 0 \
+    set pull_down [draw::device sg13_lv_nmos w 2 l 0.13 nf 1 guard 0 \
             topc 1 botc 0 viasrc 0 viadrn 0 viagate 100]
-    set pull_up [cap_bank::device sg13_lv_pmos w 0.5 l 1 nf 1 guard 0 \
+    set pull_up [draw::device sg13_lv_pmos w 0.5 l 1 nf 1 guard 0 \
             topc 1 botc 0 viasrc 0 viadrn 0 viagate 100]
 
     # supply bars along the bottom edge
-    cap_bank::rect m2 -$edge 0.4 $edge 1.2
-    cap_bank::rect m2 -$edge 1.8 $edge 2.6
-    cap_bank::rect via1 -0.25 0.5 0.25 1.1
+    draw::rect m2 -$edge 0.4 $edge 1.2
+    draw::rect m2 -$edge 1.8 $edge 2.6
+    draw::rect via1 -0.25 0.5 0.25 1.1
     foreach side {-1 1} {
         cap_bank::side_rect $side via1 3.05 1.9 3.35 2.5
     }
@@ -189,15 +165,15 @@ proc draw_cap_bank {} {
         set switch_y0 [cap_bank::snap [expr {$centre - $stack / 2.0 + 1.275}]]
         set pull_y [expr {$switch_y0 + 2.9 * ($rows - 1) + 3.0}]
 
-        set switch_cell [cap_bank::device sg13_lv_nmos w 2 l 0.13 nf $per_row \
+        set switch_cell [draw::device sg13_lv_nmos w 2 l 0.13 nf $per_row \
                 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 100]
 
         foreach side {-1 1} suffix {P N} {
             # capacitor, top plate on the rail
             set cap XC${tag}${suffix}
             lassign $size($cap) w l
-            cap_bank::place [cap_bank::device cap_cmim w $w l $l] \
-                    [expr {$side * ($mim_x + $w / 2.0)}] $centre $cap
+            draw::place [draw::device cap_cmim w $w l $l] $cap \
+                    [expr {$side * ($mim_x + $w / 2.0)}] $centre
             cap_bank::side_rect $side m6 $rail_x1 [expr {$centre - $l / 2.0 + 0.2}] \
                     [expr {$mim_x + 1.2}] [expr {$centre + $l / 2.0 - 0.2}]
             set plate_y1 [expr {$centre - $l / 2.0 - 0.6}]
@@ -206,9 +182,8 @@ proc draw_cap_bank {} {
             # switch half
             for {set row 0} {$row < $rows} {incr row} {
                 set row_y [expr {$switch_y0 + 2.9 * $row}]
-                cap_bank::place $switch_cell \
-                        [expr {$side * ($switch_x + $pitch * $per_row / 2.0)}] \
-                        $row_y XMS${tag}_${suffix}$row
+                draw::place $switch_cell XMS${tag}_${suffix}$row \
+                        [expr {$side * ($switch_x + $pitch * $per_row / 2.0)}] $row_y
                 for {set k 0} {$k <= $per_row} {incr k} {
                     set x [expr {$side * ($switch_x + $pitch * $k)}]
                     if {($k % 2 == 0) == ($side > 0)} {
@@ -220,9 +195,8 @@ proc draw_cap_bank {} {
             }
 
             # pull-down and pull-up
-            cap_bank::place $pull_down [expr {$side * $pull_x}] $pull_y XMD${tag}${suffix}
-            cap_bank::place $pull_up [expr {$side * $pmos_x}] [expr {$pull_y + 0.75}] \
-                    XMU${tag}${suffix}
+            draw::place $pull_down XMD${tag}${suffix} [expr {$side * $pull_x}] $pull_y
+            draw::place $pull_up XMU${tag}${suffix} [expr {$side * $pmos_x}] [expr {$pull_y + 0.75}]
             cap_bank::side_rect $side m1 [expr {$tap_x2 + 0.03}] [expr {$pull_y - 1.025}] \
                     [expr {$pull_x - 0.25}] [expr {$pull_y + 0.835}]
             cap_bank::side_rect $side m1 0.35 [expr {$pull_y + 0.475}] \
@@ -263,15 +237,15 @@ proc draw_cap_bank {} {
         set reach [expr {$switch_x + $pitch * ($per_row - 1) + 0.13}]
         for {set row 0} {$row < $rows} {incr row} {
             set row_y [expr {$switch_y0 + 2.9 * $row}]
-            cap_bank::rect m3 -$column_x2 [expr {$row_y + 0.2}] $reach [expr {$row_y + 0.58}]
-            cap_bank::rect m3 -$reach [expr {$row_y - 0.88}] $column_x2 [expr {$row_y - 0.5}]
-            cap_bank::rect m2 -[expr {$switch_x + 0.2}] [expr {$row_y + 0.98}] \
+            draw::rect m3 -$column_x2 [expr {$row_y + 0.2}] $reach [expr {$row_y + 0.58}]
+            draw::rect m3 -$reach [expr {$row_y - 0.88}] $column_x2 [expr {$row_y - 0.5}]
+            draw::rect m2 -[expr {$switch_x + 0.2}] [expr {$row_y + 0.98}] \
                     [expr {$switch_x + 0.2}] [expr {$row_y + 1.27}]
         }
 
         # gate line out to the left edge, tied to every switch row on the axis
-        cap_bank::rect m2 -0.15 [expr {$switch_y0 + 0.98}] 0.15 [expr {$pull_y + 1.27}]
-        cap_bank::rect m2 -$edge [expr {$pull_y + 0.98}] [expr {$pull_x + 0.1}] \
+        draw::rect m2 -0.15 [expr {$switch_y0 + 0.98}] 0.15 [expr {$pull_y + 1.27}]
+        draw::rect m2 -$edge [expr {$pull_y + 0.98}] [expr {$pull_x + 0.1}] \
                 [expr {$pull_y + 1.27}]
         cap_bank::pin $control m2 -$edge [expr {$pull_y + 0.98}] \
                 [expr {0.5 - $edge}] [expr {$pull_y + 1.27}]
@@ -281,10 +255,10 @@ proc draw_cap_bank {} {
     set bank_y2 [expr {$y - 0.8}]
 
     # n-well strip with its tap on the axis, substrate taps beside it
-    cap_bank::rect nwell -$well_x $bank_y1 $well_x $bank_y2
-    cap_bank::rect nsd -0.2 [expr {$bank_y1 + 0.4}] 0.2 [expr {$bank_y2 - 0.4}]
-    cap_bank::rect nsc -0.08 [expr {$bank_y1 + 0.5}] 0.08 [expr {$bank_y2 - 0.5}]
-    cap_bank::rect m1 -0.35 0.4 0.35 [expr {$bank_y2 - 0.3}]
+    draw::rect nwell -$well_x $bank_y1 $well_x $bank_y2
+    draw::rect nsd -0.2 [expr {$bank_y1 + 0.4}] 0.2 [expr {$bank_y2 - 0.4}]
+    draw::rect nsc -0.08 [expr {$bank_y1 + 0.5}] 0.08 [expr {$bank_y2 - 0.5}]
+    draw::rect m1 -0.35 0.4 0.35 [expr {$bank_y2 - 0.3}]
     foreach side {-1 1} {
         cap_bank::side_rect $side psd $tap_x1 [expr {$bank_y1 + 0.4}] $tap_x2 [expr {$bank_y2 - 0.4}]
         cap_bank::side_rect $side psc 3.12 [expr {$bank_y1 + 0.5}] 3.28 [expr {$bank_y2 - 0.5}]
@@ -301,14 +275,14 @@ proc draw_cap_bank {} {
     }
     set centre [expr {round(($rail_top + 1.6 + $room_l / 2.0) * 100.0) / 100.0}]
     set mim_y [expr {$centre - $l / 2.0}]
-    cap_bank::place [cap_bank::device cap_cmim w $w l $l] 0 $centre XCF
+    draw::place [draw::device cap_cmim w $w l $l] XCF 0 $centre
 
     # the TN rail stops 1.8 um below the top plate to keep the TopMetal1 space
     # of 1.64 um, and reaches the bottom plate through TopVia1
-    cap_bank::rect m5 0 $y $rail_x2 $mim_y
-    cap_bank::rect via5 [expr {$rail_x1 + 0.4}] [expr {$rail_top - 2.6}] \
+    draw::rect m5 0 $y $rail_x2 $mim_y
+    draw::rect via5 [expr {$rail_x1 + 0.4}] [expr {$rail_top - 2.6}] \
             [expr {$rail_x2 - 0.4}] [expr {$rail_top - 0.4}]
-    cap_bank::rect m6 -$rail_x2 [expr {$rail_top - 2.0}] -3.0 [expr {$mim_y + 3.0}]
+    draw::rect m6 -$rail_x2 [expr {$rail_top - 2.0}] -3.0 [expr {$mim_y + 3.0}]
 
     # tank rails down to the bottom edge
     foreach side {-1 1} {
@@ -320,5 +294,4 @@ proc draw_cap_bank {} {
     cap_bank::pin VSS m2 -$edge 1.8 [expr {0.5 - $edge}] 2.6
 
     select top cell
-    writeall force cap_bank {*}$cells
 }

@@ -1,5 +1,8 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # supply decoupling below the mirror: cap_cmim units with their top plates on VDD
 namespace eval decap {
+
     variable edge 46.0
     variable unit 40.0      ;# side of a unit's MIM
     variable column 21.0    ;# unit centres off the axis
@@ -15,31 +18,6 @@ namespace eval decap {
     variable plane_out 41.8
 
     variable ports {VDD VSS}
-}
-
-proc decap::um {v} {
-    return [format "%.3fum" [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc decap::rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc decap::device {base args} {
-    set parameters [magic::gencell_defaults $base sg13g2 [dict create {*}$args]]
-    set name ${base}_[magic::get_gencell_hash $parameters]
-    if {[cellname list exists $name] ne "0"} {
-        return $name
-    }
-    return [magic::gencell_makecell sg13g2::$base {*}$args]
-}
-
-proc decap::place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
 }
 
 # top of the MIM array and of the block
@@ -72,7 +50,7 @@ proc draw_decap {} {
     set bus_bottom [expr {$mim_top + 0.8}]
 
     # the generator's dialog caps cap_cmim at 30 um a side, gencell_makecell skips that check
-    set cell [decap::device cap_cmim w $unit l $unit doports 0]
+    set cell [draw::device cap_cmim w $unit l $unit doports 0]
     cellname create decap
     load decap
 
@@ -80,26 +58,26 @@ proc draw_decap {} {
     set index 0
     foreach side {-1 1} {
         for {set row 0} {$row < $rows} {incr row} {
-            decap::place $cell XDC$index [expr {$side * $column}] [decap::row_centre $row]
+            draw::place $cell XDC$index [expr {$side * $column}] [decap::row_centre $row]
             incr index
         }
     }
 
     # VSS: bottom plates and the bus as one Metal5 plane
-    decap::rect m5 -$edge 0.0 $plane_out $top
-    decap::rect m5 $plane_out $bus_bottom $edge $top
+    draw::rect m5 -$edge 0.0 $plane_out $top
+    draw::rect m5 $plane_out $bus_bottom $edge $top
 
     # VDD: top plates as one TopMetal1 plane, reached through Metal5 at the TN side edge
-    decap::rect m6 -$edge 0.7 $edge [expr {$mim_top + 0.4}]
-    decap::rect m5 $vdd_in 0.4 $edge [expr {$bus_bottom - 0.6}]
-    decap::rect via5 [expr {$vdd_in + 0.1}] 1.2 [expr {$edge - 0.42}] [expr {$bus_bottom - 1.1}]
+    draw::rect m6 -$edge 0.7 $edge [expr {$mim_top + 0.4}]
+    draw::rect m5 $vdd_in 0.4 $edge [expr {$bus_bottom - 0.6}]
+    draw::rect via5 [expr {$vdd_in + 0.1}] 1.2 [expr {$edge - 0.42}] [expr {$bus_bottom - 1.1}]
 
     # VSS bus below Metal5, clear of the VDD strap at the TN side; via4 keeps 0.81 um from the MIM
     foreach layer {m2 m3 m4} {
-        decap::rect $layer -$edge $bus_bottom 41.6 $top
+        draw::rect $layer -$edge $bus_bottom 41.6 $top
     }
     foreach layer {via2 via3 via4} {
-        decap::rect $layer [expr {0.1 - $edge}] [expr {$bus_bottom + 0.1}] 41.5 [expr {$top - 0.1}]
+        draw::rect $layer [expr {0.1 - $edge}] [expr {$bus_bottom + 0.1}] 41.5 [expr {$top - 0.1}]
     }
 
     select top cell

@@ -1,6 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # the pair is drawn A B / B A with its four drain buses in the channel between the rows,
 # reached from above by TP and TN, while TAIL crosses the channel on the axis
 namespace eval osc_core {
+    namespace import ::draw::*
+
     # Geometry of the pair (um).
     variable g 3.0          ;# half the gap between the left and right instances, where TAIL crosses
     variable half 16.47     ;# half the width of a 64-finger instance
@@ -29,17 +33,6 @@ namespace eval osc_core {
     variable piece_out 6.9
 }
 
-# A micron value on Magic's 5 nm grid.
-proc osc_core::um {v} {
-    return [format "%.3fum" [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc osc_core::rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
 # The box and its mirror image about the axis.
 proc osc_core::sym {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -52,23 +45,6 @@ proc osc_core::pin {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     port make [expr {[lsearch $ports $name] + 1}]
-}
-
-# A device cell from the kit's generator, reused where a cell of the same parameters
-# is already in memory (another leaf drawn in the same session may have made it).
-proc osc_core::device {base args} {
-    set parameters [magic::gencell_defaults $base sg13g2 [dict create {*}$args]]
-    set name ${base}_[magic::get_gencell_hash $parameters]
-    if {[cellname list exists $name] ne "0"} {
-        return $name
-    }
-    return [magic::gencell_makecell sg13g2::$base {*}$args]
-}
-
-proc osc_core::place {gencell name x y {orient 0}} {
-    box 0 0 0 0
-    getcell $gencell $orient child 0 0 parent [um $x] [um $y]
-    identify $name
 }
 
 # One instance of the pair, its active area centred at (cx, cy), drawn from the cell

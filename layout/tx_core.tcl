@@ -3,11 +3,13 @@ namespace eval tx_core {
     variable ports {IBIAS A B K KB CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 TP TN OUTP OUTN VDD VSS}
 }
 
-foreach block {decap tail_mirror osc_core cap_bank} {
+foreach block {draw decap tail_mirror osc_core cap_bank} {
     source [file join $tx_core::layout_dir $block.tcl]
 }
 
 namespace eval tx_core {
+    namespace import ::draw::*
+
     # block origins on the axis, decoupling at the bottom, then mirror, core and bank (um)
     variable mirror_y [expr {[decap::height] + 3.0}]
     variable core_y [expr {$mirror_y + 74.9}]
@@ -26,16 +28,6 @@ namespace eval tx_core {
     variable return_out 41.5
 }
 
-proc tx_core::um {v} {
-    return [format "%.3fum" [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc tx_core::rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
 proc tx_core::pin {name layer x1 y1 x2 y2} {
     variable ports
     rect $layer $x1 $y1 $x2 $y2
@@ -50,12 +42,6 @@ proc tx_core::stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} {
         rect via$level $x1 $y1 $x2 $y2
     }
-}
-
-proc tx_core::place {cell name y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent 0 [um $y]
-    identify $name
 }
 
 proc tx_core::draw_tail {} {
@@ -273,10 +259,10 @@ proc draw_tx_core {} {
     draw_cap_bank
     cellname create tx_core
     load tx_core
-    tx_core::place decap XDECAP 0.0
-    tx_core::place tail_mirror XMIRROR $tx_core::mirror_y
-    tx_core::place osc_core XCORE $tx_core::core_y
-    tx_core::place cap_bank XBANK $tx_core::bank_y
+    draw::place decap XDECAP 0.0 0.0
+    draw::place tail_mirror XMIRROR 0.0 $tx_core::mirror_y
+    draw::place osc_core XCORE 0.0 $tx_core::core_y
+    draw::place cap_bank XBANK 0.0 $tx_core::bank_y
     tx_core::draw_tail
     tx_core::draw_tail_plates
     tx_core::draw_tank
