@@ -15,7 +15,7 @@ LAYOUT = layout/build.tcl layout/draw.tcl layout/tx_core.tcl layout/decap.tcl la
 
 MODEL = build/model/kanrise_resonator.osdi
 
-.PHONY: all netlists flow model layout extracted counts test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record clean
+.PHONY: all netlists flow model layout extracted counts test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record bank-steps clean
 
 all: netlists extracted model counts
 
@@ -111,3 +111,6 @@ tail-fault-record: $(VENV) netlists $(MODEL)
 
 rd-sweep: $(VENV) netlists $(MODEL)
 	$(PYTHON) scripts/rd_sweep.py
+
+bank-steps: $(VENV) netlists extracted
+	$(PYTHON) scripts/bank_steps.py

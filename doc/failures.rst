@@ -136,3 +136,15 @@ Tail plates over the channel switches
 -------------------------------------
 
 The tank-rail work and the channel legs were drawn apart and first joined at 01903b1. The rail work had covered the mirror's top 6.65 um, from the tail bus to the top edge, with Metal3 and Metal4 plates on TAIL for a wider tail strap, and the channel legs had put their CB switches, feed buses and CB lines in that same band. The joined layout failed LVS with CB1 and CB0 shorted through the Metal4 plate, and DRC on merged Via3. The plates now cover the tail bus, the riser on the axis and the band above the CB switches only, Metal4 on the riser breaks where the CB0 line crosses, and the tail strap's resistance was worked again (datasheet, Tank rails and straps). The planted feed fault's wire, which ran down the mirror's TP edge, now runs beside the bias spine, clear of the VSS return straps, and its patched copy still passes DRC and LVS and moves ``model_swing`` to -22.9% at typical.
+
+Small bits of the 7-bit banks sized on a guessed parasitic
+----------------------------------------------------------
+
+The four new bits of each fine bank were first sized for about 14 fF of parasitic on each switched plate, the figure that today's bit 0 gives when its weight is read as C^2/(C + P) with the extraction's whole difference counted as P. On the first extraction of the drawn 7-bit banks (small-signal capacitance at typical, as the bank bench reads it) they weighed 1.17 to 1.26, 2.16 to 2.28, 4.14 to 4.24 and 8.10 to 8.23 sixteenths of the unit instead of 1, 2, 4 and 8, because the small bits' plates carry only 9 to 12 fF. Each capacitor was then re-sized from the parasitic that its own weight implies, and one pass brought every bit within 0.03 of its sixteenths.
+
+The same extraction put 104 to 113 fF more on the tank with every bit open, from the open plates of 21 unit copies and 12 small bits in series with their capacitors. The fixed capacitor took it up and went from 8.8 um to 2.07 um square.
+
+Fixed capacitor cut off from TP
+-------------------------------
+
+At 2.07 um square the fixed capacitor's top plate fell clear of the TopMetal1 piece that reaches it from the TP rail, which ended 3 um from the axis, and LVS found the top plate on a net of its own. Run to the capacitor's centre, the piece left a TopMetal1 notch 0.44 um wide over the plate (TM1.a). It now covers the whole top plate, whatever the capacitor's size.
