@@ -142,7 +142,7 @@ Small bits of the 7-bit banks sized on a guessed parasitic
 
 The four new bits of each fine bank were first sized for about 14 fF of parasitic on each switched plate, the figure that today's bit 0 gives when its weight is read as C^2/(C + P) with the extraction's whole difference counted as P. On the first extraction of the drawn 7-bit banks (small-signal capacitance at typical, as the bank bench reads it) they weighed 1.17 to 1.26, 2.16 to 2.28, 4.14 to 4.24 and 8.10 to 8.23 sixteenths of the unit instead of 1, 2, 4 and 8, because the small bits' plates carry only 9 to 12 fF. Each capacitor was then re-sized from the parasitic that its own weight implies, and one pass brought every bit within 0.03 of its sixteenths.
 
-The same extraction put 104 to 113 fF more on the tank with every bit open, from the open plates of 21 unit copies and 12 small bits in series with their capacitors. The fixed capacitor took it up and went from 8.8 um to 2.07 um square.
+The same extraction put 103 to 104 fF more on the tank with every bit open, from the open plates of 21 unit copies and 12 small bits in series with their capacitors. The fixed capacitor took it up and went from 8.8 um to 2.07 um square.
 
 Fixed capacitor cut off from TP
 -------------------------------

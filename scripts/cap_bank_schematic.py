@@ -131,7 +131,7 @@ def draw_schematic(path):
 
     # fixed and coarse
     sheet.text("fixed", -90, -100, 0.5)
-    sheet.text("the open plates of the 7-bit banks add about 115 fF,\nso the fixed capacitor shrinks to "
+    sheet.text("the open plates of the 7-bit banks add about 104 fF,\nso the fixed capacitor shrinks to "
                "leave each channel's\n3-bit code n with FINE[3:0] = 1000 within 4 MHz of\nthe small-signal "
                "resonance that code n had", -90, -60)
     sheet.cap("CF", 0, 150, FIXED, 1)
