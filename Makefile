@@ -112,7 +112,6 @@ tail-fault-record: $(VENV) netlists $(MODEL)
 rd-sweep: $(VENV) netlists $(MODEL)
 	$(PYTHON) scripts/rd_sweep.py
 
-<<<<<<< HEAD
 # records from pulse bench runs at the CI corners, by default CI's own folders; RUNS_AT names their revision
 PULSE_RUN = build/signoff/kanrise/spec/pulse
 PULSE_RUNS ?= typ=$(PULSE_RUN)/typ slow_cold=$(PULSE_RUN)/slow_cold slow_hot=$(PULSE_RUN)/slow_hot fast_hot=$(PULSE_RUN)/fast_hot
@@ -124,7 +123,6 @@ window-budget: $(VENV)
 
 shape-levers: $(VENV)
 	$(PYTHON) scripts/shape_levers.py --runs $(RUNS_AT) $(filter typ=% slow_hot=%,$(PULSE_RUNS))
-=======
+
 bank-steps: $(VENV) netlists extracted
 	$(PYTHON) scripts/bank_steps.py
->>>>>>> wt-bank

@@ -29,11 +29,16 @@ def main():
     fccs, tanks, droops, rings, stressed, worst_stress, checked = {}, {}, {}, {}, {}, {}, {}
     masks_centred = {}
     for channel, target in CHANNELS.items():
-        fine, tail, reached, measured, scanned = bench.trim(channel, full=not sample)
-        residual = bench.single(channel, fine, tail, trim=True)["fc"] - target
+        trimmed = bench.trim(channel, full=not sample)
+        fine, tail, reached = trimmed["fine"], trimmed["tail"], trimmed["reached"]
+        measured, scanned = trimmed["measured"], trimmed["scanned"]
         print(f"trim_ch{channel}_fine = {fine}")
         print(f"trim_ch{channel}_tail = {tail}")
-        print(f"trim_ch{channel}_residual_mhz = {residual / 1e6:.2f}")
+        print(f"trim_ch{channel}_residual_mhz = {trimmed['residual'] / 1e6:.2f}")
+        print(f"trim_ch{channel}_top_fine = {trimmed['top_fine']}")
+        print(f"trim_ch{channel}_top_residual_mhz = {trimmed['top_residual'] / 1e6:.2f}")
+        print(f"* ch{channel}: fine pulses at TAIL {tail}: "
+              + ", ".join(f"{code} {fc / 1e6:.1f} MHz" for code, fc in trimmed["fine_pulses"].items()))
         if not reached:
             print(f"* channel {channel}: no tail code lies between {MIN_VPP * 1e3:.0f} mV of swing and "
                   f"{TANK_PEAK_MAX * 1e3:.0f} mV of tank peak over the supply at the trim conditions, "
