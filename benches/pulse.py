@@ -5,7 +5,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import run_bench
 from kanrise.ngspice import Simulator
-from kanrise.pulse import (CHANNELS, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
+from kanrise.pulse import (CHANNELS, TRIM_OFFSET, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
                            shape_figures, tail_bracket, tail_step)
 from kanrise.spectrum import fcc_margin, hrp_mask_margin
 from kanrise.stress import LIMIT, over_limit
@@ -34,6 +34,7 @@ def main():
         measured, scanned = trimmed["measured"], trimmed["scanned"]
         print(f"trim_ch{channel}_fine = {fine}")
         print(f"trim_ch{channel}_tail = {tail}")
+        print(f"trim_ch{channel}_target_mhz = {(target + TRIM_OFFSET[channel]) / 1e6:.1f}")
         print(f"trim_ch{channel}_residual_mhz = {trimmed['residual'] / 1e6:.2f}")
         print(f"trim_ch{channel}_top_fine = {trimmed['top_fine']}")
         print(f"trim_ch{channel}_top_residual_mhz = {trimmed['top_residual'] / 1e6:.2f}")

@@ -32,6 +32,10 @@ AFTER_QUENCH = 3.5e-9
 END_WINDOW = 0.16e-9
 END_SHARE = 0.01
 
+# trim target under each channel, where the skirts of the 802.15.4 mask come nearest equal margin
+# over the corners once the drift from the trim conditions is counted (doc/window_budget.rst)
+TRIM_OFFSET = {1: -10e6, 2: -24e6, 3: -10e6}
+
 # typical trimmed codes (FINE, TAIL), where every die's search starts
 NOMINAL = {1: (56, 1), 2: (56, 1), 3: (56, 1)}
 
@@ -206,7 +210,8 @@ class PulseBench:
         """Production trim of one channel at 1.2 V and 27 C, see kanrise.trim.production_trim7."""
         first = self.sim.count
         result = production_trim7(lambda fine, tail: self.single(channel, fine, tail, trim=True),
-                                 CHANNELS[channel], NOMINAL[channel], TAIL_UNITS[channel], full)
+                                  CHANNELS[channel] + TRIM_OFFSET[channel], NOMINAL[channel], TAIL_UNITS[channel],
+                                  full)
         pulses = self.sim.count - first
         print(f"* ch{channel}: trim took {pulses} pulses")
         if pulses > TRIM_PULSES:
