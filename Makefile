@@ -5,7 +5,7 @@ LEAVES = ook_mod tail_mirror osc_core cap_bank
 NETLISTS = $(LEAVES:%=build/xschem/%.spice) build/rtl/trim_dec.spice
 
 # port order of trim_dec's instance in spice/kanrise_tx.spice
-TRIM_DEC_PORTS = BAND1 BAND0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TAIL1 TAIL0 CB1 CB0 FE20 FE19 FE18 FE17 FE16 FE15 FE14 FE13 FE12 FE11 FE10 FE9 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 VDD VSS
+TRIM_DEC_PORTS = BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 VDD VSS
 FLOW_WORK = build/flow
 FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2/trim_dec/base
 FLOW_SOURCES = rtl/trim_dec.sv $(addprefix flow/trim_dec/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl corner_slack.tcl)
@@ -15,7 +15,7 @@ LAYOUT = layout/build.tcl layout/draw.tcl layout/tx_core.tcl layout/decap.tcl la
 
 MODEL = build/model/kanrise_resonator.osdi
 
-.PHONY: all netlists flow model layout extracted counts test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record bank-steps clean
+.PHONY: all netlists flow model layout extracted counts test pulse-typ step-check model-step crossings layout-plot rd-sweep tail-fault-record clean
 
 all: netlists extracted model counts
 
@@ -123,6 +123,3 @@ window-budget: $(VENV)
 
 shape-levers: $(VENV)
 	$(PYTHON) scripts/shape_levers.py --runs $(RUNS_AT) $(filter typ=% slow_hot=%,$(PULSE_RUNS))
-
-bank-steps: $(VENV) netlists extracted
-	$(PYTHON) scripts/bank_steps.py

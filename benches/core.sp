@@ -1,4 +1,4 @@
-Kanrise core bench, tx_core alone with its coil and antenna, one pulse on 3993.6 MHz at FINE 1001000 and TAIL 1
+Kanrise core bench, tx_core alone with its coil and antenna, one pulse on 3993.6 MHz at FINE 4 and TAIL 1
 .include spice/coil.spice
 
 .param vdd=1.2 thi=3.1n
@@ -19,22 +19,10 @@ XBKB KB EN VDRV 0 sg13g2_inv_4
 VHI HI 0 {vdd}
 XCB1 CB1 0 VDRV 0 sg13g2_buf_1
 XCB0 CB0 HI VDRV 0 sg13g2_buf_1
-XF20 FE20 0 VDRV 0 sg13g2_buf_1
-XF19 FE19 0 VDRV 0 sg13g2_buf_1
-XF18 FE18 0 VDRV 0 sg13g2_buf_1
-XF17 FE17 0 VDRV 0 sg13g2_buf_1
-XF16 FE16 0 VDRV 0 sg13g2_buf_1
-XF15 FE15 0 VDRV 0 sg13g2_buf_1
-XF14 FE14 0 VDRV 0 sg13g2_buf_1
-XF13 FE13 HI VDRV 0 sg13g2_buf_1
-XF12 FE12 0 VDRV 0 sg13g2_buf_1
-XF11 FE11 0 VDRV 0 sg13g2_buf_1
-XF10 FE10 HI VDRV 0 sg13g2_buf_1
-XF9 FE9 0 VDRV 0 sg13g2_buf_1
 XF8 FE8 0 VDRV 0 sg13g2_buf_1
 XF7 FE7 0 VDRV 0 sg13g2_buf_1
 XF6 FE6 0 VDRV 0 sg13g2_buf_1
-XF5 FE5 0 VDRV 0 sg13g2_buf_1
+XF5 FE5 HI VDRV 0 sg13g2_buf_1
 XF4 FE4 0 VDRV 0 sg13g2_buf_1
 XF3 FE3 0 VDRV 0 sg13g2_buf_1
 XF2 FE2 0 VDRV 0 sg13g2_buf_1
@@ -43,7 +31,7 @@ XF0 FE0 0 VDRV 0 sg13g2_buf_1
 XT1 TE1 0 VDRV 0 sg13g2_buf_1
 XT0 TE0 HI VDRV 0 sg13g2_buf_1
 
-XDUT IBIAS A B K KB CB1 CB0 FE20 FE19 FE18 FE17 FE16 FE15 FE14 FE13 FE12 FE11 FE10 FE9 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 TP TN OUTP OUTN VDD 0 tx_core
+XDUT IBIAS A B K KB CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 TP TN OUTP OUTN VDD 0 tx_core
 XCOIL TP TN VDD 0 coil
 
 * antenna model

@@ -1,26 +1,18 @@
 * bench fixture: pin drivers on their own supply, static codes and the antenna model
-.subckt kanrise_pins DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS
+.subckt kanrise_pins DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS
 XDBUF DATA DATA_SRC VDRV VSS sg13g2_buf_2
 XPBUF PCLK PCLK_SRC VDRV VSS sg13g2_buf_2
 
 * static codes
 VB1 B1_SRC VSS {vdd*floor(band/2)}
 VB0 B0_SRC VSS {vdd*(band-2*floor(band/2))}
-VF6 F6_SRC VSS {vdd*floor(fine/64)}
-VF5 F5_SRC VSS {vdd*(floor(fine/32)-2*floor(fine/64))}
-VF4 F4_SRC VSS {vdd*(floor(fine/16)-2*floor(fine/32))}
-VF3 F3_SRC VSS {vdd*(floor(fine/8)-2*floor(fine/16))}
-VF2 F2_SRC VSS {vdd*(floor(fine/4)-2*floor(fine/8))}
+VF2 F2_SRC VSS {vdd*floor(fine/4)}
 VF1 F1_SRC VSS {vdd*(floor(fine/2)-2*floor(fine/4))}
 VF0 F0_SRC VSS {vdd*(fine-2*floor(fine/2))}
 VT1 T1_SRC VSS {vdd*floor(tail/2)}
 VT0 T0_SRC VSS {vdd*(tail-2*floor(tail/2))}
 XBB1 BAND1 B1_SRC VDRV VSS sg13g2_buf_1
 XBB0 BAND0 B0_SRC VDRV VSS sg13g2_buf_1
-XBF6 FINE6 F6_SRC VDRV VSS sg13g2_buf_1
-XBF5 FINE5 F5_SRC VDRV VSS sg13g2_buf_1
-XBF4 FINE4 F4_SRC VDRV VSS sg13g2_buf_1
-XBF3 FINE3 F3_SRC VDRV VSS sg13g2_buf_1
 XBF2 FINE2 F2_SRC VDRV VSS sg13g2_buf_1
 XBF1 FINE1 F1_SRC VDRV VSS sg13g2_buf_1
 XBF0 FINE0 F0_SRC VDRV VSS sg13g2_buf_1
@@ -29,8 +21,8 @@ XBT0 TAIL0 T0_SRC VDRV VSS sg13g2_buf_1
 .ends
 
 .subckt kanrise_fixture DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV VSS
-XPINS DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS kanrise_pins
-XDUT DATA PCLK IBIAS BAND1 BAND0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDDM VSSM kanrise_tx
+XPINS DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV VSS kanrise_pins
+XDUT DATA PCLK IBIAS BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDDM VSSM kanrise_tx
 
 * supply network, package and board, 1 nH and 0.5 ohm a rail
 LVDD VDD VDDR 1n

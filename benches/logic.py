@@ -9,7 +9,7 @@ from kanrise import MeasurementError, run_bench
 
 TESTBENCH = "benches/logic/trim_dec_tb.sv"
 GATES = "build/flow/results/ihp-sg13g2/trim_dec/base/6_final.v"
-WORDS = 2048
+WORDS = 128
 FIGURES = ("words", "unknown_outputs", "failures")
 
 

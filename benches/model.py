@@ -13,12 +13,11 @@ from kanrise.pulse import BAND, CHANNELS, EDGE, NOMINAL, PERIOD, T_HIGH, TAIL_CO
 from kanrise.resonator import ANTENNA, COIL, OSDI, PRBS_STEP, PRBS_TRTOL, capacitance, compare, parameters
 from kanrise.tank import coupling_time, parallel_tank, resonance, ring_fit
 from kanrise.spectrum import prbs7, psd_dbm_mhz, sidelobe_rejection, welch_psd
-from kanrise.trim import LOW_BITS, LOW_MIDDLE, production_trim, worst_abs, worst_min
+from kanrise.trim import production_trim, worst_abs, worst_min
 from kanrise.waveform import crossings, read_table
 
 BIAS = 10e-6
-# the model trims the top three bits, with the low four at their middle code
-FINE_CODES = tuple(top << LOW_BITS | LOW_MIDDLE for top in range(8))
+FINE_CODES = range(8)
 SWEEP = (0.80, 1.15, 20e6)
 SPECTRUM_TOP = 12e9
 PRINTED = (("cg", 1e15, "ff"), ("cd", 1e15, "ff"), ("rt", 1, "ohm"), ("rd", 1, "ohm"), ("gm", 1e3, "ms"),
@@ -47,8 +46,8 @@ RBIAS VDD IBIAS 10meg
 CBIAS VDD IBIAS 0.5p
 VDATA DATA_SRC 0 {{vdd}}
 VPCLK PCLK_SRC 0 {pclk}
-XPINS DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV 0 kanrise_pins
-XDUT DATA PCLK IBIAS BAND1 BAND0 FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDD 0 kanrise_tx
+XPINS DATA_SRC PCLK_SRC DATA PCLK BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 VDRV 0 kanrise_pins
+XDUT DATA PCLK IBIAS BAND1 BAND0 FINE2 FINE1 FINE0 TAIL1 TAIL0 OUTP OUTN TP TN VDD 0 kanrise_tx
 RANT OUTP OUTN 100
 RAP OUTP 0 10k
 RAN OUTN 0 10k
@@ -336,13 +335,6 @@ def sidelobes(entry):
     return sidelobe_rejection(*entry["spectrum"])
 
 
-def top_trim(single, target, start, units):
-    """production_trim over the top three bits, in 7-bit codes."""
-    fine, tail, reached, measured, scanned = production_trim(
-        lambda top, code: single(top << LOW_BITS | LOW_MIDDLE, code), target, (start[0] >> LOW_BITS, start[1]), units)
-    return fine << LOW_BITS | LOW_MIDDLE, tail, reached, measured, scanned << LOW_BITS | LOW_MIDDLE
-
-
 def main():
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -356,7 +348,7 @@ def main():
     for channel, target in CHANNELS.items():
         # first pass on design values, then a block pulse at its codes
         small = block.small_signal(channel)
-        first = top_trim(Model.design(sim, channel, small, vdd).single, target, NOMINAL[channel],
+        first = production_trim(Model.design(sim, channel, small, vdd).single, target, NOMINAL[channel],
                                 TAIL_UNITS[channel])
         pulse = block.pulse(channel, *first[:2])
         model = Model(sim, channel, small, pulse, vdd)
@@ -370,7 +362,7 @@ def main():
               f"peak times {model.tank_share:.3f}")
 
         # trim the model, then one transistor pulse at its codes
-        fine, tail, reached, _, _ = top_trim(model.single, target, first[:2], TAIL_UNITS[channel])
+        fine, tail, reached, _, _ = production_trim(model.single, target, first[:2], TAIL_UNITS[channel])
         if not reached:
             print(f"* ch{channel}: no tail code of the model reaches 200 mV")
         values = model.parameters(fine, tail)

@@ -5,7 +5,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from kanrise import run_bench
 from kanrise.ngspice import Simulator
-from kanrise.pulse import (CHANNELS, TRIM_OFFSET, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
+from kanrise.pulse import (CHANNELS, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
                            shape_figures, tail_bracket, tail_step)
 from kanrise.spectrum import fcc_margin, hrp_mask_margin
 from kanrise.stress import LIMIT, over_limit
@@ -29,17 +29,11 @@ def main():
     fccs, tanks, droops, rings, stressed, worst_stress, checked = {}, {}, {}, {}, {}, {}, {}
     masks_centred = {}
     for channel, target in CHANNELS.items():
-        trimmed = bench.trim(channel, full=not sample)
-        fine, tail, reached = trimmed["fine"], trimmed["tail"], trimmed["reached"]
-        measured, scanned = trimmed["measured"], trimmed["scanned"]
+        fine, tail, reached, measured, scanned = bench.trim(channel, full=not sample)
+        residual = bench.single(channel, fine, tail, trim=True)["fc"] - target
         print(f"trim_ch{channel}_fine = {fine}")
         print(f"trim_ch{channel}_tail = {tail}")
-        print(f"trim_ch{channel}_target_mhz = {(target + TRIM_OFFSET[channel]) / 1e6:.1f}")
-        print(f"trim_ch{channel}_residual_mhz = {trimmed['residual'] / 1e6:.2f}")
-        print(f"trim_ch{channel}_top_fine = {trimmed['top_fine']}")
-        print(f"trim_ch{channel}_top_residual_mhz = {trimmed['top_residual'] / 1e6:.2f}")
-        print(f"* ch{channel}: fine pulses at TAIL {tail}: "
-              + ", ".join(f"{code} {fc / 1e6:.1f} MHz" for code, fc in trimmed["fine_pulses"].items()))
+        print(f"trim_ch{channel}_residual_mhz = {residual / 1e6:.2f}")
         if not reached:
             print(f"* channel {channel}: no tail code lies between {MIN_VPP * 1e3:.0f} mV of swing and "
                   f"{TANK_PEAK_MAX * 1e3:.0f} mV of tank peak over the supply at the trim conditions, "

@@ -3,7 +3,7 @@ Kanrise sleep bench, data and pulse clock low with the bias source removed
 .include spice/coil.spice
 .include benches/fixture.spice
 
-.param vdd=1.2 band=1 fine=72 tail=1
+.param vdd=1.2 band=1 fine=4 tail=1
 
 VDD VDD 0 {vdd}
 VDRV VDRV 0 {vdd}

@@ -3,7 +3,7 @@ Kanrise wake-up bench, bias source switched on 1 us before the first pulse
 .include spice/coil.spice
 .include benches/fixture.spice
 
-.param vdd=1.2 band=1 fine=72 tail=1 thi=3.1n
+.param vdd=1.2 band=1 fine=4 tail=1 thi=3.1n
 
 VDD VDD 0 {vdd}
 VDRV VDRV 0 {vdd}

@@ -3,7 +3,7 @@ Kanrise IR-UWB transmitter
 
 Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 575 to 605 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 13.8 pJ per pulse at typical on the lowest channel, 11.0 pJ on the middle one and 9.7 pJ on the highest, and its sleep current is 0.32 uA at the fast corner.
 
-The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 7-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall. The tail current follows the channel through two mirror legs that the coarse bits switch, so each channel's four tail codes cover its own process range, and the trim keeps the tank's peak within the kit's device limits at the highest supply. The macro carries 24 pF of its own decoupling.
+The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall. The tail current follows the channel through two mirror legs that the coarse bits switch, so each channel's four tail codes cover its own process range, and the trim keeps the tank's peak within the kit's device limits at the highest supply. The macro carries 24 pF of its own decoupling.
 
 .. code-block:: text
 
@@ -11,8 +11,8 @@ The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tai
      DATA --------->| ook_mod |-------------------->| tx_core                             |
      PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A, CB   |
                     +---------+                     |   osc_core     pair, SW1 and R_D,   |---> OUTP
-     BAND[1:0] ---->+----------+  CB[1:0] FE[20:0]   |                kick, Cc             |---> OUTN
-     FINE[6:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 7 fine   |   100 ohm
+     BAND[1:0] ---->+----------+  CB[1:0] FE[8:0]   |                kick, Cc             |---> OUTN
+     FINE[2:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 3 fine   |   100 ohm
      TAIL[1:0] ---->|          |  TE[1:0]           +-------------------------------------+   antenna
                     +----------+                       ^ IBIAS            TP |  | TN
                                                                         coil, centre tap to VDD
@@ -37,7 +37,7 @@ The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tai
      - cross-coupled pair (2 x 256 um), PMOS SW1 with its rppd resistors, 18 fF kick capacitors, 0.25 pF coupling to the antenna
    * - cap_bank
      - xschem, drawn
-     - two coarse steps and a 7-bit binary fine bank for each channel, cap_cmim with NMOS switches, the top three bits drawn as 1, 2 and 4 copies of one unit
+     - two coarse steps and a 3-bit binary fine bank for each channel, cap_cmim with NMOS switches
    * - coil
      - SPICE model, off the macro
      - centre-tapped, 1.5 nH differential, Q of 10 at 4 GHz, 20 fF a side
@@ -66,9 +66,9 @@ Pins
    * - BAND[1:0]
      - in, static
      - 00 3494.4 MHz, 01 3993.6 MHz, 10 4492.8 MHz, 11 decoded as 01
-   * - FINE[6:0]
+   * - FINE[2:0]
      - in, static
-     - fine code of the selected channel, a higher code lowers the frequency; FINE[6:4] with FINE[3:0] = 1000 gives the 3-bit trim
+     - fine code of the selected channel, a higher code lowers the frequency
    * - TAIL[1:0]
      - in, static
      - tail current: 200, 240, 280 and 320 times IBIAS on 4492.8 MHz, 40 more on 3993.6 MHz and 120 more on 3494.4 MHz
@@ -105,7 +105,7 @@ A pulse is emitted for each PCLK high time in which DATA is high. With DATA low 
 Production trim
 ---------------
 
-Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim7``) first works on the top three fine bits with FINE[3:0] = 1000, which is the 3-bit trim. It keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the top code nearest the target, predicting each code from the pulses it has (the frequency falls as (C_0 + n·C_LSB)^(-1/2)) and confirming it. The low four bits are then predicted from the low bank's own weight, anchored on the pulse at the final TAIL and top code, and confirmed with one pulse, correcting along the secant of the low-code pulses. That is at most two more pulses, and the bench stops a search that takes more than eight in all. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). The target lies 10, 24 and 10 MHz under the three channels, where the skirts of the 802.15.4 mask come nearest equal margin over the corners once the centre's drift from the trim conditions is counted (Transmit spectrum). The host stores the three sets of codes, 27 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
+Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it needs four or five pulses a channel and never more than six. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
 
 The trim at each process corner of the CI run picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
 
@@ -130,33 +130,6 @@ The trim at each process corner of the CI run picked these FINE codes (TAIL in b
      - 5 (0), -18.7 MHz
 
 The lowest channel uses nearly its whole fine span over the process corners, so a die beyond them is trimmed to an end code and its residual grows. The tank bound decides the TAIL code on seven of the nine pairs of channel and process in the run: there the next code up would peak more than 0.25 V over the supply, so the rise runs 1.1 to 1.3 times the fall rather than equal to it.
-
-Fine bank
----------
-
-Each channel has its own 7-bit binary fine bank. The top three bits are 4, 2 and 1 copies of one unit (a cap_cmim from each tank node to a switched plate, an NMOS switch between the plates, two pull-downs and two weak pull-ups), so that every parasitic of a switched node scales with its bit. The four bits below are single pairs sized against the unit's weight. The bank bench (``benches/bank.py``) reads each bit's differential capacitance from AC analyses of the extracted core at the channel's frequency, with the tail off and the tank at VDD, and builds all 127 steps from those weights. The figures below are from ``signoff sim`` of the bank bench at typical at bd32242.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Channel
-     - Bits 0 to 6 (fF, differential)
-     - LSB
-     - DNL
-   * - 3494.4 MHz
-     - 1.83, 3.68, 7.33, 14.68, 29.35, 58.75, 117.15
-     - 2.28 MHz
-     - 0.166 LSB
-   * - 3993.6 MHz
-     - 1.38, 2.77, 5.53, 11.02, 22.05, 44.19, 88.14
-     - 2.56 MHz
-     - 0.131 LSB
-   * - 4492.8 MHz
-     - 1.07, 2.16, 4.29, 8.61, 17.20, 34.48, 68.82
-     - 2.84 MHz
-     - 0.081 LSB
-
-``make bank-steps`` (``doc/bank_steps.rst``, bd32242) gives the largest DNL over the four corners and the crossings as 0.349 LSB (3494.4 MHz, slow_hot) with no negative step. The project rows ``bank_dnl`` (0.5 LSB) and ``bank_monotonic`` hold it at every CI corner. The unit's weight was fitted to the earlier 3-bit bank, so each 3-bit code n with FINE[3:0] = 1000 lies within 3.7 MHz of where that bank put it. The copies of a bit share their plate nodes, so the finger merge folds each bit to five MOSFETs in the simulated netlist.
 
 Results
 -------
@@ -209,12 +182,12 @@ Layout
 
 .. image:: tx_core_layout.png
 
-tx_core, 92 um by 626.55 um with its decoupling, is drawn in Magic Tcl with the kit's device generators and explicit wires (``layout/``). The floorplan is symmetric about the TP/TN axis, with the pair in common centroid at the centre of the core, SW1 on the axis and the bank in two mirrored halves. ``signoff/tx_core.toml`` finds no DRC error and an LVS match, and the core starts within 1.64 ns at its slowest corner on its own.
+tx_core, 92 um by 557.1 um with its decoupling, is drawn in Magic Tcl with the kit's device generators and explicit wires (``layout/``). The floorplan is symmetric about the TP/TN axis, with the pair in common centroid at the centre of the core, SW1 on the axis and the bank in two mirrored halves. ``signoff/tx_core.toml`` finds no DRC error and an LVS match, and the core starts within 1.64 ns at its slowest corner on its own.
 
 Supply decoupling
 -----------------
 
-tx_core carries 24.06 pF between VDD and VSS in ten cap_cmim units of 40 um by 40 um (the kit's MIM dielectric, 1.5 fF/um2 and 40 aF/um of perimeter at typical), 16,000 um2 of MIM in a block of 92 um by 216.1 um below the mirror, which makes tx_core 92 um by 626.55 um. The top plates form one TopMetal1 plane on VDD and the bottom plates one Metal5 plane on VSS, and a VSS bus of Metal2 to Metal5 runs along the block's top edge, where the legs' VSS straps land. Each supply has a pin at both side edges of the block. The decoupling sits at the far end of the macro from the coil ports, and none of its plates runs under or beside TP and TN.
+tx_core carries 24.06 pF between VDD and VSS in ten cap_cmim units of 40 um by 40 um (the kit's MIM dielectric, 1.5 fF/um2 and 40 aF/um of perimeter at typical), 16,000 um2 of MIM in a block of 92 um by 216.1 um below the mirror, which makes tx_core 92 um by 557.1 um. The top plates form one TopMetal1 plane on VDD and the bottom plates one Metal5 plane on VSS, and a VSS bus of Metal2 to Metal5 runs along the block's top edge, where the legs' VSS straps land. Each supply has a pin at both side edges of the block. The decoupling sits at the far end of the macro from the coil ports, and none of its plates runs under or beside TP and TN.
 
 A MOS capacitor would need about an eighth of the area, but in operating-point and AC runs of a 10 um by 10 um device the kit's sg13_lv_nmos model draws 3.4 nA of gate current for each um2 of gate at ff, 1.32 V and 70 C and has about 12.7 fF/um2 at typical, so 24 pF of it would add about 6 uA to the sleep current. The sleep bench gives 0.322 uA at fast_hot in the CI run, with the decoupling in place.
 
@@ -252,8 +225,6 @@ Tank rails and straps
 ---------------------
 
 The extraction is capacitance only, so the series resistance of the wiring that carries tank current is bounded from the drawing instead. Each rail and strap below stays under 0.2 ohm from its drawn length and width and the kit's typical sheet resistance: 11 mohm/sq for TopMetal2, 18 for TopMetal1, 88 for Metal2 to Metal5 and 110 for Metal1, from the CONDUCTOR entries of the kit's interconnect technology file, which its Magic extraction rules repeat. Layers that run together with via stitching count as one sheet (44 mohm/sq for two of Metal2 to Metal5, 29.3 for three, 22 for four, 23.2 for Metal1 to Metal4). The via arrays in series are listed apart, at the same file's resistance per cut: 1.1 ohm for TopVia2, 2.2 ohm for TopVia1 and 9 ohm for Via1 to Via4.
-
-The 7-bit bank made the bank 69.45 um taller. Over its height, TopMetal1 planes 29.9 um wide now run under the TopMetal2 rails, stitched by 477 TopVia2 cuts a side, 6.83 mohm/sq for the two sheets together. From the coil port to the core's top edge a rail is 15.55 um of TopMetal2 (5.7 mohm), 284.3 um of the two sheets (64.9 mohm) and 10 um of TopMetal2 (3.7 mohm), 74.3 mohm in all against 88.4 mohm before, and the worst rail with its vias comes to 184.3 mohm. The tables below were worked on the drawing before the 7-bit bank (tx_core 92 um by 557.1 um) and were not worked again line by line; the parts of the rails below the bank and the straps are unchanged.
 
 TP and TN run from the coil ports at the top edge to the core on TopMetal2 rails 29.9 um wide, under the 30 um that TopMetal2 may have without slits, stitched by TopVia2 to the bank's TopMetal1 rails. In the core each of the pair's four drain buses carries an apron of Metal3 to Metal5 over the drain half of its row, with Via2 on every drain finger, and a TopMetal1 piece over it. TP joins its two pieces (top left and bottom right) by a TopMetal1 jog on the axis and TN its two by a TopMetal2 bridge over that jog. The arithmetic runs from the coil port to the piece of each drain bus.
 
@@ -448,7 +419,7 @@ Device voltages
 
 The coil's centre tap holds TP and TN at VDD, so every device with a terminal on the tank and its bulk on VSS (the pair's drains, SW1 at the quench, the bank's plates and switches) sees the supply plus the tank's single-ended peak, which must stay under 0.28 V at 1.32 V for the kit's 1.6 V limit on each terminal pair. The production trim takes only TAIL codes whose tank peaks at most 0.25 V over the supply at 1.2 V and 27 C, and the same codes peak about 20 mV higher at ff, 1.32 V and 70 C.
 
-The pulse bench saves every terminal of the macro's 321 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the CI run no device exceeds 1.6 V at any corner and the kit's check names none: the largest difference is 1.437 V at typical, 1.30 V at the slow corners and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, 70db791) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
+The pulse bench saves every terminal of the macro's 181 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the CI run no device exceeds 1.6 V at any corner and the kit's check names none: the largest difference is 1.437 V at typical, 1.30 V at the slow corners and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, 70db791) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
 
 SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, so they are forward-biased by the tank's amplitude. At the trimmed codes the crossings give at most 0.266 V, and the kit's junction model gives SW1's drain 5.9 nA at the largest case (ff, 1.32 V, 0 C, 0.262 V).
 
@@ -488,12 +459,12 @@ CI (``.ci/run``) builds everything from source, runs the tests of the measuremen
      - K and KB swapped at the top level of the layout
      - LVS in ``signoff/tx_core.toml``
 
-Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record``, ``make rd-sweep``, ``make bank-steps`` (``doc/bank_steps.rst``), ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``). The crossings, extraction-forms, step-check, model-step, tail-fault and R_D records were made before the 7-bit bank and the 3.1 ns PCLK high time (the step-check, model-step, tail-fault and R_D records before the supply network, the decoupling and the channel legs too), and were not run again.
+Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record`` and ``make rd-sweep``. The step-check, model-step, tail-fault and R_D records were made before the supply network, the decoupling and the channel legs, and were not run again.
 
 Open items
 ----------
 
 These stand in ``signoff/pending``, which CI prints:
 
-- ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask at slow_hot, on the high-side skirt (Transmit spectrum). Three levers are recorded in ``doc/failures.rst``, and the bandwidth window of the two lower channels is under 20 ps of pulse length.
-- ``fll_calibration``: the on-chip frequency-locked calibration, which the specification names as later work, is not built.
+- ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask on 3494.4 MHz, by 2.89 dB at typical and 4.56 dB at slow_hot, on the high-side skirt (Transmit spectrum). Shaping the pulse and centring it within about 10 MHz are later work with the 7-bit trim.
+- ``fll_calibration``: the 7-bit fine trim with on-chip frequency-locked calibration, which the specification names as later work, is not built.

@@ -3,10 +3,9 @@ Trim decoder
 
 trim_dec (``rtl/trim_dec.sv``) turns the static pins BAND, FINE and TAIL into the switch enables of
 the capacitor bank and the tail mirror. It has no clock and no state. BAND selects one of the three
-channels, and the reserved code 11 is decoded as 01. CB is a thermometer code for the coarse bank.
-FINE[6:0] is ANDed onto the seven fine enables of the selected channel, and every other fine bank is
-held off. FINE[6:4] is the specification's 3-bit trim, which FINE[3:0] = 1000 gives alone, so the
-3-bit code n is the 7-bit code 16n + 8. TE always equals TAIL.
+channels, and the reserved code 11 is decoded as 01. CB is a thermometer code for the coarse bank,
+FINE is passed to the fine bank of the selected channel, and every other fine bank is held off.
+TE always equals TAIL.
 
 .. list-table::
    :header-rows: 1
@@ -14,40 +13,40 @@ held off. FINE[6:4] is the specification's 3-bit trim, which FINE[3:0] = 1000 gi
    * - BAND[1:0]
      - Channel
      - CB[1:0]
-     - FE[20:14]
-     - FE[13:7]
-     - FE[6:0]
+     - FE[8:6]
+     - FE[5:3]
+     - FE[2:0]
    * - 00
      - 3494.4 MHz
      - 11
-     - 0000000
-     - 0000000
+     - 000
+     - 000
      - FINE
    * - 01
      - 3993.6 MHz
      - 01
-     - 0000000
+     - 000
      - FINE
-     - 0000000
+     - 000
    * - 10
      - 4492.8 MHz
      - 00
      - FINE
-     - 0000000
-     - 0000000
+     - 000
+     - 000
    * - 11
      - 3993.6 MHz
      - 01
-     - 0000000
+     - 000
      - FINE
-     - 0000000
+     - 000
 
 Logic bench
 -----------
 
 The testbench ``benches/logic/trim_dec_tb.sv`` holds its own reference model, written from the
-table above. It drives every one of the 2048 input words, each time from floating inputs, and
-compares all 25 outputs after 10 ns. Every output bit that is x or z once the inputs are driven is
+table above. It drives every one of the 128 input words, each time from floating inputs, and
+compares all 13 outputs after 10 ns. Every output bit that is x or z once the inputs are driven is
 counted as unknown, and so is every such bit in a power-up step that drives the first word after
 the inputs have floated since time 0.
 
@@ -55,8 +54,7 @@ the inputs have floated since time 0.
 the routed gate netlist of the flow (``6_final.v``) with the kit's cell models. It prints the sums
 over both views, and exits non-zero when a compilation or simulation fails or a count is missing.
 Its figures are judged by the rows below. The planted fault ``tests/faults/fine_swap.patch`` swaps
-FINE[4] and FINE[3], where the top three bits meet the low four, in the 3993.6 MHz bank and must
-make ``logic_bench`` fail.
+FINE[1] and FINE[0] in the 3993.6 MHz bank and must make ``logic_bench`` fail.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +112,8 @@ settings that differ from the platform's are these:
 The core is larger than the logic needs because the stock power grid needs a core over 44 um wide
 for its TopMetal1 stripes. Timing-driven placement is off because it removes the buffers that
 synthesis puts between TAIL and TE, which would leave an input and an output port on one net.
-Port buffers are off (``DONT_BUFFER_PORTS``), because the pins are static. On the 3-bit decoder the
-20 buffers they added made every simulation of the chain about a third slower.
+Port buffers are off (``DONT_BUFFER_PORTS``), because the pins are static and the 20 buffers they
+added made every simulation of the chain about a third slower.
 
 After the final report, ``flow/trim_dec/corner_slack.tcl`` writes the worst setup and hold path of
 each corner to ``6_corners.rpt``, with the final parasitics and the derate. ``benches/flow.py`` reads
@@ -146,31 +144,17 @@ Transistor netlist
 flow's final global_connect has joined, with the kit's cell SPICE as masters. ``scripts/cdl_subckt.py``
 flattens the bus names (``BAND[1]`` becomes ``BAND1``), puts the ports in the order of trim_dec's
 instance in ``spice/kanrise_tx.spice`` and checks every cell's pins and supplies against the kit's
-library. The port order is ``TRIM_DEC_PORTS`` in the Makefile:
-
-.. code-block:: none
-
-   BAND1 BAND0 FINE6 ... FINE0 TAIL1 TAIL0 CB1 CB0 FE20 ... FE0 TE1 TE0 VDD VSS
-
-The result is ``build/rtl/trim_dec.spice``, which the sign-off configuration simulates. Filler cells
-are physical only, so ``write_cdl`` leaves them out. The test ``tests/test_trim_dec_netlist.py``
-solves the operating point of four instances in ngspice, one for each BAND code, and checks every
-output against the table. It also checks that the netlist's ports follow trim_dec's instance in
-``spice/kanrise_tx.spice``, and that the bench fixture drives FINE6 to FINE0 with the bits of the
-deck parameter ``fine`` (0 to 127).
-
-Every MOSFET of the decoder is evaluated at every time point of every transient of the chain,
-although its nodes never move, so the decoder is kept to plain AND gating. Synthesis buffers BAND0,
-which selects the 3993.6 MHz channel, with an sg13g2_buf_8, and the flow splits that net once more
-for the library's fanout limit of 8.
+library. The result is ``build/rtl/trim_dec.spice``, which the sign-off configuration simulates.
+Filler cells are physical only, so ``write_cdl`` leaves them out. The test
+``tests/test_trim_dec_netlist.py`` solves the operating point of four instances in ngspice, one for
+each BAND code, and checks every output against the table.
 
 Results
 -------
 
-From ``make build/rtl/trim_dec.spice`` on a clean build folder, then
-``signoff sim signoff/kanrise.toml logic`` and ``signoff sim signoff/kanrise.toml flow``, at
-057b750 on one 8-core machine. The MOSFETs are counted below trim_dec's instance with
-``kanrise.stress.devices``, the walk that ``scripts/mosfet_count.py`` makes.
+From ``make build/rtl/trim_dec.spice`` after the flow configuration changed, and
+``signoff sim signoff/kanrise.toml logic`` and ``flow`` on 2026-12-23, on one 8-core machine.
+The CI run named in the README gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -182,19 +166,16 @@ From ``make build/rtl/trim_dec.spice`` on a clean build folder, then
    * - Unknown output bits, RTL and gates
      - 0
    * - Worst setup slack
-     - 58.197 ns (slow)
+     - 58.574 ns (slow)
    * - Worst hold slack
-     - 40.117 ns (fast)
+     - 40.120 ns (fast)
    * - Route violations
      - 0
    * - Cells
-     - 29 (21 sg13g2_and2_1, 4 sg13g2_buf_1, one each of buf_8, inv_1, nor2_2 and nor2b_2)
-   * - MOSFETs
-     - 158, against 78 in the 3-bit decoder (15 cells) at 171548f
+     - 15 (9 sg13g2_and2_1, 3 sg13g2_buf_1, one each of inv_1, nor2_2 and nor2b_2)
    * - Flow time
-     - 37 s wall, 41 s CPU
+     - 34 s wall, 37 s CPU
    * - Logic bench time
-     - 0.2 s wall
+     - 0.1 s wall
 
-With the planted fault applied to a copy of 057b750, ``make flow`` and ``benches/logic.py`` counted
-1024 failures, 512 words on each view.
+With the planted fault, the logic bench counted 64 failures, 32 words on each view.

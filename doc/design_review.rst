@@ -206,12 +206,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - The present fine bits are not binary: each switched node carries a parasitic that does not scale with the bit, so the carry step FINE 3 to 4 is 13 to 25% longer than the step that adds bit 0, and four bits below them can suit only one kind of step.
      - The top bits drawn as 1, 2 and 4 copies of one unit cell and the four new bits sized against that cell's weight.
-     - Project rows ``bank_dnl`` and ``bank_monotonic`` at every CI corner from the bank bench's small-signal bit weights of the extracted core (``benches/bank.py``, ``kanrise.bank`` with ``tests/test_bank.py``); ``make bank-steps`` (``doc/bank_steps.rst``) at every corner and crossing.
+     - Pending: the 7-bit bank and its record of bit weights and DNL are not built (``signoff/pending``).
    * - R40
      - serious
      - DNL under 1 LSB allows a die 1 LSB from both codes, and a prediction from the secant of two top codes or from pulses at other TAIL codes lands up to 1.6 codes short.
      - DNL of at most 0.5 LSB; the low bits predicted from the low bank's own weight, anchored on a pulse at the final TAIL and top code, and corrected along the secant of the low-code pulses.
-     - ``kanrise.trim.production_trim7`` with known-answer tests on synthetic code maps (25% long carry, 15 MHz TAIL offsets, both ends of the span, bits half an LSB off), each failing above LSB/2 plus 1 MHz or on a third extra pulse; the pulse bench prints the 7-bit and the 3-bit residual of each channel.
+     - ``kanrise.trim.production_trim7`` with known-answer tests on synthetic code maps (25% long carry, 15 MHz TAIL offsets, both ends of the span, bits half an LSB off), each failing above LSB/2 plus 1 MHz or on a third extra pulse. The bench does not call it until the bank is built.
    * - R41
      - serious
      - Two more pulses a channel for the 7-bit trim and a larger bank and decoder would take CI from about 4,300 to 6,400 to 8,700 CPU seconds.

@@ -170,14 +170,3 @@ Trim targets under the channels with the 3-bit bank
 ---------------------------------------------------
 
 With t_hi at 3.1 ns, the best position of each channel's spectrum for the 802.15.4 mask over the four CI corners, counting the drift of the centre from the trim conditions to each corner, lies 10, 24 and 10 MHz under the three channels (from the runs at 171548f). The trim was given those targets at 8938938 and run at typ, slow_hot and fast_hot (``signoff sim`` of the pulse bench). With a fine step of about 40 MHz the nearest code often lay far under the target: fc_ch2 came to -42.1 MHz at typical and -50.1 MHz at slow_hot, 10 MHz from the specification's 60 MHz, while the worst mask margin improved only from about -2.1 to -2.05 dB (3993.6 MHz at slow_hot; -0.57 dB at typical, +0.96 dB at fast_hot). The targets were taken out again, so the trim aims at the channel, and they wait for the 7-bit bank, whose step of about 3 MHz can hold them.
-Small bits of the 7-bit banks sized on a guessed parasitic
-----------------------------------------------------------
-
-The four new bits of each fine bank were first sized for about 14 fF of parasitic on each switched plate, the figure that today's bit 0 gives when its weight is read as C^2/(C + P) with the extraction's whole difference counted as P. On the first extraction of the drawn 7-bit banks (small-signal capacitance at typical, as the bank bench reads it) they weighed 1.17 to 1.26, 2.16 to 2.28, 4.14 to 4.24 and 8.10 to 8.23 sixteenths of the unit instead of 1, 2, 4 and 8, because the small bits' plates carry only 9 to 12 fF. Each capacitor was then re-sized from the parasitic that its own weight implies, and one pass brought every bit within 0.03 of its sixteenths.
-
-The same extraction put 103 to 104 fF more on the tank with every bit open, from the open plates of 21 unit copies and 12 small bits in series with their capacitors. The fixed capacitor took it up and went from 8.8 um to 2.07 um square.
-
-Fixed capacitor cut off from TP
--------------------------------
-
-At 2.07 um square the fixed capacitor's top plate fell clear of the TopMetal1 piece that reaches it from the TP rail, which ended 3 um from the axis, and LVS found the top plate on a net of its own. Run to the capacitor's centre, the piece left a TopMetal1 notch 0.44 um wide over the plate (TM1.a). It now covers the whole top plate, whatever the capacitor's size.

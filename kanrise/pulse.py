@@ -10,7 +10,7 @@ from .soa import soa_excesses
 from .spectrum import band_edges, centred_mask_margin, energy_spectrum
 from .stress import devices, node_name, probe_nodes, terminal_stress
 from .symbols import off_on_db, peak_to_peak, rail_droop, rail_rise, startup_time, window_energy
-from .trim import production_trim7, worst_max, worst_min
+from .trim import production_trim, worst_max, worst_min
 from .waveform import crossings
 
 CHANNELS = {1: 3494.4e6, 2: 3993.6e6, 3: 4492.8e6}
@@ -32,12 +32,8 @@ AFTER_QUENCH = 3.5e-9
 END_WINDOW = 0.16e-9
 END_SHARE = 0.01
 
-# trim target under each channel, where the skirts of the 802.15.4 mask come nearest equal margin
-# over the corners once the drift from the trim conditions is counted (doc/window_budget.rst)
-TRIM_OFFSET = {1: -10e6, 2: -24e6, 3: -10e6}
-
 # typical trimmed codes (FINE, TAIL), where every die's search starts
-NOMINAL = {1: (56, 1), 2: (56, 1), 3: (56, 1)}
+NOMINAL = {1: (3, 1), 2: (3, 1), 3: (3, 1)}
 
 # tail current of each TAIL code in mirror units of 10 uA: the base leg, the channel legs that CB
 # turns on, and the code legs of 40 and 80
@@ -207,11 +203,10 @@ class PulseBench:
         return self._run("periods", channel, fine, tail, T_HIGH, self.vdd, self.temp)
 
     def trim(self, channel, full=True):
-        """Production trim of one channel at 1.2 V and 27 C, see kanrise.trim.production_trim7."""
+        """Production trim of one channel at 1.2 V and 27 C, see kanrise.trim.production_trim."""
         first = self.sim.count
-        result = production_trim7(lambda fine, tail: self.single(channel, fine, tail, trim=True),
-                                  CHANNELS[channel] + TRIM_OFFSET[channel], NOMINAL[channel], TAIL_UNITS[channel],
-                                  full)
+        result = production_trim(lambda fine, tail: self.single(channel, fine, tail, trim=True),
+                                 CHANNELS[channel], NOMINAL[channel], TAIL_UNITS[channel], full)
         pulses = self.sim.count - first
         print(f"* ch{channel}: trim took {pulses} pulses")
         if pulses > TRIM_PULSES:

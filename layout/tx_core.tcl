@@ -1,7 +1,6 @@
 namespace eval tx_core {
     variable layout_dir [file dirname [file normalize [info script]]]
-    variable ports {IBIAS A B K KB CB1 CB0 FE20 FE19 FE18 FE17 FE16 FE15 FE14 FE13 FE12 FE11 FE10 FE9 FE8
-                    FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 TP TN OUTP OUTN VDD VSS}
+    variable ports {IBIAS A B K KB CB1 CB0 FE8 FE7 FE6 FE5 FE4 FE3 FE2 FE1 FE0 TE1 TE0 TP TN OUTP OUTN VDD VSS}
 }
 
 foreach block {draw decap tail_mirror osc_core cap_bank} {
@@ -18,9 +17,7 @@ namespace eval tx_core {
 
     variable left -46.0
     variable right 46.0
-
-    # top edge with the coil ports, set from the bank's height when it is drawn
-    variable top
+    variable top [expr {$mirror_y + 338.0}]
 
     # supply straps, Metal4, VSS on the TP side and VDD on the TN side
     variable strap_in 42.2
@@ -84,9 +81,8 @@ proc tx_core::draw_tail_plates {} {
 }
 
 # TP and TN: TopMetal2 rails from the coil ports down to the core, where they meet the core's own,
-# stitched by TopVia2 to the bank's TopMetal1 planes and the jogs between bank and core. The planes
-# run under the rails for the bank's whole height and are as wide, so the pair of sheets keeps each
-# rail under 0.2 ohm although the bank grew. Neither layer exceeds the 30 um it may have without slits.
+# stitched by TopVia2 to the TopMetal1 rails of the bank and the jogs between bank and core. A rail
+# stays under the 30 um that TopMetal2 may have without slits.
 proc tx_core::draw_tank {} {
     variable core_y
     variable bank_y
@@ -98,7 +94,7 @@ proc tx_core::draw_tank {} {
 
         rect m7 [expr {$s * 4.0}] [expr {$core_y + 20.0}] [expr {$s * $reach}] $top
         rect via6 [expr {$s * 4.0}] [expr {$core_y + 23.8}] [expr {$s * 12.0}] [expr {$bank_y + 1.0}]
-        rect via6 [expr {$s * 4.6}] [expr {$bank_y + 2.1}] [expr {$s * 11.0}] \
+        rect via6 [expr {$s * 8.0}] [expr {$bank_y + 2.1}] [expr {$s * 11.0}] \
             [expr {$bank_y + $cap_bank::rail_top - 3.0}]
     }
     pin TP m7 -$reach [expr {$top - 1.0}] -4.0 $top
@@ -218,16 +214,17 @@ proc tx_core::draw_signals {} {
     }
 
     # bank codes leave at the TP side, Metal2
-    foreach {name span} [array get cap_bank::gate_y] {
-        lassign $span y1 y2
-        rect m2 $left [expr {$bank_y + $y1}] [expr {0.25 - $cap_bank::edge}] [expr {$bank_y + $y2}]
+    foreach {name y1 y2} {CB1 23.16 23.45 CB0 45.98 46.27 FE0 58.83 59.12 FE1 72.23 72.52
+                          FE2 97.03 97.32 FE3 117.58 117.87 FE4 129.6 129.89 FE5 151.63 151.92
+                          FE6 169.98 170.27 FE7 180.98 181.27 FE8 200.96 201.25} {
+        rect m2 $left [expr {$bank_y + $y1}] -36.8 [expr {$bank_y + $y2}]
         pin $name m2 $left [expr {$bank_y + $y1}] [expr {$left + 0.8}] [expr {$bank_y + $y2}]
     }
 
     # channel codes down the TP edge on Metal4 and into the mirror's channel switches on Metal5,
     # which crosses the VSS strap
-    foreach {name x} {CB1 -45.6 CB0 -44.75} {
-        set ypin [expr {$bank_y + [lindex $cap_bank::gate_y($name) 0]}]
+    foreach {name y1 x} {CB1 23.16 -45.6 CB0 45.98 -44.75} {
+        set ypin [expr {$bank_y + $y1}]
         set ymirror [expr {$mirror_y + [dict get {CB1 60.25 CB0 60.95} $name]}]
         rect m2 [expr {$x - 0.3}] [expr {$ypin - 0.1}] [expr {$x + 0.3}] [expr {$ypin + 0.39}]
         stack 2 4 [expr {$x - 0.1}] [expr {$ypin + 0.0}] [expr {$x + 0.1}] [expr {$ypin + 0.29}]
@@ -260,7 +257,6 @@ proc draw_tx_core {} {
     draw_tail_mirror
     draw_osc_core
     draw_cap_bank
-    set tx_core::top [expr {$tx_core::bank_y + $cap_bank::top}]
     cellname create tx_core
     load tx_core
     draw::place decap XDECAP 0.0 0.0

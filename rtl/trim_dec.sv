@@ -1,10 +1,10 @@
 module trim_dec (
-  input  logic [1:0]  BAND,
-  input  logic [6:0]  FINE,
-  input  logic [1:0]  TAIL,
-  output logic [1:0]  CB,
-  output logic [20:0] FE,
-  output logic [1:0]  TE
+  input  logic [1:0] BAND,
+  input  logic [2:0] FINE,
+  input  logic [1:0] TAIL,
+  output logic [1:0] CB,
+  output logic [8:0] FE,
+  output logic [1:0] TE
 );
 
   logic select_low;
@@ -20,10 +20,10 @@ module trim_dec (
   assign CB[0] = ~select_high;
   assign CB[1] = select_low;
 
-  // fine banks, seven bits a channel
-  assign FE[6:0]   = FINE & {7{select_low}};
-  assign FE[13:7]  = FINE & {7{select_mid}};
-  assign FE[20:14] = FINE & {7{select_high}};
+  // fine banks
+  assign FE[2:0] = select_low  ? FINE : 3'b000;
+  assign FE[5:3] = select_mid  ? FINE : 3'b000;
+  assign FE[8:6] = select_high ? FINE : 3'b000;
 
   assign TE = TAIL;
 

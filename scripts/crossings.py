@@ -42,7 +42,7 @@ LIMITS = {"symbol_errors": (None, 0), "startup_ns": (None, 2.5), "sleep_ua": (No
 
 # tank-side nets with p+ diffusion in an n-well at VDD (SW1, bank pull-ups) and n+ in the substrate
 SW1_NETS = ("xa", "xb")
-PLATE = re.compile(r"[cf]\d+[pn]$")
+PLATE = re.compile(r"[cf]\d[pn]$")
 
 
 def write_config():
@@ -83,8 +83,8 @@ def tank_nets(netlist):
         sw1 = list(SW1_NETS)
         plates = sorted(n for n in nets(subcircuits.get("cap_bank", "")) if PLATE.fullmatch(n))
         prefix = {**{n: "xfix.xdut.xcore.xcore." + n for n in sw1}, **{n: "xfix.xdut.xcore.xbank." + n for n in plates}}
-    if len(sw1) != 2 or len(plates) != 46:
-        raise MeasurementError(f"expected SW1's two nets and 46 plates, found {sw1} and {len(plates)} plates")
+    if len(sw1) != 2 or len(plates) != 22:
+        raise MeasurementError(f"expected SW1's two nets and 22 plates, found {sw1} and {len(plates)} plates")
     return ["xfix.tp", "xfix.tn"], [prefix[n] for n in sw1], [prefix[n] for n in plates]
 
 
@@ -128,8 +128,7 @@ def bench():
     run = pulse.PulseBench(sim, vdd, float(os.environ["SIGNOFF_TEMP"]))
     trimmed, topped, counts, worst, counts_top, worst_top, rings, droops = [], [], [], [], [], [], [], []
     for channel, target in pulse.CHANNELS.items():
-        trimmed = run.trim(channel)
-        fine, tail = trimmed["fine"], trimmed["tail"]
+        fine, tail, _, _, _ = run.trim(channel)
         single = run.corner(channel, fine, tail)
         print(f"fine_ch{channel} = {fine}")
         print(f"tail_ch{channel} = {tail}")

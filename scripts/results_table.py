@@ -11,7 +11,7 @@ from kanrise.records import worst_where
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 SOURCE = {"function": "extracted", "pulse": "extracted", "sleep": "extracted", "wake": "extracted",
-          "model": "model", "logic": "RTL and routed gates", "flow": "routed design", "bank": "extracted"}
+          "model": "model", "logic": "RTL and routed gates", "flow": "routed design"}
 RECORD = os.path.join(ROOT, "doc", "results.rst")
 
 

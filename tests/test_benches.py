@@ -233,7 +233,7 @@ def test_crossing_stress_figures_pick_the_worst_node():
 
 def test_crossing_tank_nets_of_schematic_and_extraction(tmp_path):
     crossings = load_script("crossings")
-    plates = [f"{kind}{bit}{side}" for kind, bits in (("c", 2), ("f", 21)) for bit in range(bits) for side in "pn"]
+    plates = [f"{kind}{bit}{side}" for kind, bits in (("c", 2), ("f", 9)) for bit in range(bits) for side in "pn"]
     schematic = tmp_path / "schematic.spice"
     schematic.write_text("\n".join([
         ".subckt tx_core TP TN VDD VSS", "XCORE TP TN TAIL osc_core", "XBANK TP TN cap_bank", ".ends",
@@ -249,7 +249,7 @@ def test_crossing_tank_nets_of_schematic_and_extraction(tmp_path):
         *(f"X{k} TP xbank_{n} cap_cmim l=5u w=5u" for k, n in enumerate(plates)), ".ends", ""]))
     _, sw1, found = crossings.tank_nets(str(flat))
     assert sw1 == ["xfix.xdut.xcore.xcore_xa", "xfix.xdut.xcore.xcore_xb"]
-    assert len(found) == 46 and found[0] == "xfix.xdut.xcore.xbank_c0n"
+    assert len(found) == 22 and found[0] == "xfix.xdut.xcore.xbank_c0n"
 
     flat.write_text(".subckt tx_core TP TN\nXM0 xcore_xa A TP VDD sg13_lv_pmos\n.ends\n")
     with pytest.raises(MeasurementError):

@@ -19,7 +19,7 @@ flow = load("flow")
 
 def test_summary_counts_read_by_name():
     figures = logic.read_summary(case("logic_vvp.txt"))
-    assert figures == {"words": 2048, "unknown_outputs": 2, "failures": 3}
+    assert figures == {"words": 128, "unknown_outputs": 2, "failures": 3}
 
 
 @pytest.mark.parametrize("old, new", [
@@ -29,7 +29,7 @@ def test_summary_counts_read_by_name():
     ("failures = 3", "failures = -3"),
     ("unknown_outputs = 2", "unknown_outputs ="),
     ("failures = 3", "failures = 3\nfailures = 0"),
-    ("words = 2048", "words = 128"),
+    ("words = 128", "words = 64"),
 ])
 def test_summary_missing_garbled_or_short_fails(old, new):
     with pytest.raises(MeasurementError):

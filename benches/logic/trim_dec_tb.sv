@@ -2,15 +2,15 @@
 
 module trim_dec_tb;
 
-  localparam int WORDS = 2048;
+  localparam int WORDS = 128;
   localparam int SETTLE_NS = 10;
 
-  logic [1:0]  band;
-  logic [6:0]  fine;
-  logic [1:0]  tail;
-  wire  [1:0]  cb;
-  wire  [20:0] fe;
-  wire  [1:0]  te;
+  logic [1:0] band;
+  logic [2:0] fine;
+  logic [1:0] tail;
+  wire  [1:0] cb;
+  wire  [8:0] fe;
+  wire  [1:0] te;
 
   trim_dec dut (
     .BAND(band),
@@ -34,29 +34,29 @@ module trim_dec_tb;
   endfunction
 
   // expected outputs as {CB, FE, TE}
-  function automatic logic [24:0] expected(logic [1:0] band_code, logic [6:0] fine_code,
+  function automatic logic [12:0] expected(logic [1:0] band_code, logic [2:0] fine_code,
                                            logic [1:0] tail_code);
     logic [1:0] coarse;
-    logic [20:0] enables;
+    logic [8:0] enables;
     enables = '0;
     case (channel_of(band_code))
       LOW: begin
         coarse = 2'b11;
-        enables[6:0] = fine_code;
+        enables[2:0] = fine_code;
       end
       MID: begin
         coarse = 2'b01;
-        enables[13:7] = fine_code;
+        enables[5:3] = fine_code;
       end
       HIGH: begin
         coarse = 2'b00;
-        enables[20:14] = fine_code;
+        enables[8:6] = fine_code;
       end
     endcase
     return {coarse, enables, tail_code};
   endfunction
 
-  function automatic int unknown_bits(logic [24:0] value);
+  function automatic int unknown_bits(logic [12:0] value);
     int count = 0;
     foreach (value[i]) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
     return count;
@@ -65,7 +65,7 @@ module trim_dec_tb;
   int failures = 0;
   int unknown_outputs = 0;
   int words = 0;
-  logic [24:0] seen;
+  logic [12:0] seen;
 
   initial begin
     // power-up: inputs float, then the first word is driven
@@ -73,7 +73,7 @@ module trim_dec_tb;
     fine = 'z;
     tail = 'z;
     #SETTLE_NS;
-    {band, fine, tail} = 11'b0;
+    {band, fine, tail} = 7'b0;
     #SETTLE_NS;
     unknown_outputs += unknown_bits({cb, fe, te});
 
@@ -81,7 +81,7 @@ module trim_dec_tb;
     for (int word = 0; word < WORDS; word++) begin
       {band, fine, tail} = 'z;
       #SETTLE_NS;
-      {band, fine, tail} = word[10:0];
+      {band, fine, tail} = word[6:0];
       #SETTLE_NS;
       seen = {cb, fe, te};
       unknown_outputs += unknown_bits(seen);

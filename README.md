@@ -9,8 +9,8 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
   DATA --------->| ook_mod |-------------------->| tx_core                             |
   PCLK --------->|         |  K, KB: kick ------>|   tail_mirror  legs, SW2 on A, CB   |
                  +---------+                     |   osc_core     pair, SW1 and R_D,   |---> OUTP
-  BAND[1:0] ---->+----------+  CB[1:0] FE[20:0]   |                kick, Cc             |---> OUTN
-  FINE[6:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 7 fine   |   100 ohm
+  BAND[1:0] ---->+----------+  CB[1:0] FE[8:0]   |                kick, Cc             |---> OUTN
+  FINE[2:0] ---->| trim_dec |------------------->|   cap_bank     coarse, 3 x 3 fine   |   100 ohm
   TAIL[1:0] ---->|          |  TE[1:0]           +-------------------------------------+   antenna
                  +----------+                       ^ IBIAS            TP |  | TN
                                                                      coil, centre tap to VDD
@@ -105,7 +105,7 @@ Rows that are not met yet, and parts that are not built yet, are listed with the
 | PCLK | in | 10 MHz pulse clock, high time 3.1 ns ± 0.2 ns at the pin, edges 100 ps |
 | IBIAS | in | 10 uA sunk from a source on VDD, removed in sleep, wake-up within 1 us |
 | BAND[1:0] | in, static | 00 3494.4 MHz, 01 3993.6 MHz, 10 4492.8 MHz, 11 decoded as 01 |
-| FINE[6:0] | in, static | fine code of the selected channel, a higher code lowers the frequency; FINE[6:4] alone with FINE[3:0] = 1000 is the 3-bit trim |
+| FINE[2:0] | in, static | fine code of the selected channel, a higher code lowers the frequency |
 | TAIL[1:0] | in, static | tail current code: 200, 240, 280 and 320 times IBIAS on 4492.8 MHz, 40 more on 3993.6 MHz and 120 more on 3494.4 MHz |
 | OUTP, OUTN | out | 100 ohm differential antenna, coupled through 0.25 pF a side |
 
@@ -141,9 +141,9 @@ Longer runs that CI does not make are make targets that write their record into 
 
 ## Layout
 
-tx_core (decoupling, mirror, core and bank, 92 um by 626.55 um) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block, which share the drawing procedures of `layout/draw.tcl`. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and its channel switches sit between its tail bus and its top edge. TP and TN run on TopMetal2 rails 29.9 um wide from the core to the coil ports at the top edge, and the 24 pF of cap_cmim decoupling sits below the mirror, at the far end from the coil. TP, TN and the straps that carry tank current stay under 0.2 ohm from their drawn size and the kit's sheet resistance (datasheet, Tank rails and straps).
+tx_core (decoupling, mirror, core and bank, 92 um by 557.1 um) is drawn by `layout/tx_core.tcl` in Magic with the kit's device generators and explicit wires, one file for each block, which share the drawing procedures of `layout/draw.tcl`. `make layout` writes `build/layout/tx_core.gds`, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. The floorplan is symmetric about the TP/TN axis. The cross-coupled pair sits at the centre of the core block in common centroid (A B / B A), with SW1 and its resistors on the axis between the drain wires. The kick and coupling capacitors are mirrored pairs, and the bank is two mirrored halves with each bit's switch on the axis. The mirror sits below the core with its reference finger among the leg fingers, and its channel switches sit between its tail bus and its top edge. TP and TN run on TopMetal2 rails 29.9 um wide from the core to the coil ports at the top edge, and the 24 pF of cap_cmim decoupling sits below the mirror, at the far end from the coil. TP, TN and the straps that carry tank current stay under 0.2 ohm from their drawn size and the kit's sheet resistance (datasheet, Tank rails and straps).
 
-`make extracted` runs `signoff extract` and merges the parallel gate fingers of its netlist into one instance each (`scripts/merge_fingers.py`), which turns 1,184 extracted MOSFETs into 143 and keeps every wiring capacitor. Each merged instance carries the finger count as ng and the summed junction areas, the form that the kit's MOS wrapper asks of an extractor; `make extraction-forms` records how far the other forms move the pulse (`doc/extraction_forms.rst`). That netlist is the `extracted` view of tx_core in both configurations, and `make counts` (part of `make all`) prints the MOSFET count of each bench's netlist.
+`make extracted` runs `signoff extract` and merges the parallel gate fingers of its netlist into one instance each (`scripts/merge_fingers.py`), which turns 1,040 extracted MOSFETs into 83 and keeps every wiring capacitor. Each merged instance carries the finger count as ng and the summed junction areas, the form that the kit's MOS wrapper asks of an extractor; `make extraction-forms` records how far the other forms move the pulse (`doc/extraction_forms.rst`). That netlist is the `extracted` view of tx_core in both configurations, and `make counts` (part of `make all`) prints the MOSFET count of each bench's netlist.
 
 ## Sign-off
 
