@@ -170,3 +170,8 @@ Trim targets under the channels with the 3-bit bank
 ---------------------------------------------------
 
 With t_hi at 3.1 ns, the best position of each channel's spectrum for the 802.15.4 mask over the four CI corners, counting the drift of the centre from the trim conditions to each corner, lies 10, 24 and 10 MHz under the three channels (from the runs at 171548f). The trim was given those targets at 8938938 and run at typ, slow_hot and fast_hot (``signoff sim`` of the pulse bench). With a fine step of about 40 MHz the nearest code often lay far under the target: fc_ch2 came to -42.1 MHz at typical and -50.1 MHz at slow_hot, 10 MHz from the specification's 60 MHz, while the worst mask margin improved only from about -2.1 to -2.05 dB (3993.6 MHz at slow_hot; -0.57 dB at typical, +0.96 dB at fast_hot). The targets were taken out again, so the trim aims at the channel, and they wait for the 7-bit bank, whose step of about 3 MHz can hold them.
+
+The 7-bit bank against the tail and model rows
+----------------------------------------------
+
+The 7-bit fine bank (top bits as 1, 2 and 4 copies of one unit, four binary bits below, DNL at most 0.349 LSB over the corners and crossings from ``make bank-steps``), the decoder with seven bits a channel and the 7-bit production trim were joined at bb87c8a and run through a clean-clone ``.ci/run``. The trim centred every channel within 1 MHz of its target at typical, and the mask came to -1.34 dB at slow_hot against -2.11 dB with the 3-bit bank, but two project rows that had been met missed. tr_tf_top read 1.008 at slow_cold (0.942 with the 3-bit bank), and model_fc read -25.6 MHz at typical against its 20 MHz (-12.7 MHz before). The larger bank adds about 104 fF of open-plate parasitic on each side, which the smaller fixed capacitor takes back at the operating point but not in the large-signal swing, and the model takes its growth and decay capacitances from small-signal runs. Neither cause was separated on the waveforms in the time left, so the integration was backed out of main and is kept on the branch stage5-7bit (bank, decoder, trim and bench wiring) for the next attempt.
