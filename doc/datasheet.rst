@@ -1,7 +1,7 @@
 Kanrise IR-UWB transmitter
 ==========================
 
-Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 575 to 605 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 13.8 pJ per pulse at typical on the lowest channel, 11.0 pJ on the middle one and 9.7 pJ on the highest, and its sleep current is 0.32 uA at the fast corner.
+Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 540 to 585 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 14.6 pJ per pulse at typical on the lowest channel, and its sleep current is 0.32 uA at the fast corner.
 
 The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall. The tail current follows the channel through two mirror legs that the coarse bits switch, so each channel's four tail codes cover its own process range, and the trim keeps the tank's peak within the kit's device limits at the highest supply. The macro carries 24 pF of its own decoupling.
 
@@ -105,9 +105,9 @@ A pulse is emitted for each PCLK high time in which DATA is high. With DATA low 
 Production trim
 ---------------
 
-Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it needs four or five pulses a channel and never more than six. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
+Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it usually needs four to six pulses a channel, and the bench stops a search that takes more than eight. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
 
-The trim at each process corner of the CI run picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
+The trim at each process corner of the CI run of b58a0ac, at the 2.9 ns PCLK high time, picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ Every figure comes from one ``.ci/run`` on a clean clone, the run named in the R
 
 .. include:: results.rst
 
-Every row is met except the project row ``hrp_mask``, at -2.89 dB at typical and -4.56 dB at slow_hot, on 3494.4 MHz at +400 MHz (Transmit spectrum). The stretch row ``sidelobe_stretch`` is met at every corner, at 20.7 to 21.9 dB.
+Every row is met except the project row ``hrp_mask``, at -0.57 dB at typical and -2.11 dB at slow_hot on the worst channel (Transmit spectrum). The stretch row ``sidelobe_stretch`` is met at typical, at 20.54 dB. The tables and plots below that predate the 3.1 ns PCLK high time say so.
 
 .. image:: pulses_typ.png
 
@@ -155,7 +155,7 @@ Figures against corner (``scripts/plot_corners.py``, from the run's ``values.csv
 Energy budget
 -------------
 
-The energy per pulse counts the supply and the bias source over a whole 100 ns period with DATA high. At typical the trim picks TAIL 1 on every channel, and the pulse bench gives the figures below. The tail current below is the mirror's nominal one, its units times IBIAS, which puts about 12.5, 9.7 and 8.4 pJ into the 2.9 ns high time, and the bias branch takes 1.2 pJ of each period. The run has no separate supplies, so that split is an estimate and was not measured.
+The energy per pulse counts the supply and the bias source over a whole 100 ns period with DATA high. At typical the trim picks TAIL 1 on every channel, and the pulse bench gives the figures below. The tail current below is the mirror's nominal one, its units times IBIAS, which puts about 12.5, 9.7 and 8.4 pJ into a 2.9 ns high time (this paragraph and its table predate the 3.1 ns high time, which takes the lowest channel from 13.80 to 14.62 pJ at typical), and the bias branch takes 1.2 pJ of each period. The run has no separate supplies, so that split is an estimate and was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +426,9 @@ SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-well
 Transmit spectrum
 -----------------
 
-The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. In the CI run the pulses miss the mask on 3494.4 MHz, by 2.89 dB at typical, 3.15 dB at slow_cold, 4.56 dB at slow_hot and 3.16 dB at fast_hot, always at +400 MHz on the high-side skirt. The other channels miss by 0.02 to 2.5 dB (0.2 and 1.1 dB at typical). At t_hi + 0.2 ns the narrower pulses come to -0.2 to -2.1 dB, and at t_hi - 0.2 ns to -4.5 to -5.6 dB. The skirt follows the -10 dB bandwidth, the chirp of the growing pulse and the centring error, and the 3-bit trim cannot centre the lowest channel closely enough, so the project row ``hrp_mask`` stands in ``signoff/pending``.
+The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. In the CI run of 6a12af9, at the 3.1 ns PCLK high time, the worst channel misses the mask by 0.57 dB at typical, 0.18 dB at slow_cold, 2.11 dB at slow_hot and 0.72 dB at fast_hot, on the high-side skirt at +400 MHz. At 2.9 ns it had missed by 2.89 to 4.56 dB. The skirt follows the -10 dB bandwidth, the chirp of the early growth (88 to 109 MHz under the channel at 10 to 30% of the peak at typical, against 2 to 9 MHz near the peak, from the bench's zero-crossing periods) and the centring error, so the project row ``hrp_mask`` stands in ``signoff/pending``.
+
+The pulse's length follows the PCLK high time, so the bandwidth falls by 38 to 44 MHz for each 0.2 ns, and it is 26 to 33 MHz wider at slow_hot than at fast_hot at the same codes. ``make window-budget`` (``doc/window_budget.rst``, from the corner runs of 171548f) gives the high times at which the pulse, centred at its best, passes the mask at every corner, against those at which the pulse 0.2 ns longer keeps 500 MHz at every corner: 3.145 to 3.163 ns on 3494.4 MHz, 3.157 to 3.204 ns on 3993.6 MHz and 2.980 to 3.120 ns on 4492.8 MHz, before any sample spread (the CI samples sit up to 6 MHz under typical in bandwidth). One high time cannot serve all three, and the two lower channels have under 20 ps of window. 3.1 ns keeps bw_long at every corner (507.7 MHz at worst) with the mask closest to passing. The levers tried and their figures are in ``doc/failures.rst`` (quench ramp, channel-selected pulse length, trim targets under the channels).
 
 The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical and 7.8 to 8.4 dB at the other corners in the CI run.
 
@@ -459,12 +461,13 @@ CI (``.ci/run``) builds everything from source, runs the tests of the measuremen
      - K and KB swapped at the top level of the layout
      - LVS in ``signoff/tx_core.toml``
 
-Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record`` and ``make rd-sweep``. The step-check, model-step, tail-fault and R_D records were made before the supply network, the decoupling and the channel legs, and were not run again.
+Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record``, ``make rd-sweep``, ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``). None of these was run again at the 3.1 ns PCLK high time except that the window and quench-ramp records were made from the corner runs at 2.9 ns. The step-check, model-step, tail-fault and R_D records were made before the supply network, the decoupling and the channel legs, and were not run again.
 
 Open items
 ----------
 
 These stand in ``signoff/pending``, which CI prints:
 
-- ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask on 3494.4 MHz, by 2.89 dB at typical and 4.56 dB at slow_hot, on the high-side skirt (Transmit spectrum). Shaping the pulse and centring it within about 10 MHz are later work with the 7-bit trim.
+- ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask, by 2.11 dB at slow_hot on the worst channel, on the high-side skirt (Transmit spectrum).
+- ``fine_bank_7bit``: the 7-bit fine bank, its decoder and the bench wiring of the 7-bit trim ran through CI once and were backed out, because tr_tf_top and model_fc missed (``doc/failures.rst``).
 - ``fll_calibration``: the 7-bit fine trim with on-chip frequency-locked calibration, which the specification names as later work, is not built.

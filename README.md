@@ -18,7 +18,7 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-Every figure below comes from the `.ci/run` of b58a0ac on a clean clone, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist, with the macro fed through 1 nH and 0.5 ohm a rail. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
+Every figure below comes from the `.ci/run` of 6a12af9 on a clean clone, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist, with the macro fed through 1 nH and 0.5 ohm a rail. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
 
 | Row | Limit | Typical | Worst over corners and samples | Source |
 |---|---|---|---|---|
@@ -26,73 +26,65 @@ Every figure below comes from the `.ci/run` of b58a0ac on a clean clone, simulat
 | `function` | at most 0 | 0 | 0 (typ) | extracted |
 | `startup` | at most 2.5 ns | 1.067 | 1.6 (slow_hot) | extracted |
 | `startup_mismatch` | at most 2.5 ns |  | 1.209 (typ sample 1) | extracted |
-| `fc_ch1` | -60 to 60 MHz | 3.25 | 15.79 (slow_cold) | extracted |
-| `fc_ch2` | -60 to 60 MHz | 2.76 | -16.18 (slow_hot) | extracted |
-| `fc_ch3` | -60 to 60 MHz | 7.39 | -32.58 (slow_hot) | extracted |
-| `fc_ch1_mismatch` | -60 to 60 MHz |  | 6.69 (typ sample 4) | extracted |
-| `fc_ch2_mismatch` | -60 to 60 MHz |  | 8.88 (typ sample 7) | extracted |
-| `fc_ch3_mismatch` | -60 to 60 MHz |  | 13.86 (typ sample 4) | extracted |
-| `bw_ch1` | at least 500 MHz | 603.7 | 599.5 (fast_hot) | extracted |
-| `bw_ch2` | at least 500 MHz | 581.1 | 576.4 (fast_hot) | extracted |
-| `bw_ch3` | at least 500 MHz | 579.3 | 579.3 (typ) | extracted |
-| `f_low_ch1` | at least 3100 MHz | 3196 | 3193 (slow_hot) | extracted |
-| `bw_ch1_mismatch` | at least 500 MHz |  | 600.2 (typ sample 7) | extracted |
-| `bw_ch2_mismatch` | at least 500 MHz |  | 575.1 (typ sample 2) | extracted |
-| `bw_ch3_mismatch` | at least 500 MHz |  | 575.3 (typ sample 4) | extracted |
-| `f_low_ch1_mismatch` | at least 3100 MHz |  | 3191 (typ sample 2) | extracted |
-| `energy` | at most 30 pJ | 13.8 | 13.8 (typ) | extracted |
-| `vpp_slow` | at least 120 mV |  | 223.4 (slow_hot) | extracted |
-| `off_on` | at most -30 dB | -101.4 | -97.84 (fast_hot) | extracted |
+| `fc_ch1` | -60 to 60 MHz | 1.16 | 13.83 (fast_hot) | extracted |
+| `fc_ch2` | -60 to 60 MHz | 7.47 | 7.47 (typ) | extracted |
+| `fc_ch3` | -60 to 60 MHz | 6.09 | -34.27 (slow_hot) | extracted |
+| `fc_ch1_mismatch` | -60 to 60 MHz |  | 5.07 (typ sample 4) | extracted |
+| `fc_ch2_mismatch` | -60 to 60 MHz |  | 13.06 (typ sample 7) | extracted |
+| `fc_ch3_mismatch` | -60 to 60 MHz |  | 12.79 (typ sample 4) | extracted |
+| `bw_ch1` | at least 500 MHz | 563.2 | 556.4 (fast_hot) | extracted |
+| `bw_ch2` | at least 500 MHz | 549.5 | 546.1 (fast_hot) | extracted |
+| `bw_ch3` | at least 500 MHz | 542.1 | 541.9 (fast_hot) | extracted |
+| `f_low_ch1` | at least 3100 MHz | 3214 | 3207 (slow_hot) | extracted |
+| `bw_ch1_mismatch` | at least 500 MHz |  | 559.7 (typ sample 7) | extracted |
+| `bw_ch2_mismatch` | at least 500 MHz |  | 544.7 (typ sample 4) | extracted |
+| `bw_ch3_mismatch` | at least 500 MHz |  | 538.8 (typ sample 4) | extracted |
+| `f_low_ch1_mismatch` | at least 3100 MHz |  | 3209 (typ sample 2) | extracted |
+| `energy` | at most 30 pJ | 14.62 | 14.62 (typ) | extracted |
+| `vpp_slow` | at least 120 mV |  | 235.5 (slow_hot) | extracted |
+| `off_on` | at most -30 dB | -102 | -98.42 (fast_hot) | extracted |
 | `sleep` | at most 1 uA |  | 0.3217 (fast_hot) | extracted |
-| `sidelobe` | at least 15 dB | 20.7 | 20.7 (typ) | model |
-| `sidelobe_stretch` | at least 20 dB | 20.7 | 20.7 (typ) | model |
-| `model_bw` | at most 10 % | 3.206 | 5.867 (slow_hot) | model |
+| `sidelobe` | at least 15 dB | 20.54 | 20.54 (typ) | model |
+| `sidelobe_stretch` | at least 20 dB | 20.54 | 20.54 (typ) | model |
+| `model_bw` | at most 10 % | 3.324 | 5.546 (slow_hot) | model |
 | `logic_bench` | at most 0 | 0 | 0 (typ) | RTL and routed gates |
 | `logic_reset` | at most 0 | 0 | 0 (typ) | RTL and routed gates |
 | `flow_setup` | at least 0 ns | 58.57 | 58.57 (typ) | routed design |
 | `flow_hold` | at least 0 ns | 40.12 | 40.12 (typ) | routed design |
 | `flow_route` | at most 0 | 0 | 0 (typ) | routed design |
-| `swing_flatness` | at most 5 % | 0.097 | 0.191 (slow_hot) | extracted |
-| `wake_swing` | at most 5 % | 0.513 | 1.457 (slow_hot) | extracted |
-| `wake_fc` | at most 10 MHz | 0.353 | 0.386 (fast_hot) | extracted |
-| `tr_tf_bottom` | at least 1 | 1.285 | 1.182 (fast_hot) | extracted |
-| `tr_tf_top` | at most 1 | 0.919 | 0.944 (slow_cold) | extracted |
-| `tail_step` | at most 1.3 | 1.26 | 1.26 (typ) | extracted |
-| `bw_long_ch1` | at least 500 MHz | 563.2 | 556.5 (fast_hot) | extracted |
-| `bw_long_ch2` | at least 500 MHz | 549.5 | 546.1 (fast_hot) | extracted |
-| `bw_long_ch3` | at least 500 MHz | 542.1 | 541.9 (fast_hot) | extracted |
-| `f_low_short_ch1` | at least 3100 MHz | 3183 | 3176 (slow_hot) | extracted |
-| `model_swing` | -15 to 15 % | -5.887 | -8.376 (slow_hot) | model |
-| `model_swing_typ` | -15 to 15 % | -5.887 | -5.887 (typ) | model |
-| `model_fc` | -20 to 20 MHz | -5.589 | -10.49 (slow_cold) | model |
-| `model_sidelobe` | -2 to 2 dB | -0.587 | -1.11 (slow_hot) | model |
+| `swing_flatness` | at most 5 % | 0.066 | 0.264 (slow_hot) | extracted |
+| `wake_swing` | at most 5 % | 0.421 | 1.405 (slow_cold) | extracted |
+| `wake_fc` | at most 10 MHz | 0.293 | 0.467 (slow_hot) | extracted |
+| `tr_tf_bottom` | at least 1 | 1.306 | 1.194 (fast_hot) | extracted |
+| `tr_tf_top` | at most 1 | 0.923 | 0.942 (slow_cold) | extracted |
+| `tail_step` | at most 1.3 | 1.254 | 1.254 (typ) | extracted |
+| `bw_long_ch1` | at least 500 MHz | 525.9 | 521.6 (fast_hot) | extracted |
+| `bw_long_ch2` | at least 500 MHz | 520.6 | 515.6 (fast_hot) | extracted |
+| `bw_long_ch3` | at least 500 MHz | 507.7 | 507.7 (typ) | extracted |
+| `f_low_short_ch1` | at least 3100 MHz | 3196 | 3193 (slow_hot) | extracted |
+| `model_swing` | -15 to 15 % | -5.537 | -8.407 (slow_hot) | model |
+| `model_swing_typ` | -15 to 15 % | -5.537 | -5.537 (typ) | model |
+| `model_fc` | -20 to 20 MHz | -12.66 | -12.66 (typ) | model |
+| `model_sidelobe` | -2 to 2 dB | -1.239 | -1.629 (slow_cold) | model |
 | `droop` | at most 50 mV | 30.22 | 30.22 (typ) | extracted |
 | `stress_devices` | at most 0 | 0 | 0 (typ) | extracted |
-| `hrp_mask` | at least 0 dB | -2.89 | -4.56 (slow_hot) | extracted |
+| `hrp_mask` | at least 0 dB | -0.57 | -2.11 (slow_hot) | extracted |
 
-Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses on 3494.4 MHz by 2.89 to 4.56 dB and stands in `signoff/pending`. The production trim picked these FINE codes (TAIL in brackets) in that run, with the residual at the trim conditions:
+Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot) and stands in `signoff/pending`. The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim ran through CI once and were backed out (pending `fine_bank_7bit`). No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
 
-| Process | 3494.4 MHz | 3993.6 MHz | 4492.8 MHz |
-|---|---|---|---|
-| tt | 3 (1), +3.3 MHz | 3 (1), +2.8 MHz | 3 (1), +7.4 MHz |
-| ss, res and cap wcs | 0 (2), +16.3 MHz | 1 (1), -6.6 MHz | 2 (1), -18.1 MHz |
-| ff, res and cap bcs | 6 (1), +15.7 MHz | 6 (1), -8.1 MHz | 5 (0), -18.7 MHz |
-
-No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner (largest 1.569 V at fast_hot), and the kit's own SWSOA check names none. The crossing runs (`make crossings`, `doc/crossings.rst`, at 70db791) stay within 29 MHz of every channel, meet every row there, keep every device under 1.6 V (at most 1.578 V) and every p+ junction on the tank within 0.266 V of forward bias.
-
-The plots in `doc/` were drawn from the same run: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the supply current and the macro's supply during a pulse (`supply_typ.png`, `scripts/plot_supply.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
+The plots in `doc/` were drawn from the run of b58a0ac, at the 2.9 ns PCLK high time, and were not drawn again: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the supply current and the macro's supply during a pulse (`supply_typ.png`, `scripts/plot_supply.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
 
 ## CI time
 
-`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of b58a0ac ran from a clean clone with an empty HOME on an 8-core machine, alone:
+`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of 6a12af9 ran from a clean clone with an empty HOME on an 8-core machine, beside other simulations:
 
 | Part | Wall | CPU (user and system) |
 |---|---|---|
-| `signoff/kanrise.toml` | 661 s | 4228 s |
-| `signoff/tx_core.toml` | 24 s | 71 s |
-| whole `.ci/run`, build and tests included | 764 s | 4383 s |
+| `signoff/kanrise.toml` | 668 s | 3721 s |
+| `signoff/tx_core.toml` | 19 s | 55 s |
+| whole `.ci/run`, build and tests included | 758 s | 3853 s |
 
-The slowest bench is pulse, 25 ngspice runs a corner, about 6 minutes of one core each (four trim pulses a channel, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). The earlier designs' runs (1461 s and 7595 CPU seconds at 16f3c97, 874 s and 3221 CPU seconds at ab50c6e) ran at the same time as each other in an earlier session, so their CPU seconds are not put in a ratio with this run's.
+Single pulses stop 3.5 ns after PCLK falls rather than 4.5 ns, 12.7% fewer time points, and the bench fails a pulse still above 1% of its peak at the stop. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). The run of b58a0ac took 4383 CPU seconds in an earlier session; the two were not run on one machine in one session, so no ratio is claimed.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
