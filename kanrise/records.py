@@ -1,4 +1,6 @@
+import argparse
 import math
+import os
 import subprocess
 
 from . import MeasurementError
@@ -64,3 +66,18 @@ def revision(root, record):
         raise MeasurementError("git could not name the revision")
     edits = [line for line in changed.stdout.splitlines() if not line.endswith(record)]
     return head.stdout.strip() + (" with uncommitted changes" if edits else "")
+
+
+def run_record_arguments(record):
+    """Command line of a record made from pulse bench run folders: corner=folder pairs, the
+    revision of the runs and the record's path (doc/RECORD by default)."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folders", nargs="+", help="corner=folder of a pulse bench run")
+    parser.add_argument("--runs", required=True, help="revision at which the pulse bench runs were made")
+    parser.add_argument("--out", default=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                      "doc", record))
+    args = parser.parse_args()
+    args.folders = [item.split("=", 1) for item in args.folders]
+    if not all(len(item) == 2 for item in args.folders):
+        raise MeasurementError(f"folders must be given as corner=folder, got {args.folders}")
+    return args
