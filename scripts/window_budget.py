@@ -57,13 +57,15 @@ def channel_window(folders, channel):
         figures = []
         for thi in HIGH_TIMES:
             table = read_table(pulse_path(folder, channel, thi), ["vout"])
-            figures.append(best_centred(*energy_spectrum(table["time"], table["vout"]), target))
-        widths = [w for w, _, _ in figures]
-        margins = [m for _, m, _ in figures]
+            f, density = energy_spectrum(table["time"], table["vout"])
+            figures.append((*best_centred(f, density, target), hrp_mask_margin(f, density, target).margin_db))
+        widths = [figure[0] for figure in figures]
+        margins = [figure[1] for figure in figures]
+        trimmed = [figure[3] for figure in figures]
         lows.append(crossing(HIGH_TIMES, margins, 0.0))
         highs.append(crossing(HIGH_TIMES, widths, MIN_BANDWIDTH) - T_TOLERANCE)
         rows.append((name, widths[1], widths[1] - widths[2], crossing(widths, margins, 0.0), figures[1][1],
-                     figures[2][1], figures[1][2], lows[-1], highs[-1]))
+                     figures[2][1], figures[1][2], lows[-1], highs[-1], trimmed, crossing(HIGH_TIMES, trimmed, 0.0)))
     return rows, max(lows), min(highs)
 
 
@@ -78,18 +80,22 @@ def main():
              f"times {', '.join(f'{t * 1e9:.1f}' for t in HIGH_TIMES)} ns. The margin is the best over the spectrum's position (the pulse's "
              "shape alone), taken every 2 MHz. The window in t_hi runs from the time at which every corner "
              "passes the mask to the time at which the pulse at t_hi + 0.2 ns still keeps 500 MHz at every "
-             "corner, each read on the line through the two nearest high times.", ""]
+             "corner, each read on the line through the two nearest high times. The last two columns are the "
+             "pulse as the trim centred it, where the spectrum stays where the trim put it.", ""]
     for channel, target in CHANNELS.items():
         rows, low, high = channel_window(folders, channel)
         lines += [f"{target / 1e6:.1f} MHz", "-" * len(f"{target / 1e6:.1f} MHz"), "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Corner", f"     - BW at {T_HIGH * 1e9:.1f} ns (MHz)", "     - Drop for 0.2 ns (MHz)",
                   "     - Passing width (MHz)", f"     - Margin at {T_HIGH * 1e9:.1f} ns (dB)", f"     - Margin at {HIGH_TIMES[2] * 1e9:.1f} ns (dB)",
-                  f"     - Midpoint at {T_HIGH * 1e9:.1f} ns (MHz)", "     - Mask from t_hi (ns)", "     - 500 MHz up to t_hi (ns)"]
-        for name, width, drop, passing, nominal, long, shift, lo, hi in rows:
+                  f"     - Midpoint at {T_HIGH * 1e9:.1f} ns (MHz)", "     - Mask from t_hi (ns)", "     - 500 MHz up to t_hi (ns)",
+                  "     - As trimmed, margin at " + ", ".join(f"{t * 1e9:.1f}" for t in HIGH_TIMES) + " ns (dB)",
+                  "     - As trimmed, mask from t_hi (ns)"]
+        for name, width, drop, passing, nominal, long, shift, lo, hi, trimmed, held in rows:
             lines += [f"   * - {name}", f"     - {width / 1e6:.1f}", f"     - {drop / 1e6:.1f}",
                       f"     - {passing / 1e6:.1f}", f"     - {nominal:+.2f}", f"     - {long:+.2f}",
-                      f"     - {shift / 1e6:+.0f}", f"     - {lo * 1e9:.3f}", f"     - {hi * 1e9:.3f}"]
+                      f"     - {shift / 1e6:+.0f}", f"     - {lo * 1e9:.3f}", f"     - {hi * 1e9:.3f}",
+                      "     - " + ", ".join(f"{m:+.2f}" for m in trimmed), f"     - {held * 1e9:.3f}"]
         spread = max(r[1] for r in rows) - min(r[1] for r in rows)
         lines += ["", f"Corner spread of the bandwidth at {T_HIGH * 1e9:.1f} ns {spread / 1e6:.1f} MHz. Window in t_hi "
                   f"{low * 1e9:.3f} to {high * 1e9:.3f} ns, {(high - low) * 1e12:+.0f} ps wide.", ""]
