@@ -21,7 +21,7 @@ XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture
 
 .control
 option trtol=1
-tran 50p 1.01u 0 50p
+tran 50p 1.01u 0 1n
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

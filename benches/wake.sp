@@ -20,7 +20,7 @@ XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture
 .control
 save v(outp) v(outn) v(xfix.pclk)
 option trtol=1
-tran 50p 1.225u 0 50p
+tran 50p 1.225u 0 1n
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -140,7 +140,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R26
      - serious
      - A fixed 10 ps step in every 1 us run puts the first design's CI at 80 to 125 minutes on 2 cores.
-     - The function, wake and three-period runs use truncation-error control with trtol = 1 and a 50 ps ceiling, and the trim predicts its codes from at most six single pulses a channel.
+     - The function, wake and three-period runs use truncation-error control with trtol = 1 and a 1 ns ceiling, which the idle time between pulses reaches, and the trim predicts its codes from at most six single pulses a channel.
      - ``make step-check`` (``doc/step_check.rst``) for every changed run kind; ``.ci/run`` prints its CPU seconds.
    * - R27
      - serious

@@ -62,7 +62,7 @@ XFIX DATA_SRC PCLK_SRC IBIAS OUTP OUTN VDD VDRV 0 kanrise_fixture
 .control
 save v(outp) v(outn) v(xfix.pclk) i(vdd){saves}
 option trtol={trtol}
-tran {step} {stop} 0 {step}
+tran {step} {stop} 0 {ceiling}
 let vout = v(outp) - v(outn)
 let supply = -i(vdd)
 set wr_singlescale
@@ -116,20 +116,23 @@ class PulseBench:
         if key in self.cache:
             return self.cache[key]
 
-        # single pulses at a fixed 2 ps, period runs on truncation error up to 50 ps
+        # single pulses at a fixed 2 ps; period runs on truncation error, with a 1 ns ceiling so
+        # that the idle time between pulses takes long steps
         if kind == "periods":
             step, trtol, stop, second = 50e-12 * self.step_scale, self.step_scale, 3 * PERIOD, 0
+            ceiling = 1e-9 * self.step_scale
             nodes = RAILS
         else:
             step, trtol, stop, second = 2e-12 * self.step_scale, 7, EDGE + thi + AFTER_QUENCH, 1
+            ceiling = step
             nodes = TANK
             if kind == "corner":
                 terminals = probe_nodes(self.devices())
                 nodes = tuple(dict.fromkeys((*TANK, ENABLE, *(node_name(node) for node in terminals))))
         saves = "".join(f" {node}" for node in nodes)
         body = DECK.format(includes=self.includes, temp=temp, vdd=vdd, band=BAND[channel], fine=fine,
-                           tail=tail, thi=thi, second=second, edge=EDGE, step=step, trtol=trtol, stop=stop,
-                           saves=saves)
+                           tail=tail, thi=thi, second=second, edge=EDGE, step=step, ceiling=ceiling, trtol=trtol,
+                           stop=stop, saves=saves)
 
         # the kit's own safe-operating-area check as a cross-check, set after the model libraries
         if kind == "corner":

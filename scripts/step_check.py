@@ -22,9 +22,9 @@ def halve_deck(path):
     with open(os.path.join(ROOT, path)) as handle:
         text = handle.read()
     text, options = re.subn(r"option trtol=1\b", "option trtol=0.5", text)
-    text, steps = re.subn(r"tran 50p (\S+) 0 50p", r"tran 25p \1 0 25p", text)
+    text, steps = re.subn(r"tran 50p (\S+) 0 1n", r"tran 25p \1 0 0.5n", text)
     if options != 1 or steps != 1:
-        raise SystemExit(f"{path}: no single 'option trtol=1' and 'tran 50p ... 0 50p' to halve")
+        raise SystemExit(f"{path}: no single 'option trtol=1' and 'tran 50p ... 0 1n' to halve")
     return text
 
 
@@ -99,7 +99,7 @@ def main():
              "Made by ``make step-check`` (scripts/step_check.py) with ``signoff sim`` at the typical corner,",
              "1.2 V and 27 C, on the netlists that the sign-off configuration names. Each channel runs one",
              "single pulse (maximum step 2 ps, then 1 ps) and one three-period run (truncation error control",
-             "with trtol 1 and a 50 ps ceiling, then trtol 0.5 and 25 ps) at its nominal codes. The function",
+             "with trtol 1 and a 1 ns ceiling, then trtol 0.5 and 0.5 ns) at its nominal codes. The function",
              "and wake benches run once as committed and once with trtol and the ceiling halved. The limits",
              "are 5 MHz for the centre frequency and 2% for energy, swing and start-up.", "",
              ".. list-table::", "   :header-rows: 1", "",
