@@ -107,7 +107,7 @@ Production trim
 
 Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it usually needs four to six pulses a channel, and the bench stops a search that takes more than eight. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
 
-The trim at each process corner of the CI run of b58a0ac, at the 2.9 ns PCLK high time, picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
+The trim at each process corner of the CI run of 0d095d9, at the 3.1 ns PCLK high time, picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
 
 .. list-table::
    :header-rows: 1
@@ -117,19 +117,19 @@ The trim at each process corner of the CI run of b58a0ac, at the 2.9 ns PCLK hig
      - 3993.6 MHz
      - 4492.8 MHz
    * - tt
-     - 3 (1), +3.3 MHz
-     - 3 (1), +2.8 MHz
-     - 3 (1), +7.4 MHz
+     - 3 (1), +1.2 MHz
+     - 3 (1), +7.5 MHz
+     - 3 (1), +6.1 MHz
    * - ss, res and cap wcs
-     - 0 (2), +16.3 MHz
-     - 1 (1), -6.6 MHz
-     - 2 (1), -18.1 MHz
+     - 0 (2), +13.5 MHz
+     - 1 (2), +6.8 MHz
+     - 2 (1), -20.2 MHz
    * - ff, res and cap bcs
-     - 6 (1), +15.7 MHz
-     - 6 (1), -8.1 MHz
-     - 5 (0), -18.7 MHz
+     - 6 (1), +15.1 MHz
+     - 6 (1), -5.7 MHz
+     - 5 (0), -19.5 MHz
 
-The lowest channel uses nearly its whole fine span over the process corners, so a die beyond them is trimmed to an end code and its residual grows. The tank bound decides the TAIL code on seven of the nine pairs of channel and process in the run: there the next code up would peak more than 0.25 V over the supply, so the rise runs 1.1 to 1.3 times the fall rather than equal to it.
+The lowest channel uses nearly its whole fine span over the process corners, so a die beyond them is trimmed to an end code and its residual grows. In the run of b58a0ac the tank bound decided the TAIL code on seven of the nine pairs of channel and process: there the next code up would peak more than 0.25 V over the supply, so the rise ran 1.1 to 1.3 times the fall rather than equal to it.
 
 Results
 -------
@@ -138,7 +138,7 @@ Every figure comes from one ``.ci/run`` on a clean clone, the run named in the R
 
 .. include:: results.rst
 
-Every row is met except the project row ``hrp_mask``, at -0.57 dB at typical and -2.11 dB at slow_hot on the worst channel (Transmit spectrum). The stretch row ``sidelobe_stretch`` is met at typical, at 20.54 dB. The tables and plots below that predate the 3.1 ns PCLK high time say so.
+Every row is met except the project row ``hrp_mask``, at -0.57 dB at typical and -2.11 dB at slow_hot on the worst channel (Transmit spectrum). The stretch row ``sidelobe_stretch`` is met at typical, at 20.54 dB. The plots below are from the run of 0d095d9, and the tables that predate the 3.1 ns PCLK high time say so.
 
 .. image:: pulses_typ.png
 
@@ -426,9 +426,35 @@ SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-well
 Transmit spectrum
 -----------------
 
-The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. In the CI run of 6a12af9, at the 3.1 ns PCLK high time, the worst channel misses the mask by 0.57 dB at typical, 0.18 dB at slow_cold, 2.11 dB at slow_hot and 0.72 dB at fast_hot, on the high-side skirt at +400 MHz. At 2.9 ns it had missed by 2.89 to 4.56 dB. The skirt follows the -10 dB bandwidth, the chirp of the early growth (88 to 109 MHz under the channel at 10 to 30% of the peak at typical, against 2 to 9 MHz near the peak, from the bench's zero-crossing periods) and the centring error, so the project row ``hrp_mask`` stands in ``signoff/pending``.
+The channels are those of the IEEE 802.15.4 HRP UWB PHY, whose transmit PSD mask (IEEE 802.15.4a-2007, transmit PSD mask clause) lies 10 dB under the peak for 0.65/Tp < abs(f - fc) < 0.8/Tp and 18 dB under it beyond 0.8/Tp, with Tp = 2 ns and fc the nominal channel centre. The pulse bench gives each trimmed pulse's worst margin to it over 1 to 10.6 GHz (``kanrise.spectrum.hrp_mask_margin``), at the nominal PCLK high time, 0.2 ns either side and with the spectrum moved 10 MHz each way. In that run the worst channel misses the mask by 0.57 dB at typical, 0.18 dB at slow_cold, 2.11 dB at slow_hot and 0.72 dB at fast_hot, always 3494.4 MHz on the high-side skirt at +400 MHz. At 2.9 ns it had missed by 2.89 to 4.56 dB. The skirt follows the -10 dB bandwidth, the chirp of the early growth (88 to 109 MHz under the channel at 10 to 30% of the peak at typical, against 2 to 9 MHz near the peak, from the bench's zero-crossing periods) and the centring error, so the project row ``hrp_mask`` stands in ``signoff/pending``.
 
-The pulse's length follows the PCLK high time, so the bandwidth falls by 38 to 44 MHz for each 0.2 ns, and it is 26 to 33 MHz wider at slow_hot than at fast_hot at the same codes. ``make window-budget`` (``doc/window_budget.rst``, from the corner runs of 171548f) gives the high times at which the pulse, centred at its best, passes the mask at every corner, against those at which the pulse 0.2 ns longer keeps 500 MHz at every corner: 3.145 to 3.163 ns on 3494.4 MHz, 3.157 to 3.204 ns on 3993.6 MHz and 2.980 to 3.120 ns on 4492.8 MHz, before any sample spread (the CI samples sit up to 6 MHz under typical in bandwidth). One high time cannot serve all three, and the two lower channels have under 20 ps of window. 3.1 ns keeps bw_long at every corner (507.7 MHz at worst) with the mask closest to passing. The levers tried and their figures are in ``doc/failures.rst`` (quench ramp, channel-selected pulse length, trim targets under the channels).
+The table gives each trimmed pulse's margin at the nominal 3.1 ns, the PCLK high time from which the mask holds with the codes as trimmed, and the high time up to which the pulse 0.2 ns longer keeps 500 MHz, each read on the line through the pulses at 2.9, 3.1 and 3.3 ns of the CI run of 0d095d9 (``make window-budget``, ``doc/window_budget.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3494.4 MHz
+     - 3993.6 MHz
+     - 4492.8 MHz
+   * - typ
+     - -0.57 dB, 3.155 to 3.238 ns
+     - +0.15 dB, 3.075 to 3.242 ns
+     - +2.56 dB, 2.942 to 3.144 ns
+   * - slow_cold
+     - -0.18 dB, 3.114 to 3.230 ns
+     - +2.17 dB, 2.906 to 3.237 ns
+     - +1.90 dB, 2.909 to 3.180 ns
+   * - slow_hot
+     - -2.11 dB, 3.329 to 3.347 ns
+     - +0.12 dB, 3.087 to 3.343 ns
+     - +0.73 dB, 3.051 to 3.240 ns
+   * - fast_hot
+     - -0.72 dB, 3.159 to 3.224 ns
+     - +1.13 dB, 2.904 to 3.203 ns
+     - +1.69 dB, 2.931 to 3.145 ns
+
+The pulse's length follows the PCLK high time, so the bandwidth falls by 29 to 38 MHz for each 0.2 ns, and it is 21 to 28 MHz wider at slow_hot than at fast_hot at the codes that each trims. On 3494.4 MHz the 3-bit trim's residual (up to 15 MHz) and the drift from the trim conditions leave the pulse where the mask at slow_hot needs 3.33 ns, past the 3.22 ns up to which fast_hot keeps 500 MHz 0.2 ns longer. Centred at its best, the same pulses pass at every corner from 3.144 ns up to 3.224 ns on 3494.4 MHz, from 2.967 to 3.203 ns on 3993.6 MHz and from 2.980 to 3.144 ns on 4492.8 MHz, before any sample spread. 3.1 ns serves the two upper channels and keeps bw_long at every corner. The levers tried and their figures are in Design failures (quench ramp, channel-selected pulse length, trim targets under the channels, the 7-bit bank).
 
 The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical and 7.8 to 8.4 dB at the other corners in the CI run.
 
@@ -469,5 +495,5 @@ Open items
 These stand in ``signoff/pending``, which CI prints:
 
 - ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask, by 2.11 dB at slow_hot on the worst channel, on the high-side skirt (Transmit spectrum).
-- ``fine_bank_7bit``: the 7-bit fine bank, its decoder and the bench wiring of the 7-bit trim ran through CI once and were backed out, because tr_tf_top and model_fc missed (``doc/failures.rst``).
+- ``fine_bank_7bit``: the 7-bit fine bank, its decoder and the 7-bit trim are on the branch land7. There the narrowed pull-ups mend tr_tf_top and model_fc, but its CI run of 447800f missed model_sidelobe at slow_cold and took 8,948 CPU seconds (Design failures, The 7-bit bank against the tail and model rows).
 - ``fll_calibration``: the 7-bit fine trim with on-chip frequency-locked calibration, which the specification names as later work, is not built.

@@ -18,7 +18,7 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 6a12af9 on a clean clone, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist, with the macro fed through 1 nH and 0.5 ohm a rail. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
+Every figure below comes from the `.ci/run` of 0d095d9 on a clean clone, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist, with the macro fed through 1 nH and 0.5 ohm a rail. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
 
 | Row | Limit | Typical | Worst over corners and samples | Source |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ Every figure below comes from the `.ci/run` of 6a12af9 on a clean clone, simulat
 | `bw_ch2_mismatch` | at least 500 MHz |  | 544.7 (typ sample 4) | extracted |
 | `bw_ch3_mismatch` | at least 500 MHz |  | 538.8 (typ sample 4) | extracted |
 | `f_low_ch1_mismatch` | at least 3100 MHz |  | 3209 (typ sample 2) | extracted |
-| `energy` | at most 30 pJ | 14.62 | 14.62 (typ) | extracted |
-| `vpp_slow` | at least 120 mV |  | 235.5 (slow_hot) | extracted |
+| `energy` | at most 30 pJ | 14.61 | 14.61 (typ) | extracted |
+| `vpp_slow` | at least 120 mV |  | 235.9 (slow_hot) | extracted |
 | `off_on` | at most -30 dB | -102 | -98.42 (fast_hot) | extracted |
 | `sleep` | at most 1 uA |  | 0.3217 (fast_hot) | extracted |
 | `sidelobe` | at least 15 dB | 20.54 | 20.54 (typ) | model |
@@ -52,9 +52,9 @@ Every figure below comes from the `.ci/run` of 6a12af9 on a clean clone, simulat
 | `flow_setup` | at least 0 ns | 58.57 | 58.57 (typ) | routed design |
 | `flow_hold` | at least 0 ns | 40.12 | 40.12 (typ) | routed design |
 | `flow_route` | at most 0 | 0 | 0 (typ) | routed design |
-| `swing_flatness` | at most 5 % | 0.066 | 0.264 (slow_hot) | extracted |
-| `wake_swing` | at most 5 % | 0.421 | 1.405 (slow_cold) | extracted |
-| `wake_fc` | at most 10 MHz | 0.293 | 0.467 (slow_hot) | extracted |
+| `swing_flatness` | at most 5 % | 0.13 | 0.316 (slow_hot) | extracted |
+| `wake_swing` | at most 5 % | 0.434 | 1.351 (slow_cold) | extracted |
+| `wake_fc` | at most 10 MHz | 0.079 | 0.183 (fast_hot) | extracted |
 | `tr_tf_bottom` | at least 1 | 1.306 | 1.194 (fast_hot) | extracted |
 | `tr_tf_top` | at most 1 | 0.923 | 0.942 (slow_cold) | extracted |
 | `tail_step` | at most 1.3 | 1.254 | 1.254 (typ) | extracted |
@@ -70,21 +70,21 @@ Every figure below comes from the `.ci/run` of 6a12af9 on a clean clone, simulat
 | `stress_devices` | at most 0 | 0 | 0 (typ) | extracted |
 | `hrp_mask` | at least 0 dB | -0.57 | -2.11 (slow_hot) | extracted |
 
-Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot) and stands in `signoff/pending`. The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim ran through CI once and were backed out (pending `fine_bank_7bit`). No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
+Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot) and stands in `signoff/pending`. The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim are on the branch land7 and not yet in main (pending `fine_bank_7bit`): a clean-clone CI of 447800f there met every row but `hrp_mask` (-0.97 dB at slow_hot) and the project row `model_sidelobe` (-2.171 dB at slow_cold), and took 8,948 CPU seconds. No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
 
-The plots in `doc/` were drawn from the run of b58a0ac, at the 2.9 ns PCLK high time, and were not drawn again: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the supply current and the macro's supply during a pulse (`supply_typ.png`, `scripts/plot_supply.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
+The plots in `doc/` were drawn from the run of 0d095d9: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the supply current and the macro's supply during a pulse (`supply_typ.png`, `scripts/plot_supply.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
 
 ## CI time
 
-`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of 6a12af9 ran from a clean clone with an empty HOME on an 8-core machine, beside other simulations:
+`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of 0d095d9 ran from a clean clone with an empty HOME on an 8-core machine, beside two other simulations:
 
 | Part | Wall | CPU (user and system) |
 |---|---|---|
-| `signoff/kanrise.toml` | 668 s | 3721 s |
-| `signoff/tx_core.toml` | 19 s | 55 s |
-| whole `.ci/run`, build and tests included | 758 s | 3853 s |
+| `signoff/kanrise.toml` | 956 s | 4557 s |
+| `signoff/tx_core.toml` | 24 s | 69 s |
+| whole `.ci/run`, build and tests included | 1088 s | 4740 s |
 
-Single pulses stop 3.5 ns after PCLK falls rather than 4.5 ns, 12.7% fewer time points, and the bench fails a pulse still above 1% of its peak at the stop. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). The run of b58a0ac took 4383 CPU seconds in an earlier session; the two were not run on one machine in one session, so no ratio is claimed.
+Single pulses stop 3.5 ns after PCLK falls, and the bench fails a pulse still above 1% of its peak at the stop. The function, wake and three-period runs keep truncation-error control with trtol 1 but let the step grow to 1 ns in the idle time between pulses, which takes a function run of the 7-bit netlist from 27,512 to 12,004 time points and a three-period run from 7,958 to 3,320, in scratch runs at typical and slow_hot, with start-up unchanged, swing within 0.15% and energy within 0.04%. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). In the same session, beside the same simulations, the CI run of 447800f on land7 (7-bit bank, 321 MOSFETs in the macro against 181) took 8,948 CPU seconds, 1.89 times as many. The runs of 6a12af9 (3,853 s) and b58a0ac (4,383 s) were made in earlier sessions, so no ratio is claimed against them.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
