@@ -216,7 +216,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Two more pulses a channel for the 7-bit trim and a larger bank and decoder would take CI from about 4,300 to 6,400 to 8,700 CPU seconds.
      - Runs and MOSFETs counted before drawing; single pulses stop sooner after the quench; the build prints MOSFETs per bench.
-     - Single pulses stop 3.5 ns after PCLK falls (12.7% fewer time points, mask margins within 0.01 dB of the 4.5 ns stop at typical) and fail when still ringing; function, wake and three-period runs step up to 1 ns between pulses; ``.ci/run`` prints CPU seconds per configuration (4,740 s for the 3-bit macro at 0d095d9, 8,948 s for the 7-bit one at 447800f in the same session, so the 7-bit bank waits for fewer runs).
+     - Single pulses stop 3.5 ns after PCLK falls (12.7% fewer time points, mask margins within 0.01 dB of the 4.5 ns stop at typical) and fail when still ringing; function, wake and three-period runs step up to 1 ns between pulses; ``.ci/run`` prints CPU seconds per configuration (3,587 s for the 3-bit macro at 2a5564f alone on the machine; 4,740 s at 0d095d9 and 8,948 s for the 7-bit macro at 447800f, both beside two other simulations, so the 7-bit bank waits for fewer runs).
    * - R42
      - serious
      - The decay runs under the late growth, and the low carrier is the early growth; a capacitance switched in at the quench moves the decay further down, and a smaller pair runs into the tank bound.

@@ -76,15 +76,17 @@ The plots in `doc/` were drawn from the run of 0d095d9: the trimmed pulses and t
 
 ## CI time
 
-`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of 0d095d9 ran from a clean clone with an empty HOME on an 8-core machine, beside two other simulations:
+`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of 2a5564f ran from a clean clone with an empty HOME on an 8-core machine with nothing else running. Its verdicts and figures are those of the run of 0d095d9, whose commits after it change documents and `signoff/pending` only:
 
 | Part | Wall | CPU (user and system) |
 |---|---|---|
-| `signoff/kanrise.toml` | 956 s | 4557 s |
-| `signoff/tx_core.toml` | 24 s | 69 s |
-| whole `.ci/run`, build and tests included | 1088 s | 4740 s |
+| `signoff/kanrise.toml` | 602 s | 3429 s |
+| `signoff/tx_core.toml` | 24 s | 67 s |
+| whole `.ci/run`, build and tests included | 710 s | 3587 s |
 
-Single pulses stop 3.5 ns after PCLK falls, and the bench fails a pulse still above 1% of its peak at the stop. The function, wake and three-period runs keep truncation-error control with trtol 1 but let the step grow to 1 ns in the idle time between pulses, which takes a function run of the 7-bit netlist from 27,512 to 12,004 time points and a three-period run from 7,958 to 3,320, in scratch runs at typical and slow_hot, with start-up unchanged, swing within 0.15% and energy within 0.04%. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). In the same session, beside the same simulations, the CI run of 447800f on land7 (7-bit bank, 321 MOSFETs in the macro against 181) took 8,948 CPU seconds, 1.89 times as many. The runs of 6a12af9 (3,853 s) and b58a0ac (4,383 s) were made in earlier sessions, so no ratio is claimed against them.
+The run of 0d095d9, the same code beside two other simulations, took 1,088 s and 4,740 CPU seconds, so load alone moves the CPU figure by about a third.
+
+Single pulses stop 3.5 ns after PCLK falls, and the bench fails a pulse still above 1% of its peak at the stop. The function, wake and three-period runs keep truncation-error control with trtol 1 but let the step grow to 1 ns in the idle time between pulses, which takes a function run of the 7-bit netlist from 27,512 to 12,004 time points and a three-period run from 7,958 to 3,320, in scratch runs at typical and slow_hot, with start-up unchanged, swing within 0.15% and energy within 0.04%. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). The CI run of 447800f on land7 (7-bit bank, 321 MOSFETs in the macro against 181) took 8,948 CPU seconds beside the same two simulations as the run of 0d095d9, 1.89 times as many. The runs of 6a12af9 (3,853 s) and b58a0ac (4,383 s) were made in earlier sessions, so no ratio is claimed against them.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
