@@ -97,18 +97,21 @@ def test_wire_over_a_pin_of_another_net_fails(tmp_path):
         sheet.write(str(tmp_path / "small.sch"))
 
 
-def test_swapped_gate_and_open_net_fail(tmp_path):
+def rewired_inverter(dropped, net, start, end):
+    """The wired inverter with one drawn segment replaced by another of the given net."""
     sheet, p, n = small_sheet()
     wire_inverter(sheet, p, n)
-    sheet.segments = [segment for segment in sheet.segments if segment[:2] != ((60, 60), (60, 120))]
-    sheet.wire("OUT", (60, 60), (60, 120))
+    sheet.segments = [segment for segment in sheet.segments if segment[:2] != dropped]
+    sheet.wire(net, start, end)
+    return sheet
+
+
+def test_swapped_gate_and_open_net_fail(tmp_path):
+    sheet = rewired_inverter(((60, 60), (60, 120)), "OUT", (60, 60), (60, 120))
     with pytest.raises(leaf_schematics.SheetError, match="short"):
         sheet.write(str(tmp_path / "small.sch"))
 
-    sheet, p, n = small_sheet()
-    wire_inverter(sheet, p, n)
-    sheet.segments = [segment for segment in sheet.segments if segment[:2] != ((120, 60), (200, 60))]
-    sheet.wire("OUT", (140, 60), (200, 60))
+    sheet = rewired_inverter(((120, 60), (200, 60)), "OUT", (140, 60), (200, 60))
     with pytest.raises(leaf_schematics.SheetError, match="piece of OUT carries no label"):
         sheet.write(str(tmp_path / "small.sch"))
 
