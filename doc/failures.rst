@@ -179,3 +179,8 @@ The 7-bit fine bank (top bits as 1, 2 and 4 copies of one unit, four binary bits
 The model bench at typical gave the cause. The tank's parallel resistance with the tail off fell from 218.9, 261.5 and 302.2 ohm with the 3-bit bank to 209.2, 247.5 and 283.3 ohm. At slow_cold the TAIL 3 pulse on 3993.6 MHz rose 4% slower and fell 3% faster, which is what a parallel loss does to both. Each open plate is held at VDD by a pull-up of 0.5 um by 1 um, whose channel conductance of about 25 uS sits in series with the plate's capacitor. The 7-bit banks have 70 such unit pull-ups in place of 22, about 0.2 mS more across the tank. With every pull-up 0.15 um wide in a copy of the extracted netlist, an AC run put 3494.4 MHz back at 218.1 ohm. The lower swing had also let the model's trim take TAIL 2 under the tank bound, and the model's small-signal growth capacitance at a TAIL code other than its block pulse's is 20 to 25 MHz low.
 
 On the branch land7 the pull-ups are 0.15 um wide, and the small bits were resized because the narrower pull-ups took parasitic off their plates (the carry step from 63 to 64 had reached -0.705 LSB; ``make bank-steps`` then gives 0.380 LSB at worst). The model bench at typical gives 218.1, 260.9 and 297.6 ohm, TAIL 1 on every channel and model_fc -13.5 MHz, and the pulse bench gives tr_tf_top 0.958 at slow_cold. The clean-clone ``.ci/run`` of 447800f on that branch met 46 of the 48 rows of its configuration. hrp_mask came to -0.97 dB at slow_hot and +1.38 dB at best. model_sidelobe, which had been met, read -2.171 dB at slow_cold against its 2 dB: on 3494.4 MHz the model trimmed to TAIL 3, where its rise ran 10% slower than the transistors' (1.075 against 0.980 ns), and the transistors' sidelobe figure took the spectrum's minimum as its low rule (24.43 dB against the model's 22.26 dB). The macro's 321 MOSFETs make each transistor run 1.78 times as dear as with 181 (a single pulse took 17.8 against 10.0 CPU seconds), and that CI run took 8,948 CPU seconds, beside two other simulations, where the 3-bit macro took 4,740 under the same load and 3,587 alone. At that ratio the 7-bit macro would take about 6,800 CPU seconds alone, against the 5,000 of stage 5. The 7-bit integration therefore stays on land7. Its next steps are a model block pulse at the TAIL code that the model's trim takes, and fewer transistor runs for the mismatch samples.
+
+Narrow pull-ups against DRC
+---------------------------
+
+The first drawing of the bank's pull-ups at 0.15 um (branch land7, before e8caacd) kept the cell where the 0.5 um device had sat. The kit's generator draws the narrow device with its gate contact 0.17 um lower and its source and drain contacts only 0.16 um tall, so the gate via missed the gate line and the drain via lost its metal1 enclosure, and DRC gave 910 errors in five rules (M1.d, M1.b, M2.b, V1.c and V1.c1) while LVS still matched. The cell is now raised by 0.17 um, the drain via moves 0.03 um out and a metal1 tab joins it to the drain contact, and DRC is clean.
