@@ -23,6 +23,10 @@ CROSSINGS = {
     "ss_bcs_high": ("ss", 1.32, 27, "bcs", "ss with res and cap bcs, held at 1.32 V"),
     "ff_wcs_low": ("ff", 1.08, 27, "wcs", "ff with res and cap wcs, held at 1.08 V"),
     "ff_wcs_high": ("ff", 1.32, 27, "wcs", "ff with res and cap wcs, held at 1.32 V"),
+    "ss_bcs_high_cold": ("ss", 1.32, 0, "bcs", "ss with res and cap bcs, held at 1.32 V and 0 C"),
+    "ss_bcs_high_hot": ("ss", 1.32, 70, "bcs", "ss with res and cap bcs, held at 1.32 V and 70 C"),
+    "ff_wcs_high_cold": ("ff", 1.32, 0, "wcs", "ff with res and cap wcs, held at 1.32 V and 0 C"),
+    "ff_wcs_high_hot": ("ff", 1.32, 70, "wcs", "ff with res and cap wcs, held at 1.32 V and 70 C"),
 }
 STRESS_ONLY = {"fast_hot": ("ff", 1.32, 70, "bcs", "fast_hot corner of CI")}
 BENCHES = ("function", "sleep", "crossing")
@@ -30,14 +34,14 @@ FIGURES = {
     "function": ["symbol_errors", "startup_ns", "vpp_min_mv"],
     "sleep": ["sleep_ua"],
     "crossing": [f"{name}_ch{c}" for c in pulse.CHANNELS for name in ("fine", "tail", "fc_error_mhz", "bw_mhz",
-                                                                       "vpp_mv")]
+                                                                       "bw_long_mhz", "vpp_mv")]
     + ["f_low_ch1_mhz", "tank_max_v", "tank_min_v", "pwell_forward_v", "nsub_forward_v", "junction_ua",
        "stress_devices", "stress_worst_v", "tank_max_top_v", "pwell_forward_top_v", "stress_devices_top",
        "stress_worst_top_v", "supply_ring_mv", "droop_mv"],
 }
 LIMITS = {"symbol_errors": (None, 0), "startup_ns": (None, 2.5), "sleep_ua": (None, 1.0),
-          "fc_error_mhz": (-60, 60), "bw_mhz": (500, None), "f_low_ch1_mhz": (3100, None),
-          "vpp_mv": (120, None), "pwell_forward_v": (None, 0.3), "nsub_forward_v": (None, 0.3),
+          "fc_error_mhz": (-60, 60), "bw_mhz": (500, None), "bw_long_mhz": (500, None),
+          "f_low_ch1_mhz": (3100, None), "vpp_mv": (120, None), "pwell_forward_v": (None, 0.3), "nsub_forward_v": (None, 0.3),
           "stress_devices": (None, 0), "stress_worst_v": (None, 1.6)}
 
 # tank-side nets with p+ diffusion in an n-well at VDD (SW1, bank pull-ups) and n+ in the substrate
@@ -120,7 +124,8 @@ def junction_current(sim, vdd, forward):
 
 def bench():
     """Inside signoff: trim each channel, then one single pulse at the corner with every terminal of
-    the macro saved, at the trimmed codes and at TAIL 3, and the three-period run for the supply."""
+    the macro saved, at the trimmed codes and at TAIL 3, the longest PCLK high time at the trimmed
+    codes, and the three-period run for the supply."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     tank, sw1, plates = tank_nets(netlist)
@@ -137,6 +142,8 @@ def bench():
         print(f"vpp_mv_ch{channel} = {single['vpp'] * 1e3:.2f}")
         if channel == 1:
             print(f"f_low_ch1_mhz = {single['f_low'] / 1e6:.2f}")
+        long = run.single(channel, fine, tail, thi=pulse.T_HIGH + pulse.T_TOLERANCE)
+        print(f"bw_long_mhz_ch{channel} = {long['bw'] / 1e6:.2f}")
         top_pulse = run.corner(channel, fine, pulse.TAIL_CODES - 1)
         figures = stress_figures(vdd, single["extremes"], tank, sw1, plates)
         top = stress_figures(vdd, top_pulse["extremes"], tank, sw1, plates)
@@ -189,7 +196,9 @@ def main():
              "fast_hot. Each case runs the function and sleep benches and one trimmed single pulse a channel",
              "(the production trim at 1.2 V and 27 C of that process and those passives, codes held at the",
              "case's supply and temperature), with every terminal of the macro's MOSFETs saved, at the",
-             "trimmed codes and at TAIL 3, and the three-period run at the trimmed codes for the supply's",
+             "trimmed codes and at TAIL 3, one more pulse at the trimmed codes with the longest PCLK high",
+             f"time ({(pulse.T_HIGH + pulse.T_TOLERANCE) * 1e9:.1f} ns, bw_long_mhz), and the three-period run at "
+             "the trimmed codes for the supply's",
              "droop and its ring after the pulse. The device figures count the MOSFETs whose largest",
              "terminal difference exceeds the kit's 1.6 V. A p+ diffusion in an n-well at VDD (SW1 and the",
              "bank's pull-ups) is forward-biased by its voltage above the supply source, an n+ diffusion in",
