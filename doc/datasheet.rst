@@ -1,7 +1,7 @@
 Kanrise IR-UWB transmitter
 ==========================
 
-Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 540 to 585 MHz of -10 dB bandwidth for each data bit that is 1, at a 10 MHz pulse clock. It takes 14.6 pJ per pulse at typical on the lowest channel, and its sleep current is 0.32 uA at the fast corner.
+Kanrise is an on-off-keyed impulse-radio UWB transmitter macro in IHP SG13G2 low-voltage MOS at 1.2 V, for a body-worn sensor patch. It serves the three IEEE 802.15.4a low-band channels, centred at 3494.4, 3993.6 and 4492.8 MHz, and emits one pulse of 540 to 585 MHz of -10 dB bandwidth at the four CI corners for each data bit that is 1, at a 10 MHz pulse clock. It takes 14.6 pJ per pulse at typical on the lowest channel, and its sleep current is 0.32 uA at the fast corner with BAND 01, FINE 4 and TAIL 1, the codes of the sleep bench. The sleep current depends on the codes, since they set which gates and switches leak.
 
 The pulse generator is a two-switch quenched LC oscillator. SW2 switches the tail current of an NMOS cross-coupled pair with the pulse clock, so the core draws no static current, and SW1 shorts the tank through R_D when the pulse ends. The oscillation grows from a kick for the pulse clock's high time and is stopped near its current limit, which gives a near-triangular envelope. A 3-bit fine code for each channel trims the centre frequency, and a 2-bit tail code sets the rise of the envelope against its fall. The tail current follows the channel through two mirror legs that the coarse bits switch, so each channel's four tail codes cover its own process range, and the trim keeps the tank's peak within the kit's device limits at the highest supply. The macro carries 24 pF of its own decoupling.
 
@@ -454,7 +454,7 @@ The table gives each trimmed pulse's margin at the nominal 3.1 ns, the PCLK high
      - +1.13 dB, 2.904 to 3.203 ns
      - +1.69 dB, 2.931 to 3.145 ns
 
-The pulse's length follows the PCLK high time, so the bandwidth falls by 29 to 38 MHz for each 0.2 ns, and it is 21 to 28 MHz wider at slow_hot than at fast_hot at the codes that each trims. On 3494.4 MHz the 3-bit trim's residual (up to 15 MHz) and the drift from the trim conditions leave the pulse where the mask at slow_hot needs 3.33 ns, past the 3.22 ns up to which fast_hot keeps 500 MHz 0.2 ns longer. Centred at its best, the same pulses pass at every corner from 3.144 ns up to 3.224 ns on 3494.4 MHz, from 2.967 to 3.203 ns on 3993.6 MHz and from 2.980 to 3.144 ns on 4492.8 MHz, before any sample spread. 3.1 ns serves the two upper channels and keeps bw_long at every corner. The levers tried and their figures are in Design failures (quench ramp, channel-selected pulse length, trim targets under the channels, the 7-bit bank).
+The pulse's length follows the PCLK high time, so the bandwidth falls by 29 to 38 MHz for each 0.2 ns, and it is 21 to 28 MHz wider at slow_hot than at fast_hot at the codes that each trims. On 3494.4 MHz the 3-bit trim's residual (up to 15 MHz) and the drift from the trim conditions leave the pulse where the mask at slow_hot needs 3.33 ns, past the 3.22 ns up to which fast_hot keeps 500 MHz 0.2 ns longer. Centred at its best, the same pulses pass at every corner from 3.144 ns up to 3.224 ns on 3494.4 MHz, from 2.967 to 3.203 ns on 3993.6 MHz and from 2.980 to 3.144 ns on 4492.8 MHz, before any sample spread. 3.1 ns serves the two upper channels and keeps bw_long at the four CI corners. At 1.32 V and 0 C the pulse starts sooner after A rises, because the kick's charge follows the supply, and at 3.3 ns the bandwidth falls under 500 MHz on every channel at ss with wcs passives (493.6 to 496.8 MHz) and on 4492.8 MHz at tt (498.0 MHz), in single pulses on the netlists of 2b5e6cf (Design failures, Bandwidth at 1.32 V and 0 C). The rows ``bw_long_high_ch1`` to ``_ch3`` hold it at typ and slow_cold and stand in ``signoff/pending``. The levers tried and their figures are in Design failures (quench ramp, channel-selected pulse length, trim targets under the channels, the 7-bit bank).
 
 The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical and 7.8 to 8.4 dB at the other corners in the CI run.
 

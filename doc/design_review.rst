@@ -227,3 +227,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - One shaping for all channels leaves a window of a few MHz between the mask at the nominal t_hi and 500 MHz at t_hi + 0.2 ns.
      - A window budget for each channel written before drawing; each lever checked on the trimmed pulses before it is drawn.
      - ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``); rows ``hrp_mask`` and ``bw_long`` at every corner; the levers tried are in ``doc/failures.rst``.
+   * - R44
+     - minor
+     - At 1.32 V and 0 C the pulse starts sooner, and at t_hi + 0.2 ns the bandwidth falls to 493.6 MHz (ss) and 489.9 MHz (ff, wcs passives).
+     - A kick that does not follow the supply and scales with the channel's tank, not yet built.
+     - Rows ``bw_long_high_ch1`` to ``_ch3`` (pending); ``make crossings``.

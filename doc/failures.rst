@@ -184,3 +184,18 @@ Narrow pull-ups against DRC
 ---------------------------
 
 The first drawing of the bank's pull-ups at 0.15 um (branch land7, before e8caacd) kept the cell where the 0.5 um device had sat. The kit's generator draws the narrow device with its gate contact 0.17 um lower and its source and drain contacts only 0.16 um tall, so the gate via missed the gate line and the drain via lost its metal1 enclosure, and DRC gave 910 errors in five rules (M1.d, M1.b, M2.b, V1.c and V1.c1) while LVS still matched. The cell is now raised by 0.17 um, the drain via moves 0.03 um out and a metal1 tab joins it to the drain contact, and DRC is clean.
+
+Bandwidth at 1.32 V and 0 C
+---------------------------
+
+At the longest PCLK high time (3.3 ns) the trimmed pulses lose 500 MHz of bandwidth at 1.32 V and 0 C: 496.4, 496.8 and 493.6 MHz on the three channels at ss with wcs passives, 498.0 MHz on 4492.8 MHz at tt, and 489.9 MHz on 4492.8 MHz at ff with wcs passives (trimmed there to FINE 1, TAIL 1). The CI corners never combine 1.32 V with typical or slow transistors, and the crossings record had been made at 2.9 ns and at the nominal high time only. The figures come from single pulses of the pulse bench's deck, at the codes that the production trim gives each process, run on copies of the netlists that ``signoff sim`` writes at 2b5e6cf.
+
+Split on the same pulses (4492.8 MHz, ss, 0 C, 1.08 against 1.32 V), A's width stays within 8 ps and the fall within 60 ps, but the envelope reaches half its peak 0.245 ns sooner after A rises. The kick lifts the output to about 8% of its peak at once, and its charge follows the supply. With the kick capacitors scaled by 1.08/1.32 in the copy, the 1.32 V pulse gains 8.6 MHz (502.2 MHz). The tail current rises 11% over the same supply step (1.89 to 2.11 mA over A's high time), but holding it at its 1.2 V value (IBIAS scaled in the deck) gains only 0.8 MHz, because the lower swing is reached as early. The 4492.8 MHz channel starts soonest because its tank has the least capacitance, so the same kick capacitors lift it furthest.
+
+Three levers were applied in the same way, with the codes held, at ss and tt at 1.32 V and 0 C and at ff with wcs passives at 1.32 V and 0 and 70 C for the longest high time, and at slow_hot and typ at 3.1 ns for the mask:
+
+- Kick capacitors 15% smaller on every channel: the long bandwidth came to at least 500.5 MHz but for 496.7 MHz on 4492.8 MHz at ff with wcs passives and 0 C, and on 3494.4 MHz the mask fell from -2.11 to -2.88 dB at slow_hot and from -0.57 to -1.43 dB at typ, because the slow corners grow slowest and lose most time to a smaller kick. Left out.
+- The kick held at its 1.2 V size at every supply (capacitors scaled by 1.2/VDD, an ideal drive): 3494.4 and 3993.6 MHz kept at least 500.8 MHz everywhere and the mask at slow_hot improved to -1.58 dB, but 4492.8 MHz stayed at 493.9 and 499.3 MHz (ff, wcs, 0 and 70 C) and 497.6 MHz (ss, 0 C). With the kick capacitors also 30% smaller on 4492.8 MHz alone, every channel kept at least 500.8 MHz in every case and the worst mask margin was -1.58 dB (3494.4 MHz, slow_hot).
+- The same drive made real: the kick's swing taken from a copy of IBIAS through an rppd resistor, which holds it within 1.2% from 0 to 70 C but moves it with the kit's resistor corners (+9.6% at wcs, -10% at bcs, from an operating point of 10 uA into 100 squares), with the 30% smaller kick on 4492.8 MHz. Emulated by scaling the kick capacitors and run also at slow_cold and fast_hot and at the longest high time at typ and fast_hot, it left 3494.4 and 3993.6 MHz at 496.6 and 496.9 MHz at ss, 1.32 V and 0 C with the kick at its 1.2 V size at typ, since the wcs resistor brings back the larger kick there. At 7% less kick they reached 500.3 and 500.0 MHz, while the mask at fast_hot fell from -0.72 to -2.11 dB and at typ from -0.57 to -0.96 dB (3494.4 MHz), because the bcs resistor shrinks the kick at fast_hot. No margin is left on either side, and it was not drawn.
+
+The resized kick capacitors move the centre by up to 11 MHz, which a trim takes back and these runs did not. The lever that works needs a kick whose charge follows neither the supply nor the resistor corners, scaled down on 4492.8 MHz by a kick capacitor that the coarse bits switch in the drawn core. Neither is built, so the rows ``bw_long_high_ch1`` to ``_ch3`` stand in ``signoff/pending`` at the figures above.
