@@ -1,36 +1,83 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 
 from . import MeasurementError
 
+LEFT_OFF = re.compile(r"(.*) and (\d+) more")
+FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+
 
 def summary_figures(stdout, bench, corner):
-    """Figures of the first line that signoff sim prints for a bench, 'BENCH CORNER: a=1, b=2'."""
+    """Figures of the first line that signoff sim prints for a bench, 'BENCH CORNER: a=1, b=2', and
+    the count of those it left off, which a long line ends with as 'and N more'."""
     lines = stdout.splitlines()
     head = f"{bench} {corner}:"
     if not lines or not lines[0].startswith(head):
         raise MeasurementError(f"signoff sim printed no figures for {bench} at {corner}")
+    items = [item.strip() for item in lines[0][len(head):].split(",")]
+    more = LEFT_OFF.fullmatch(items[-1])
+    if more:
+        items[-1] = more.group(1)
     figures = {}
-    for item in lines[0][len(head):].split(","):
-        name, equals, value = item.strip().partition("=")
+    for item in items:
+        name, equals, value = item.partition("=")
         try:
             figures[name] = float(value)
         except ValueError:
-            raise MeasurementError(f"{bench} at {corner}: unreadable figure {item.strip()!r}") from None
+            raise MeasurementError(f"{bench} at {corner}: unreadable figure {item!r}") from None
         if not (equals and name):
-            raise MeasurementError(f"{bench} at {corner}: unreadable figure {item.strip()!r}")
+            raise MeasurementError(f"{bench} at {corner}: unreadable figure {item!r}")
+    return figures, int(more.group(2)) if more else 0
+
+
+def log_figures(path):
+    """Figures that a command bench printed into its log, one 'name = number' a line."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable figure {line.strip()!r}") from None
+        if match.group(1) in figures:
+            raise MeasurementError(f"{path}: {match.group(1)} printed twice")
+        figures[match.group(1)] = value
     return figures
+
+
+def complete_figures(shown, more, log):
+    """The summary's figures where it left none off, else the log's, which must hold exactly those
+    shown, at the same values, and the number left off."""
+    if not more:
+        return shown
+    logged = log_figures(log)
+    differ = [name for name, value in shown.items()
+              if name not in logged or not math.isclose(logged[name], value, rel_tol=1e-3, abs_tol=1e-12)]
+    if differ or len(logged) != len(shown) + more:
+        raise MeasurementError(f"{log}: {len(logged)} figures where the summary gives {len(shown)} and {more} "
+                               f"more; differing: {', '.join(differ) or 'none'}")
+    return logged
 
 
 def signoff_sim(root, config, bench, corner, out):
     """Runs one bench at one corner in its own folder and returns its figures. A missed row
-    still returns them, since the records judge their own limits."""
+    still returns them, since the records judge their own limits. Where the summary line is cut
+    short, the figures come from the bench's command.log."""
     done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", out],
                           cwd=root, capture_output=True, text=True)
     try:
-        return summary_figures(done.stdout, bench, corner)
+        shown, more = summary_figures(done.stdout, bench, corner)
+        return complete_figures(shown, more, os.path.join(root, out, "spec", bench, corner, "command.log"))
     except MeasurementError as error:
         tail = " / ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
         raise MeasurementError(f"{error}: {tail}") from None

@@ -1,14 +1,55 @@
 import pytest
 
 from kanrise import MeasurementError
-from kanrise.records import distance, summary_figures, worst_where
+from kanrise.records import complete_figures, distance, log_figures, summary_figures, worst_where
 
 LINE = "pulse slow_cold: trim_ch1_fine=0, fc_error_ch1_mhz=-29.48, energy_pj=1.2e1\nrow fc_ch1, met\n"
 
 
 def test_summary_figures_known_line():
-    assert summary_figures(LINE, "pulse", "slow_cold") == {"trim_ch1_fine": 0.0, "fc_error_ch1_mhz": -29.48,
-                                                           "energy_pj": 12.0}
+    assert summary_figures(LINE, "pulse", "slow_cold") == ({"trim_ch1_fine": 0.0, "fc_error_ch1_mhz": -29.48,
+                                                            "energy_pj": 12.0}, 0)
+
+
+CUT = "crossing typ: fine_ch1=3, bw_long_mhz_ch1=496.4, droop_mv=30.2 and 2 more\n"
+LOG = """* ngspice run 1: single_ch1_f3_t1
+fine_ch1 = 3
+* ch1 trimmed: tank 1.1 to 1.5 V, ring 22.7 mV
+bw_long_mhz_ch1 = 496.4
+supply_ring_mv = 22.7
+droop_mv = 30.2
+stress_devices = 0
+"""
+
+
+def test_a_cut_summary_gives_the_count_left_off():
+    assert summary_figures(CUT, "crossing", "typ") == ({"fine_ch1": 3.0, "bw_long_mhz_ch1": 496.4,
+                                                       "droop_mv": 30.2}, 2)
+
+
+def test_cut_summary_completed_from_the_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(LOG)
+    shown, more = summary_figures(CUT, "crossing", "typ")
+    assert complete_figures(shown, more, str(log)) == {"fine_ch1": 3.0, "bw_long_mhz_ch1": 496.4,
+                                                       "supply_ring_mv": 22.7, "droop_mv": 30.2,
+                                                       "stress_devices": 0.0}
+    assert complete_figures({"a": 1.0}, 0, str(tmp_path / "nothing.log")) == {"a": 1.0}
+
+
+def test_a_log_that_disagrees_with_its_summary_fails(tmp_path):
+    shown, more = summary_figures(CUT, "crossing", "typ")
+    for text in (LOG.replace("496.4", "248.2"), LOG.replace("stress_devices = 0\n", ""),
+                 LOG + "extra_mv = 1\n", LOG.replace("droop_mv = 30.2", "droop_mv = lots"),
+                 LOG + "fine_ch1 = 3\n"):
+        log = tmp_path / "command.log"
+        log.write_text(text)
+        with pytest.raises(MeasurementError):
+            complete_figures(shown, more, str(log))
+    with pytest.raises(MeasurementError):
+        complete_figures(shown, more, str(tmp_path / "nothing.log"))
+    with pytest.raises(MeasurementError):
+        log_figures(str(tmp_path))
 
 
 def test_summary_figures_other_bench_or_corner_fails():
