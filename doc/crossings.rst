@@ -1,12 +1,13 @@
 Crossing runs
 =============
 
-Made by ``make crossings`` (scripts/crossings.py) at revision 70db791 with ``signoff sim`` on the netlists that the
+Made by ``make crossings`` (scripts/crossings.py) at revision d5ca9b5 with ``signoff sim`` on the netlists that the
 sign-off configuration names, at the crossings below and, for the device-stress figures, at
 fast_hot. Each case runs the function and sleep benches and one trimmed single pulse a channel
 (the production trim at 1.2 V and 27 C of that process and those passives, codes held at the
 case's supply and temperature), with every terminal of the macro's MOSFETs saved, at the
-trimmed codes and at TAIL 3, and the three-period run at the trimmed codes for the supply's
+trimmed codes and at TAIL 3, one more pulse at the trimmed codes with the longest PCLK high
+time (3.3 ns, bw_long_mhz), and the three-period run at the trimmed codes for the supply's
 droop and its ring after the pulse. The device figures count the MOSFETs whose largest
 terminal difference exceeds the kit's 1.6 V. A p+ diffusion in an n-well at VDD (SW1 and the
 bank's pull-ups) is forward-biased by its voltage above the supply source, an n+ diffusion in
@@ -30,10 +31,10 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 0
    * - function
      - startup_ns
-     - 0.9592
+     - 0.9591
    * - function
      - vpp_min_mv
-     - 241.83
+     - 246.31
    * - sleep
      - sleep_ua
      - 0.0033512
@@ -45,28 +46,34 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 2
    * - crossing
      - fc_error_mhz_ch1
-     - 19.68
+     - 17.74
    * - crossing
      - bw_mhz_ch1
-     - 570.77
+     - 532.68
+   * - crossing
+     - bw_long_mhz_ch1
+     - 496.4, MISS
    * - crossing
      - vpp_mv_ch1
-     - 288.06
+     - 293.76
    * - crossing
      - fine_ch2
      - 1
    * - crossing
      - tail_ch2
-     - 1
+     - 2
    * - crossing
      - fc_error_mhz_ch2
-     - -1.4
+     - 13.29
    * - crossing
      - bw_mhz_ch2
-     - 559.87
+     - 523.12
+   * - crossing
+     - bw_long_mhz_ch2
+     - 496.75, MISS
    * - crossing
      - vpp_mv_ch2
-     - 270.65
+     - 322.42
    * - crossing
      - fine_ch3
      - 2
@@ -75,31 +82,34 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch3
-     - -9.8
+     - -11.24
    * - crossing
      - bw_mhz_ch3
-     - 563.8
+     - 527.48
+   * - crossing
+     - bw_long_mhz_ch3
+     - 493.57, MISS
    * - crossing
      - vpp_mv_ch3
-     - 305.9
+     - 307.39
    * - crossing
      - f_low_ch1_mhz
-     - 3228.7
+     - 3245.81
    * - crossing
      - tank_max_v
-     - 1.587
+     - 1.585
    * - crossing
      - tank_min_v
-     - 1.08
+     - 1.066
    * - crossing
      - pwell_forward_v
-     - 0.266
+     - 0.254
    * - crossing
      - nsub_forward_v
      - 0.034
    * - crossing
      - junction_ua
-     - 4.4e-05
+     - 3.973e-05
    * - crossing
      - stress_devices
      - 0
@@ -108,7 +118,7 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 1.578
    * - crossing
      - tank_max_top_v
-     - 1.631
+     - 1.632
    * - crossing
      - pwell_forward_top_v
      - 0.31
@@ -120,7 +130,7 @@ ss, 1.32 V, 0 C, res and cap wcs.
      - 1.633
    * - crossing
      - supply_ring_mv
-     - 16.64
+     - 20.86
    * - crossing
      - droop_mv
      - 31.2
@@ -141,10 +151,10 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 1.1722
+     - 1.1724
    * - function
      - vpp_min_mv
-     - 248.4
+     - 253.74
    * - sleep
      - sleep_ua
      - 0.23653
@@ -156,13 +166,16 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - 12.26
+     - 9.95
    * - crossing
      - bw_mhz_ch1
-     - 634.42
+     - 592.12
+   * - crossing
+     - bw_long_mhz_ch1
+     - 554.07
    * - crossing
      - vpp_mv_ch1
-     - 207.11
+     - 213.34
    * - crossing
      - fine_ch2
      - 6
@@ -171,13 +184,16 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -13.29
+     - -13.71
    * - crossing
      - bw_mhz_ch2
-     - 611.73
+     - 578.8
+   * - crossing
+     - bw_long_mhz_ch2
+     - 543.17
    * - crossing
      - vpp_mv_ch2
-     - 233.5
+     - 238.57
    * - crossing
      - fine_ch3
      - 5
@@ -186,31 +202,34 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - -28.98
+     - -30.42
    * - crossing
      - bw_mhz_ch3
-     - 610.34
+     - 568.61
+   * - crossing
+     - bw_long_mhz_ch3
+     - 531.24
    * - crossing
      - vpp_mv_ch3
-     - 226.73
+     - 230.78
    * - crossing
      - f_low_ch1_mhz
-     - 3189.4
+     - 3208.29
    * - crossing
      - tank_max_v
-     - 1.302
+     - 1.308
    * - crossing
      - tank_min_v
-     - 0.86
+     - 0.851
    * - crossing
      - pwell_forward_v
-     - 0.214
+     - 0.227
    * - crossing
      - nsub_forward_v
      - 0.026
    * - crossing
      - junction_ua
-     - 0.004152
+     - 0.004562
    * - crossing
      - stress_devices
      - 0
@@ -219,10 +238,10 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 1.297
    * - crossing
      - tank_max_top_v
-     - 1.41
+     - 1.413
    * - crossing
      - pwell_forward_top_v
-     - 0.321
+     - 0.324
    * - crossing
      - stress_devices_top
      - 0
@@ -231,10 +250,10 @@ ff, 1.08 V, 70 C, res and cap bcs.
      - 1.412
    * - crossing
      - supply_ring_mv
-     - 21.84
+     - 27.42
    * - crossing
      - droop_mv
-     - 31.5
+     - 31.49
 
 fast_cold: fast and cold
 ------------------------
@@ -252,10 +271,10 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 0.8461
+     - 0.8463
    * - function
      - vpp_min_mv
-     - 285.15
+     - 287.22
    * - sleep
      - sleep_ua
      - 0.059268
@@ -267,13 +286,16 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - 19.17
+     - 17.58
    * - crossing
      - bw_mhz_ch1
-     - 582.86
+     - 540.73
+   * - crossing
+     - bw_long_mhz_ch1
+     - 507.15
    * - crossing
      - vpp_mv_ch1
-     - 248.29
+     - 252.34
    * - crossing
      - fine_ch2
      - 6
@@ -282,13 +304,16 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -4.58
+     - -0.74
    * - crossing
      - bw_mhz_ch2
-     - 565.6
+     - 535.08
+   * - crossing
+     - bw_long_mhz_ch2
+     - 506.47
    * - crossing
      - vpp_mv_ch2
-     - 269.3
+     - 275.3
    * - crossing
      - fine_ch3
      - 5
@@ -297,31 +322,34 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - -12.51
+     - -12.61
    * - crossing
      - bw_mhz_ch3
-     - 573.14
+     - 535.15
+   * - crossing
+     - bw_long_mhz_ch3
+     - 501.34
    * - crossing
      - vpp_mv_ch3
-     - 253.87
+     - 256.29
    * - crossing
      - f_low_ch1_mhz
-     - 3222.1
+     - 3241.61
    * - crossing
      - tank_max_v
-     - 1.583
+     - 1.586
    * - crossing
      - tank_min_v
-     - 1.052
+     - 1.057
    * - crossing
      - pwell_forward_v
-     - 0.262
+     - 0.256
    * - crossing
      - nsub_forward_v
-     - 0.027
+     - 0.022
    * - crossing
      - junction_ua
-     - 0.0059
+     - 0.005618
    * - crossing
      - stress_devices
      - 0
@@ -330,10 +358,10 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 1.578
    * - crossing
      - tank_max_top_v
-     - 1.691
+     - 1.684
    * - crossing
      - pwell_forward_top_v
-     - 0.357
+     - 0.356
    * - crossing
      - stress_devices_top
      - 36
@@ -342,7 +370,7 @@ ff, 1.32 V, 0 C, res and cap bcs.
      - 1.688
    * - crossing
      - supply_ring_mv
-     - 25.82
+     - 32.62
    * - crossing
      - droop_mv
      - 35.68
@@ -363,10 +391,10 @@ ss, 1.08 V, 27 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 1.2861
+     - 1.2851
    * - function
      - vpp_min_mv
-     - 228.16
+     - 233.34
    * - sleep
      - sleep_ua
      - 0.0014525
@@ -378,13 +406,16 @@ ss, 1.08 V, 27 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -0.89
+     - -8.61
    * - crossing
      - bw_mhz_ch1
-     - 635.81
+     - 589.98
+   * - crossing
+     - bw_long_mhz_ch1
+     - 553.91
    * - crossing
      - vpp_mv_ch1
-     - 180.74
+     - 186.83
    * - crossing
      - fine_ch2
      - 6
@@ -393,58 +424,64 @@ ss, 1.08 V, 27 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - 1.67
+     - 4.69
    * - crossing
      - bw_mhz_ch2
-     - 607.56
+     - 571.84
+   * - crossing
+     - bw_long_mhz_ch2
+     - 542
    * - crossing
      - vpp_mv_ch2
-     - 215.87
+     - 219.66
    * - crossing
      - fine_ch3
      - 5
    * - crossing
      - tail_ch3
-     - 0
+     - 1
    * - crossing
      - fc_error_mhz_ch3
-     - -2.19
+     - 10.08
    * - crossing
      - bw_mhz_ch3
-     - 614.31
+     - 562.12
+   * - crossing
+     - bw_long_mhz_ch3
+     - 526.17
    * - crossing
      - vpp_mv_ch3
-     - 214.1
+     - 271.45
    * - crossing
      - f_low_ch1_mhz
-     - 3175.6
+     - 3190.8
    * - crossing
      - tank_max_v
-     - 1.28
+     - 1.312
    * - crossing
      - tank_min_v
-     - 0.877
+     - 0.852
    * - crossing
      - pwell_forward_v
-     - 0.199
+     - 0.23
    * - crossing
      - nsub_forward_v
-     - 0.022
+     - 0.021
    * - crossing
      - junction_ua
-     - 2.519e-05
+     - 3.243e-05
    * - crossing
      - stress_devices
      - 0
    * - crossing
      - stress_worst_v
-     - 1.281
+     - 1.306
    * - crossing
      - tank_max_top_v
-     - 1.4
+     - 1.404
    * - crossing
      - pwell_forward_top_v
-     - 0.319
+     - 0.322
    * - crossing
      - stress_devices_top
      - 0
@@ -453,7 +490,7 @@ ss, 1.08 V, 27 C, res and cap bcs.
      - 1.4
    * - crossing
      - supply_ring_mv
-     - 15.27
+     - 20.03
    * - crossing
      - droop_mv
      - 25.88
@@ -474,10 +511,10 @@ ss, 1.32 V, 27 C, res and cap bcs.
      - 0
    * - function
      - startup_ns
-     - 0.9143
+     - 0.9121
    * - function
      - vpp_min_mv
-     - 268.32
+     - 270.92
    * - sleep
      - sleep_ua
      - 0.0042096
@@ -489,13 +526,16 @@ ss, 1.32 V, 27 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - 1.4
+     - -0.36
    * - crossing
      - bw_mhz_ch1
-     - 593.22
+     - 553.71
+   * - crossing
+     - bw_long_mhz_ch1
+     - 516.71
    * - crossing
      - vpp_mv_ch1
-     - 222.43
+     - 227.54
    * - crossing
      - fine_ch2
      - 6
@@ -504,52 +544,58 @@ ss, 1.32 V, 27 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - 11.39
+     - 16.39
    * - crossing
      - bw_mhz_ch2
-     - 573.59
+     - 539.98
+   * - crossing
+     - bw_long_mhz_ch2
+     - 512.82
    * - crossing
      - vpp_mv_ch2
-     - 252.95
+     - 256.57
    * - crossing
      - fine_ch3
      - 5
    * - crossing
      - tail_ch3
-     - 0
+     - 1
    * - crossing
      - fc_error_mhz_ch3
-     - 12.68
+     - 26.12
    * - crossing
      - bw_mhz_ch3
-     - 580.29
+     - 535.49
+   * - crossing
+     - bw_long_mhz_ch3
+     - 502.99
    * - crossing
      - vpp_mv_ch3
-     - 241.33
+     - 303.55
    * - crossing
      - f_low_ch1_mhz
-     - 3199.2
+     - 3217.19
    * - crossing
      - tank_max_v
-     - 1.561
+     - 1.575
    * - crossing
      - tank_min_v
-     - 1.082
+     - 1.056
    * - crossing
      - pwell_forward_v
-     - 0.238
+     - 0.254
    * - crossing
      - nsub_forward_v
      - 0.033
    * - crossing
      - junction_ua
-     - 3.484e-05
+     - 3.974e-05
    * - crossing
      - stress_devices
      - 0
    * - crossing
      - stress_worst_v
-     - 1.557
+     - 1.576
    * - crossing
      - tank_max_top_v
      - 1.679
@@ -564,7 +610,7 @@ ss, 1.32 V, 27 C, res and cap bcs.
      - 1.679
    * - crossing
      - supply_ring_mv
-     - 21.85
+     - 27.66
    * - crossing
      - droop_mv
      - 32.13
@@ -588,7 +634,7 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1.2294
    * - function
      - vpp_min_mv
-     - 224.74
+     - 230.44
    * - sleep
      - sleep_ua
      - 0.055249
@@ -600,13 +646,16 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -6.86
+     - -9.81
    * - crossing
      - bw_mhz_ch1
-     - 609.52
+     - 567.83
+   * - crossing
+     - bw_long_mhz_ch1
+     - 533.3
    * - crossing
      - vpp_mv_ch1
-     - 235.22
+     - 241.74
    * - crossing
      - fine_ch2
      - 1
@@ -615,13 +664,16 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -23.81
+     - -24.66
    * - crossing
      - bw_mhz_ch2
-     - 591.6
+     - 560.49
+   * - crossing
+     - bw_long_mhz_ch2
+     - 526.55
    * - crossing
      - vpp_mv_ch2
-     - 257.61
+     - 261.13
    * - crossing
      - fine_ch3
      - 1
@@ -630,31 +682,34 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch3
-     - 6.28
+     - 4.89
    * - crossing
      - bw_mhz_ch3
-     - 584.07
+     - 545.26
+   * - crossing
+     - bw_long_mhz_ch3
+     - 509.53
    * - crossing
      - vpp_mv_ch3
-     - 309.02
+     - 311.09
    * - crossing
      - f_low_ch1_mhz
-     - 3182.8
+     - 3200.67
    * - crossing
      - tank_max_v
-     - 1.302
+     - 1.304
    * - crossing
      - tank_min_v
-     - 0.861
+     - 0.863
    * - crossing
      - pwell_forward_v
-     - 0.219
+     - 0.224
    * - crossing
      - nsub_forward_v
      - 0.027
    * - crossing
      - junction_ua
-     - 0.00429
+     - 0.004469
    * - crossing
      - stress_devices
      - 0
@@ -663,10 +718,10 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1.302
    * - crossing
      - tank_max_top_v
-     - 1.386
+     - 1.387
    * - crossing
      - pwell_forward_top_v
-     - 0.301
+     - 0.302
    * - crossing
      - stress_devices_top
      - 0
@@ -675,7 +730,7 @@ ff, 1.08 V, 27 C, res and cap wcs.
      - 1.388
    * - crossing
      - supply_ring_mv
-     - 15.23
+     - 18.14
    * - crossing
      - droop_mv
      - 28.53
@@ -696,10 +751,10 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 0
    * - function
      - startup_ns
-     - 0.8962
+     - 0.8965
    * - function
      - vpp_min_mv
-     - 257.02
+     - 261.43
    * - sleep
      - sleep_ua
      - 0.10019
@@ -711,13 +766,16 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - -3.36
+     - -3.5
    * - crossing
      - bw_mhz_ch1
-     - 579.5
+     - 538.01
+   * - crossing
+     - bw_long_mhz_ch1
+     - 504.74
    * - crossing
      - vpp_mv_ch1
-     - 268.89
+     - 274.48
    * - crossing
      - fine_ch2
      - 1
@@ -726,13 +784,16 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -17.38
+     - -14.05
    * - crossing
      - bw_mhz_ch2
-     - 560.15
+     - 532.23
+   * - crossing
+     - bw_long_mhz_ch2
+     - 503.07
    * - crossing
      - vpp_mv_ch2
-     - 287.15
+     - 290.96
    * - crossing
      - fine_ch3
      - 1
@@ -741,31 +802,34 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1
    * - crossing
      - fc_error_mhz_ch3
-     - 21.08
+     - 20.09
    * - crossing
      - bw_mhz_ch3
-     - 561.44
+     - 524.42
+   * - crossing
+     - bw_long_mhz_ch3
+     - 491.32, MISS
    * - crossing
      - vpp_mv_ch3
-     - 333.68
+     - 335.18
    * - crossing
      - f_low_ch1_mhz
-     - 3201.3
+     - 3221.89
    * - crossing
      - tank_max_v
-     - 1.569
+     - 1.567
    * - crossing
      - tank_min_v
-     - 1.078
+     - 1.085
    * - crossing
      - pwell_forward_v
-     - 0.247
+     - 0.237
    * - crossing
      - nsub_forward_v
-     - 0.028
+     - 0.024
    * - crossing
      - junction_ua
-     - 0.005265
+     - 0.004891
    * - crossing
      - stress_devices
      - 0
@@ -777,7 +841,7 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1.655
    * - crossing
      - pwell_forward_top_v
-     - 0.331
+     - 0.321
    * - crossing
      - stress_devices_top
      - 17
@@ -786,10 +850,490 @@ ff, 1.32 V, 27 C, res and cap wcs.
      - 1.651
    * - crossing
      - supply_ring_mv
-     - 17.73
+     - 22.55
    * - crossing
      - droop_mv
      - 32.57
+
+ss_bcs_high_cold: ss with res and cap bcs, held at 1.32 V and 0 C
+-----------------------------------------------------------------
+
+ss, 1.32 V, 0 C, res and cap bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+   * - function
+     - symbol_errors
+     - 0
+   * - function
+     - startup_ns
+     - 0.9042
+   * - function
+     - vpp_min_mv
+     - 270.83
+   * - sleep
+     - sleep_ua
+     - 0.0033512
+   * - crossing
+     - fine_ch1
+     - 7
+   * - crossing
+     - tail_ch1
+     - 1
+   * - crossing
+     - fc_error_mhz_ch1
+     - 0.77
+   * - crossing
+     - bw_mhz_ch1
+     - 547.52
+   * - crossing
+     - bw_long_mhz_ch1
+     - 510.85
+   * - crossing
+     - vpp_mv_ch1
+     - 229.05
+   * - crossing
+     - fine_ch2
+     - 6
+   * - crossing
+     - tail_ch2
+     - 1
+   * - crossing
+     - fc_error_mhz_ch2
+     - 17.46
+   * - crossing
+     - bw_mhz_ch2
+     - 536.06
+   * - crossing
+     - bw_long_mhz_ch2
+     - 509.24
+   * - crossing
+     - vpp_mv_ch2
+     - 256.91
+   * - crossing
+     - fine_ch3
+     - 5
+   * - crossing
+     - tail_ch3
+     - 1
+   * - crossing
+     - fc_error_mhz_ch3
+     - 26.73
+   * - crossing
+     - bw_mhz_ch3
+     - 532.77
+   * - crossing
+     - bw_long_mhz_ch3
+     - 500.48
+   * - crossing
+     - vpp_mv_ch3
+     - 302.32
+   * - crossing
+     - f_low_ch1_mhz
+     - 3221.42
+   * - crossing
+     - tank_max_v
+     - 1.576
+   * - crossing
+     - tank_min_v
+     - 1.057
+   * - crossing
+     - pwell_forward_v
+     - 0.254
+   * - crossing
+     - nsub_forward_v
+     - 0.033
+   * - crossing
+     - junction_ua
+     - 3.981e-05
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.576
+   * - crossing
+     - tank_max_top_v
+     - 1.679
+   * - crossing
+     - pwell_forward_top_v
+     - 0.357
+   * - crossing
+     - stress_devices_top
+     - 29
+   * - crossing
+     - stress_worst_top_v
+     - 1.68
+   * - crossing
+     - supply_ring_mv
+     - 27.58
+   * - crossing
+     - droop_mv
+     - 31.96
+
+ss_bcs_high_hot: ss with res and cap bcs, held at 1.32 V and 70 C
+-----------------------------------------------------------------
+
+ss, 1.32 V, 70 C, res and cap bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+   * - function
+     - symbol_errors
+     - 0
+   * - function
+     - startup_ns
+     - 1.0294
+   * - function
+     - vpp_min_mv
+     - 269.01
+   * - sleep
+     - sleep_ua
+     - 0.0087291
+   * - crossing
+     - fine_ch1
+     - 7
+   * - crossing
+     - tail_ch1
+     - 1
+   * - crossing
+     - fc_error_mhz_ch1
+     - -3.27
+   * - crossing
+     - bw_mhz_ch1
+     - 565.54
+   * - crossing
+     - bw_long_mhz_ch1
+     - 528.4
+   * - crossing
+     - vpp_mv_ch1
+     - 223.06
+   * - crossing
+     - fine_ch2
+     - 6
+   * - crossing
+     - tail_ch2
+     - 1
+   * - crossing
+     - fc_error_mhz_ch2
+     - 13.4
+   * - crossing
+     - bw_mhz_ch2
+     - 547.77
+   * - crossing
+     - bw_long_mhz_ch2
+     - 519.88
+   * - crossing
+     - vpp_mv_ch2
+     - 254.14
+   * - crossing
+     - fine_ch3
+     - 5
+   * - crossing
+     - tail_ch3
+     - 1
+   * - crossing
+     - fc_error_mhz_ch3
+     - 22.97
+   * - crossing
+     - bw_mhz_ch3
+     - 540.68
+   * - crossing
+     - bw_long_mhz_ch3
+     - 507.58
+   * - crossing
+     - vpp_mv_ch3
+     - 303.72
+   * - crossing
+     - f_low_ch1_mhz
+     - 3208.36
+   * - crossing
+     - tank_max_v
+     - 1.576
+   * - crossing
+     - tank_min_v
+     - 1.056
+   * - crossing
+     - pwell_forward_v
+     - 0.252
+   * - crossing
+     - nsub_forward_v
+     - 0.031
+   * - crossing
+     - junction_ua
+     - 3.9e-05
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.574
+   * - crossing
+     - tank_max_top_v
+     - 1.676
+   * - crossing
+     - pwell_forward_top_v
+     - 0.353
+   * - crossing
+     - stress_devices_top
+     - 29
+   * - crossing
+     - stress_worst_top_v
+     - 1.677
+   * - crossing
+     - supply_ring_mv
+     - 27.79
+   * - crossing
+     - droop_mv
+     - 32.38
+
+ff_wcs_high_cold: ff with res and cap wcs, held at 1.32 V and 0 C
+-----------------------------------------------------------------
+
+ff, 1.32 V, 0 C, res and cap wcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+   * - function
+     - symbol_errors
+     - 0
+   * - function
+     - startup_ns
+     - 0.8914
+   * - function
+     - vpp_min_mv
+     - 262.49
+   * - sleep
+     - sleep_ua
+     - 0.059268
+   * - crossing
+     - fine_ch1
+     - 0
+   * - crossing
+     - tail_ch1
+     - 1
+   * - crossing
+     - fc_error_mhz_ch1
+     - -2.53
+   * - crossing
+     - bw_mhz_ch1
+     - 533.42
+   * - crossing
+     - bw_long_mhz_ch1
+     - 500.38
+   * - crossing
+     - vpp_mv_ch1
+     - 275.73
+   * - crossing
+     - fine_ch2
+     - 1
+   * - crossing
+     - tail_ch2
+     - 1
+   * - crossing
+     - fc_error_mhz_ch2
+     - -13.11
+   * - crossing
+     - bw_mhz_ch2
+     - 529.24
+   * - crossing
+     - bw_long_mhz_ch2
+     - 500.5
+   * - crossing
+     - vpp_mv_ch2
+     - 291.37
+   * - crossing
+     - fine_ch3
+     - 1
+   * - crossing
+     - tail_ch3
+     - 1
+   * - crossing
+     - fc_error_mhz_ch3
+     - 20.84
+   * - crossing
+     - bw_mhz_ch3
+     - 522.9
+   * - crossing
+     - bw_long_mhz_ch3
+     - 489.87, MISS
+   * - crossing
+     - vpp_mv_ch3
+     - 334.04
+   * - crossing
+     - f_low_ch1_mhz
+     - 3225.16
+   * - crossing
+     - tank_max_v
+     - 1.568
+   * - crossing
+     - tank_min_v
+     - 1.084
+   * - crossing
+     - pwell_forward_v
+     - 0.237
+   * - crossing
+     - nsub_forward_v
+     - 0.027
+   * - crossing
+     - junction_ua
+     - 0.004907
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.562
+   * - crossing
+     - tank_max_top_v
+     - 1.657
+   * - crossing
+     - pwell_forward_top_v
+     - 0.324
+   * - crossing
+     - stress_devices_top
+     - 17
+   * - crossing
+     - stress_worst_top_v
+     - 1.652
+   * - crossing
+     - supply_ring_mv
+     - 22.4
+   * - crossing
+     - droop_mv
+     - 32.32
+
+ff_wcs_high_hot: ff with res and cap wcs, held at 1.32 V and 70 C
+-----------------------------------------------------------------
+
+ff, 1.32 V, 70 C, res and cap wcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Value
+   * - function
+     - symbol_errors
+     - 0
+   * - function
+     - startup_ns
+     - 1.0235
+   * - function
+     - vpp_min_mv
+     - 256.03
+   * - sleep
+     - sleep_ua
+     - 0.32166
+   * - crossing
+     - fine_ch1
+     - 0
+   * - crossing
+     - tail_ch1
+     - 1
+   * - crossing
+     - fc_error_mhz_ch1
+     - -6.19
+   * - crossing
+     - bw_mhz_ch1
+     - 547.83
+   * - crossing
+     - bw_long_mhz_ch1
+     - 514.36
+   * - crossing
+     - vpp_mv_ch1
+     - 269.96
+   * - crossing
+     - fine_ch2
+     - 1
+   * - crossing
+     - tail_ch2
+     - 1
+   * - crossing
+     - fc_error_mhz_ch2
+     - -17.25
+   * - crossing
+     - bw_mhz_ch2
+     - 539.64
+   * - crossing
+     - bw_long_mhz_ch2
+     - 509.15
+   * - crossing
+     - vpp_mv_ch2
+     - 287.88
+   * - crossing
+     - fine_ch3
+     - 1
+   * - crossing
+     - tail_ch3
+     - 1
+   * - crossing
+     - fc_error_mhz_ch3
+     - 16.22
+   * - crossing
+     - bw_mhz_ch3
+     - 528.19
+   * - crossing
+     - bw_long_mhz_ch3
+     - 494.82, MISS
+   * - crossing
+     - vpp_mv_ch3
+     - 334.7
+   * - crossing
+     - f_low_ch1_mhz
+     - 3214.3
+   * - crossing
+     - tank_max_v
+     - 1.562
+   * - crossing
+     - tank_min_v
+     - 1.088
+   * - crossing
+     - pwell_forward_v
+     - 0.234
+   * - crossing
+     - nsub_forward_v
+     - 0.023
+   * - crossing
+     - junction_ua
+     - 0.004792
+   * - crossing
+     - stress_devices
+     - 0
+   * - crossing
+     - stress_worst_v
+     - 1.56
+   * - crossing
+     - tank_max_top_v
+     - 1.648
+   * - crossing
+     - pwell_forward_top_v
+     - 0.315
+   * - crossing
+     - stress_devices_top
+     - 14
+   * - crossing
+     - stress_worst_top_v
+     - 1.648
+   * - crossing
+     - supply_ring_mv
+     - 22.81
+   * - crossing
+     - droop_mv
+     - 33
 
 fast_hot: fast_hot corner of CI
 -------------------------------
@@ -810,13 +1354,16 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch1
-     - 15.39
+     - 13.83
    * - crossing
      - bw_mhz_ch1
-     - 599.46
+     - 556.44
+   * - crossing
+     - bw_long_mhz_ch1
+     - 521.6
    * - crossing
      - vpp_mv_ch1
-     - 241.04
+     - 245.74
    * - crossing
      - fine_ch2
      - 6
@@ -825,13 +1372,16 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 1
    * - crossing
      - fc_error_mhz_ch2
-     - -8.58
+     - -5.18
    * - crossing
      - bw_mhz_ch2
-     - 576.39
+     - 546.07
+   * - crossing
+     - bw_long_mhz_ch2
+     - 515.64
    * - crossing
      - vpp_mv_ch2
-     - 264.44
+     - 268.4
    * - crossing
      - fine_ch3
      - 5
@@ -840,31 +1390,34 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 0
    * - crossing
      - fc_error_mhz_ch3
-     - -15.41
+     - -15.69
    * - crossing
      - bw_mhz_ch3
-     - 580
+     - 541.91
+   * - crossing
+     - bw_long_mhz_ch3
+     - 507.73
    * - crossing
      - vpp_mv_ch3
-     - 250.91
+     - 254.05
    * - crossing
      - f_low_ch1_mhz
-     - 3210.1
+     - 3230.01
    * - crossing
      - tank_max_v
-     - 1.58
+     - 1.573
    * - crossing
      - tank_min_v
-     - 1.058
+     - 1.063
    * - crossing
      - pwell_forward_v
-     - 0.254
+     - 0.246
    * - crossing
      - nsub_forward_v
-     - 0.027
+     - 0.023
    * - crossing
      - junction_ua
-     - 0.005561
+     - 0.005233
    * - crossing
      - stress_devices
      - 0
@@ -873,7 +1426,7 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 1.569
    * - crossing
      - tank_max_top_v
-     - 1.679
+     - 1.677
    * - crossing
      - pwell_forward_top_v
      - 0.343
@@ -885,7 +1438,7 @@ ff, 1.32 V, 70 C, res and cap bcs.
      - 1.681
    * - crossing
      - supply_ring_mv
-     - 26.4
+     - 33.25
    * - crossing
      - droop_mv
      - 36.36
@@ -893,4 +1446,9 @@ ff, 1.32 V, 70 C, res and cap bcs.
 Misses
 ------
 
-No figure missed its limit.
+- slow_cold_high crossing.bw_long_mhz_ch1 = 496.4
+- slow_cold_high crossing.bw_long_mhz_ch2 = 496.75
+- slow_cold_high crossing.bw_long_mhz_ch3 = 493.57
+- ff_wcs_high crossing.bw_long_mhz_ch3 = 491.32
+- ff_wcs_high_cold crossing.bw_long_mhz_ch3 = 489.87
+- ff_wcs_high_hot crossing.bw_long_mhz_ch3 = 494.82

@@ -229,6 +229,6 @@ The plan was reviewed before design work by readers who had only the specificati
      - ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``); rows ``hrp_mask`` and ``bw_long`` at every corner; the levers tried are in ``doc/failures.rst``.
    * - R44
      - minor
-     - At 1.32 V and 0 C the pulse starts sooner, and at t_hi + 0.2 ns the bandwidth falls to 493.6 MHz (ss) and 489.9 MHz (ff, wcs passives).
-     - A kick that does not follow the supply and scales with the channel's tank, not yet built.
+     - At 1.32 V and 0 C, t_hi + 0.2 ns gives 493.6 MHz (ss) and 489.9 MHz (ff, wcs passives).
+     - Not built: a kick independent of supply and resistor corners.
      - Rows ``bw_long_high_ch1`` to ``_ch3`` (pending); ``make crossings``.
