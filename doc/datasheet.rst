@@ -419,9 +419,9 @@ Device voltages
 
 The coil's centre tap holds TP and TN at VDD, so every device with a terminal on the tank and its bulk on VSS (the pair's drains, SW1 at the quench, the bank's plates and switches) sees the supply plus the tank's single-ended peak, which must stay under 0.28 V at 1.32 V for the kit's 1.6 V limit on each terminal pair. The production trim takes only TAIL codes whose tank peaks at most 0.25 V over the supply at 1.2 V and 27 C, and the same codes peak about 20 mV higher at ff, 1.32 V and 70 C.
 
-The pulse bench saves every terminal of the macro's 181 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the CI run no device exceeds 1.6 V at any corner and the kit's check names none: the largest difference is 1.437 V at typical, 1.30 V at the slow corners and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, 70db791) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
+The pulse bench saves every terminal of the macro's 181 MOSFETs (tx_core, ook_mod and trim_dec's cells) on each channel's trimmed pulse at the corner and counts the devices whose largest terminal difference exceeds 1.6 V (``kanrise.stress``). The kit's own check (SWSOA = 1, set after the model libraries) runs on the same pulse as a cross-check and is read from the transient alone, because the Newton steps of the operating point name nearly every device. In the CI run no device exceeds 1.6 V at any corner and the kit's check names none: the largest difference is 1.437 V at typical, 1.30 V at the slow corners and 1.569 V at fast_hot, the pair's drain to bulk. ``make crossings`` (``doc/crossings.rst``, d5ca9b5, at the 3.1 ns PCLK high time) finds none over the limit at any crossing either, at most 1.578 V (ss, 1.32 V, 0 C, and ff, 1.32 V, 0 C). TAIL 3, which the trim does not pick where the bound binds, would put up to 36 devices over the limit, at 1.688 V.
 
-SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, so they are forward-biased by the tank's amplitude. At the trimmed codes the crossings give at most 0.266 V, and the kit's junction model gives SW1's drain 5.9 nA at the largest case (ff, 1.32 V, 0 C, 0.262 V).
+SW1's source and drain and the bank's pull-up drains are p+ diffusions in n-wells at VDD, so they are forward-biased by the tank's amplitude. At the trimmed codes the crossings give at most 0.256 V, and the kit's junction model gives SW1's drain 5.6 nA at the largest case (ff, 1.32 V, 0 C, 0.256 V).
 
 Transmit spectrum
 -----------------
@@ -487,7 +487,7 @@ CI (``.ci/run``) builds everything from source, runs the tests of the measuremen
      - K and KB swapped at the top level of the layout
      - LVS in ``signoff/tx_core.toml``
 
-Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record``, ``make rd-sweep``, ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``). None of these was run again at the 3.1 ns PCLK high time except that the window and quench-ramp records were made from the corner runs at 2.9 ns. The step-check, model-step, tail-fault and R_D records were made before the supply network, the decoupling and the channel legs, and were not run again.
+Longer records are make targets outside CI: ``make crossings`` (``doc/crossings.rst``), ``make extraction-forms`` (``doc/extraction_forms.rst``), ``make step-check`` (``doc/step_check.rst``), ``make model-step`` (``doc/model_step.rst``), ``make tail-fault-record``, ``make rd-sweep``, ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``). The crossings record was made again at the 3.1 ns PCLK high time (d5ca9b5). None of the others was run again at 3.1 ns, except that the window and quench-ramp records were made from the corner runs at 2.9 ns. The step-check, model-step, tail-fault and R_D records were made before the supply network, the decoupling and the channel legs, and were not run again.
 
 Open items
 ----------
