@@ -3,7 +3,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from kanrise import run_bench
+from kanrise import MeasurementError, run_bench
 from kanrise.ngspice import Simulator
 from kanrise.pulse import (CHANNELS, T_HIGH, T_TOLERANCE, PulseBench, describe, neighbour_codes,
                            shape_figures, tail_bracket, tail_step)
@@ -15,7 +15,21 @@ from kanrise.trim import MIN_VPP, TANK_PEAK_MAX, worst_abs, worst_max, worst_min
 MASK_SHIFT = 10e6
 
 
+def long_only(bench):
+    """The production trim of each channel and the bandwidth of its pulse at the longest PCLK high
+    time, for rows that need no other figure at their conditions."""
+    for channel in CHANNELS:
+        fine, tail, _, _, _ = bench.trim(channel)
+        print(f"trim_ch{channel}_fine = {fine}")
+        print(f"trim_ch{channel}_tail = {tail}")
+        long = bench.single(channel, fine, tail, thi=T_HIGH + T_TOLERANCE)
+        print(f"bw_long_ch{channel}_mhz = {long['bw'] / 1e6:.2f}")
+    print(f"* {bench.sim.count} ngspice runs")
+
+
 def main():
+    if sys.argv[1:] not in ([], ["--long"]):
+        raise MeasurementError(f"unknown arguments {sys.argv[1:]}, expected none or --long")
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
@@ -23,6 +37,9 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     bench = PulseBench(Simulator(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT),
                        vdd, temp)
+    if sys.argv[1:] == ["--long"]:
+        long_only(bench)
+        return
 
     errors, widths, widths_long, vpps, energies, off_ons = {}, {}, {}, {}, {}, {}
     scans, neighbours, masks, masks_long, masks_short, masks_shift = {}, {}, {}, {}, {}, {}

@@ -35,6 +35,20 @@ def number(value):
     return f"{value:.4g}"
 
 
+def corner_cell(found, corner):
+    """The value of a row at a corner, where: value as values.csv gives them. A row with conditions
+    of its own (at) names its where as 'CORNER temp=0 vdd=1.32', and its cell carries them; samples
+    are left out."""
+    keys = [where for where in found if where == corner or
+            (where.startswith(corner + " ") and not where.startswith(corner + " sample"))]
+    if not keys:
+        return ""
+    if len(keys) > 1:
+        raise MeasurementError(f"{len(keys)} values at {corner}: {', '.join(sorted(keys))}")
+    conditions = keys[0][len(corner):].strip()
+    return number(found[keys[0]]) + (f" ({conditions})" if conditions else "")
+
+
 def main():
     values_path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/kanrise/spec/values.csv")
     run = sys.argv[2] if len(sys.argv) > 2 else "the CI run"
@@ -54,7 +68,7 @@ def main():
         if found is None:
             raise MeasurementError(f"{values_path}: no values of row {row['name']}")
         bench = row["figure"].split(".")[0]
-        cells = [number(found[c]) if c in found else "" for c in CORNERS]
+        cells = [corner_cell(found, c) for c in CORNERS]
         samples = [v for where, v in found.items() if where.startswith("typ sample")]
         spread = f"{number(min(samples))} to {number(max(samples))}" if samples else ""
         if samples:

@@ -256,3 +256,14 @@ def test_crossing_tank_nets_of_schematic_and_extraction(tmp_path):
         crossings.tank_nets(str(flat))
     with pytest.raises(FileNotFoundError):
         crossings.tank_nets(str(tmp_path / "nothing.spice"))
+
+
+def test_results_table_cells_take_a_rows_own_conditions():
+    table = load_script("results_table")
+    found = {"typ": 525.86, "slow_cold temp=0 vdd=1.32": 496.4, "typ sample 1": 530.1, "fast_hot": 521.6}
+    assert table.corner_cell(found, "typ") == "525.9"
+    assert table.corner_cell(found, "slow_cold") == "496.4 (temp=0 vdd=1.32)"
+    assert table.corner_cell(found, "slow_hot") == ""
+    assert table.corner_cell({"typ sample 1": 530.1}, "typ") == ""
+    with pytest.raises(MeasurementError):
+        table.corner_cell({"typ temp=0 vdd=1.32": 507.8, "typ temp=70 vdd=1.32": 512.0}, "typ")
