@@ -107,7 +107,7 @@ Production trim
 
 Each die is trimmed once at 1.2 V and 27 C, channel by channel, from single-pulse transients. The search (``kanrise.trim.production_trim``) keeps the TAIL codes whose output reaches 200 mV peak-to-peak and whose tank peaks at most 0.25 V over the supply, takes the one whose t_r is nearest t_f, and picks the FINE code nearest the channel. The tank bound keeps the same codes about 30 mV under the kit's 1.6 V at 1.32 V and 70 C on the fast corner (Device voltages). It predicts the codes from the pulses it has, since the frequency falls as (C_0 + n·C_LSB)^(-1/2), and confirms them, so it usually needs four to six pulses a channel, and the bench stops a search that takes more than eight. The host stores the three pairs of codes, 15 bits in all, and sets BAND, FINE and TAIL for the channel it uses. The codes are held over supply and temperature.
 
-The trim at each process corner of the CI run of 0d095d9, at the 3.1 ns PCLK high time, picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
+The trim at each process corner of the CI run of d292ac6, at the 3.1 ns PCLK high time, picked these FINE codes (TAIL in brackets), with the residual at the trim conditions:
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ Every figure comes from one ``.ci/run`` on a clean clone, the run named in the R
 
 .. include:: results.rst
 
-Every row is met except the project row ``hrp_mask``, at -0.57 dB at typical and -2.11 dB at slow_hot on the worst channel (Transmit spectrum). The stretch row ``sidelobe_stretch`` is met at typical, at 20.54 dB. The plots below are from the run of 0d095d9, and the tables that predate the 3.1 ns PCLK high time say so.
+Every row is met except the project row ``hrp_mask``, at -0.57 dB at typical and -2.11 dB at slow_hot on the worst channel (Transmit spectrum), and the project rows ``bw_long_high_ch1`` to ``_ch3``, the bandwidth at the longest PCLK high time at 1.32 V and 0 C, at 496.4, 496.75 and 493.57 MHz with slow transistors (497.98 MHz on 4492.8 MHz with typical ones). The stretch row ``sidelobe_stretch`` is met at typical, at 20.54 dB. The plots below are from the run of 0d095d9, and the tables that predate the 3.1 ns PCLK high time say so.
 
 .. image:: pulses_typ.png
 
@@ -146,7 +146,7 @@ The three trimmed pulses and their energy spectra at typical (``scripts/plot_pul
 
 .. image:: prbs_psd.png
 
-The Welch PSD of 127-bit PRBS trains at 10 MHz on the model, at the model's trimmed codes at each corner, into the 100 ohm antenna, with the FCC indoor UWB mask (``scripts/plot_psd.py``). The estimate has 10 MHz bins, one pulse-clock period a segment, so each comb line of the pulse clock is spread over its bin, and a 1 MHz resolution bandwidth would read an OOK train with equal ones and zeros up to about 7 dB higher. The highest point, -53.9 dBm/MHz on 4492.8 MHz at slow_hot, is 12.6 dB under the mask, so about 5 dB remain after that correction, in line with the transistor pulses' exact comb-line figure of 6.7 dB at typical (Transmit spectrum). The figures assume a 0 dBi antenna.
+The Welch PSD of 127-bit PRBS trains at 10 MHz on the model, at the model's trimmed codes at each corner, into the 100 ohm antenna, with the FCC indoor UWB mask (``scripts/plot_psd.py``). The estimate has 10 MHz bins, one pulse-clock period a segment, so each comb line of the pulse clock is spread over its bin, and a 1 MHz resolution bandwidth would read an OOK train with equal ones and zeros up to about 7 dB higher. The highest point, -53.9 dBm/MHz on 4492.8 MHz at slow_hot, is 12.6 dB under the mask, so about 5 dB remain after that correction, in line with the transistor pulses' exact comb-line figure of 5.93 dB at typical (Transmit spectrum). The figures assume a 0 dBi antenna.
 
 .. image:: corners.png
 
@@ -193,7 +193,7 @@ A MOS capacitor would need about an eighth of the area, but in operating-point a
 
 The droop is the largest fall of the macro's own supply, v(xfix.vddm) - v(xfix.vssm), below the source's voltage during an on period, and the ring its largest rise above it after a pulse, both from the three-period runs of the pulse bench at the trimmed codes, through the fixture's 1 nH and 0.5 ohm a rail. The project row ``droop`` holds it to 50 mV at typical. Before the decoupling was drawn the same bench gave 94.7, 79.9 and 76.4 mV of droop at typical (``signoff sim`` at 18f9959).
 
-.. list-table:: Droop and ring in the CI run
+.. list-table:: Droop and ring in the CI run of d292ac6
    :header-rows: 1
 
    * - Channel
@@ -203,19 +203,19 @@ The droop is the largest fall of the macro's own supply, v(xfix.vddm) - v(xfix.v
      - Ring, fast_hot
    * - 3494.4 MHz
      - 30.2 mV
-     - 17.0 mV
+     - 22.7 mV
      - 36.4 mV
-     - 26.4 mV
+     - 33.2 mV
    * - 3993.6 MHz
      - 24.2 mV
-     - 15.4 mV
+     - 20.7 mV
      - 29.6 mV
-     - 25.1 mV
+     - 30.0 mV
    * - 4492.8 MHz
      - 21.3 mV
-     - 15.7 mV
+     - 21.0 mV
      - 23.8 mV
-     - 23.4 mV
+     - 26.2 mV
 
 .. image:: supply_typ.png
 
@@ -454,9 +454,9 @@ The table gives each trimmed pulse's margin at the nominal 3.1 ns, the PCLK high
      - +1.13 dB, 2.904 to 3.203 ns
      - +1.69 dB, 2.931 to 3.145 ns
 
-The pulse's length follows the PCLK high time, so the bandwidth falls by 29 to 38 MHz for each 0.2 ns, and it is 21 to 28 MHz wider at slow_hot than at fast_hot at the codes that each trims. On 3494.4 MHz the 3-bit trim's residual (up to 15 MHz) and the drift from the trim conditions leave the pulse where the mask at slow_hot needs 3.33 ns, past the 3.22 ns up to which fast_hot keeps 500 MHz 0.2 ns longer. Centred at its best, the same pulses pass at every corner from 3.144 ns up to 3.224 ns on 3494.4 MHz, from 2.967 to 3.203 ns on 3993.6 MHz and from 2.980 to 3.144 ns on 4492.8 MHz, before any sample spread. 3.1 ns serves the two upper channels and keeps bw_long at the four CI corners. At 1.32 V and 0 C the pulse starts sooner after A rises, because the kick's charge follows the supply, and at 3.3 ns the bandwidth falls under 500 MHz on every channel at ss with wcs passives (493.6 to 496.8 MHz) and on 4492.8 MHz at tt (498.0 MHz), in single pulses on the netlists of 2b5e6cf (Design failures, Bandwidth at 1.32 V and 0 C). The rows ``bw_long_high_ch1`` to ``_ch3`` hold it at typ and slow_cold and stand in ``signoff/pending``. The levers tried and their figures are in Design failures (quench ramp, channel-selected pulse length, trim targets under the channels, the 7-bit bank).
+The pulse's length follows the PCLK high time, so the bandwidth falls by 29 to 38 MHz for each 0.2 ns, and it is 21 to 28 MHz wider at slow_hot than at fast_hot at the codes that each trims. On 3494.4 MHz the 3-bit trim's residual (up to 15 MHz) and the drift from the trim conditions leave the pulse where the mask at slow_hot needs 3.33 ns, past the 3.22 ns up to which fast_hot keeps 500 MHz 0.2 ns longer. Centred at its best, the same pulses pass at every corner from 3.144 ns up to 3.224 ns on 3494.4 MHz, from 2.967 to 3.203 ns on 3993.6 MHz and from 2.980 to 3.144 ns on 4492.8 MHz, before any sample spread. 3.1 ns serves the two upper channels and keeps bw_long at the four CI corners. At 1.32 V and 0 C the pulse starts sooner after A rises, partly because the kick's charge follows the supply, and at 3.3 ns the bandwidth falls under 500 MHz on every channel at ss with wcs passives (493.6 to 496.8 MHz) and on 4492.8 MHz at tt (498.0 MHz), in single pulses on the netlists of 2b5e6cf (Design failures, Bandwidth at 1.32 V and 0 C). The rows ``bw_long_high_ch1`` to ``_ch3`` hold it at typ and slow_cold and stand in ``signoff/pending``. The levers tried and their figures are in Design failures (quench ramp, channel-selected pulse length, trim targets under the channels, the 7-bit bank).
 
-The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. The worst channel has 6.7 dB of margin at typical and 7.8 to 8.4 dB at the other corners in the CI run.
+The FCC indoor limit (-41.3 dBm/MHz EIRP in 3.1 to 10.6 GHz) is taken on the transistor pulses, counting a 10 MHz comb line of an OOK train with equal ones and zeros in a 1 MHz bin exactly, 7.4 dB over the smooth average PSD (``kanrise.spectrum.fcc_margin``), into the 100 ohm antenna with a 0 dBi antenna. In the CI run of d292ac6 the worst channel has 5.93 dB of margin at typical (4492.8 MHz), 6.92 dB at slow_cold, 7.47 dB at slow_hot and 7.35 dB at fast_hot (``fcc_margin_db`` of the pulse bench), so an antenna with more than 5.9 dBi of gain takes the typical pulse past the limit.
 
 Extraction form
 ---------------
@@ -495,5 +495,6 @@ Open items
 These stand in ``signoff/pending``, which CI prints:
 
 - ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask, by 2.11 dB at slow_hot on the worst channel, on the high-side skirt (Transmit spectrum).
+- ``bw_long_high_ch1`` to ``_ch3``: at 1.32 V and 0 C the pulse starts sooner in the PCLK high time, and at 3.3 ns every channel has less than 500 MHz of bandwidth with slow transistors and wcs passives, down to 493.6 MHz, and 4492.8 MHz down to 489.9 MHz with fast transistors and wcs passives (``doc/crossings.rst``). The levers tried are in Design failures (Bandwidth at 1.32 V and 0 C).
 - ``fine_bank_7bit``: the 7-bit fine bank, its decoder and the 7-bit trim are on the branch land7. There the narrowed pull-ups mend tr_tf_top and model_fc, but its CI run of 447800f missed model_sidelobe at slow_cold and took 8,948 CPU seconds (Design failures, The 7-bit bank against the tail and model rows).
 - ``fll_calibration``: the 7-bit fine trim with on-chip frequency-locked calibration, which the specification names as later work, is not built.

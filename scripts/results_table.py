@@ -10,8 +10,8 @@ from kanrise import MeasurementError
 from kanrise.records import worst_where
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
-SOURCE = {"function": "extracted", "pulse": "extracted", "sleep": "extracted", "wake": "extracted",
-          "model": "model", "logic": "RTL and routed gates", "flow": "routed design"}
+SOURCE = {"function": "extracted", "pulse": "extracted", "pulse_long": "extracted", "sleep": "extracted",
+          "wake": "extracted", "model": "model", "logic": "RTL and routed gates", "flow": "routed design"}
 RECORD = os.path.join(ROOT, "doc", "results.rst")
 
 

@@ -18,7 +18,7 @@ The generator is the two-switch quenched LC oscillator of Phan et al., "A 18-pJ/
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 0d095d9 on a clean clone, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist, with the macro fed through 1 nH and 0.5 ohm a rail. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
+Every figure below comes from the `.ci/run` of d292ac6 on a clean clone, simulated in ngspice 45 with the kit's models. "extracted" rows run tx_core as the merged extraction of its layout (capacitance only), ook_mod as its schematic and trim_dec as its routed netlist, with the macro fed through 1 nH and 0.5 ohm a rail. "model" rows come from the Verilog-A resonator model (`doc/model.rst`), fitted at the same corner. Typical is tt, 1.2 V and 27 C, after the production trim. The corners are slow_cold and slow_hot (ss, 1.08 V, 0 and 70 C) and fast_hot (ff, 1.32 V, 70 C), and the samples are 8 fixed mismatch seeds at typical. The table was written by `scripts/results_table.py` from that run's `build/signoff/kanrise/spec/values.csv`, which also gives `doc/results.rst`, the table of every corner in the datasheet (`doc/datasheet.rst`).
 
 | Row | Limit | Typical | Worst over corners and samples | Source |
 |---|---|---|---|---|
@@ -61,6 +61,9 @@ Every figure below comes from the `.ci/run` of 0d095d9 on a clean clone, simulat
 | `bw_long_ch1` | at least 500 MHz | 525.9 | 521.6 (fast_hot) | extracted |
 | `bw_long_ch2` | at least 500 MHz | 520.6 | 515.6 (fast_hot) | extracted |
 | `bw_long_ch3` | at least 500 MHz | 507.7 | 507.7 (typ) | extracted |
+| `bw_long_high_ch1` | at least 500 MHz |  | 496.4 (slow_cold temp=0 vdd=1.32) | extracted |
+| `bw_long_high_ch2` | at least 500 MHz |  | 496.8 (slow_cold temp=0 vdd=1.32) | extracted |
+| `bw_long_high_ch3` | at least 500 MHz |  | 493.6 (slow_cold temp=0 vdd=1.32) | extracted |
 | `f_low_short_ch1` | at least 3100 MHz | 3196 | 3193 (slow_hot) | extracted |
 | `model_swing` | -15 to 15 % | -5.537 | -8.407 (slow_hot) | model |
 | `model_swing_typ` | -15 to 15 % | -5.537 | -5.537 (typ) | model |
@@ -70,23 +73,23 @@ Every figure below comes from the `.ci/run` of 0d095d9 on a clean clone, simulat
 | `stress_devices` | at most 0 | 0 | 0 (typ) | extracted |
 | `hrp_mask` | at least 0 dB | -0.57 | -2.11 (slow_hot) | extracted |
 
-Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot) and stands in `signoff/pending`. The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim are on the branch land7 and not yet in main (pending `fine_bank_7bit`): a clean-clone CI of 447800f there met every row but `hrp_mask` (-0.97 dB at slow_hot) and the project row `model_sidelobe` (-2.171 dB at slow_cold), and took 8,948 CPU seconds. No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
+Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot), and the project rows `bw_long_high_ch1` to `_ch3`, the bandwidth at the longest PCLK high time (3.3 ns) at 1.32 V and 0 C on typical and slow transistors, which every channel misses with slow transistors (496.4, 496.8 and 493.6 MHz) and 4492.8 MHz with typical ones (498.0 MHz). All four stand in `signoff/pending`. At 1.32 V and 0 C the pulse starts sooner after the enable rises, partly because the kick's charge follows the supply (8.6 of the 21.3 MHz that 4492.8 MHz loses from 1.08 to 1.32 V at ss and 0 C), and the fix tried in emulation needs a kick drive that follows neither the supply nor the resistor corners (`doc/failures.rst`, Bandwidth at 1.32 V and 0 C). The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim are on the branch land7 and not yet in main (pending `fine_bank_7bit`): a clean-clone CI of 447800f there met every row but `hrp_mask` (-0.97 dB at slow_hot) and the project row `model_sidelobe` (-2.171 dB at slow_cold), and took 8,948 CPU seconds. No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
 
 The plots in `doc/` were drawn from the run of 0d095d9: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the supply current and the macro's supply during a pulse (`supply_typ.png`, `scripts/plot_supply.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
 
 ## CI time
 
-`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of 2a5564f ran from a clean clone with an empty HOME on an 8-core machine with nothing else running. Its verdicts and figures are those of the run of 0d095d9, whose commits after it change documents and `signoff/pending` only:
+`.ci/run` prints its wall time, the CPU seconds of its children (bash `times`) and the wall and CPU seconds of each configuration. The `.ci/run` of d292ac6 ran from a clean clone with an empty HOME on an 8-core machine with nothing else running:
 
 | Part | Wall | CPU (user and system) |
 |---|---|---|
-| `signoff/kanrise.toml` | 602 s | 3429 s |
-| `signoff/tx_core.toml` | 24 s | 67 s |
-| whole `.ci/run`, build and tests included | 710 s | 3587 s |
+| `signoff/kanrise.toml` | 775 s | 4350 s |
+| `signoff/tx_core.toml` | 31 s | 85 s |
+| whole `.ci/run`, build and tests included | 908 s | 4544 s |
 
-The run of 0d095d9, the same code beside two other simulations, took 1,088 s and 4,740 CPU seconds, so load alone moves the CPU figure by about a third.
+The rows at 1.32 V and 0 C run the pulse bench in its `--long` mode (bench `pulse_long`), the trim and the pulse at the longest PCLK high time alone, 19 ngspice runs where the whole bench makes 27. In the same session the `.ci/run` of ab62be9, which ran the whole pulse bench there, took 5,074 CPU seconds, so the mode saves about 10% of CI. The runs of 2a5564f (3,587 s), 6a12af9 (3,853 s) and b58a0ac (4,383 s) were made in earlier sessions, so no ratio is claimed against them.
 
-Single pulses stop 3.5 ns after PCLK falls, and the bench fails a pulse still above 1% of its peak at the stop. The function, wake and three-period runs keep truncation-error control with trtol 1 but let the step grow to 1 ns in the idle time between pulses, which takes a function run of the 7-bit netlist from 27,512 to 12,004 time points and a three-period run from 7,958 to 3,320, in scratch runs at typical and slow_hot, with start-up unchanged, swing within 0.15% and energy within 0.04%. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). The CI run of 447800f on land7 (7-bit bank, 321 MOSFETs in the macro against 181) took 8,948 CPU seconds beside the same two simulations as the run of 0d095d9, 1.89 times as many. The runs of 6a12af9 (3,853 s) and b58a0ac (4,383 s) were made in earlier sessions, so no ratio is claimed against them.
+Single pulses stop 3.5 ns after PCLK falls, and the bench fails a pulse still above 1% of its peak at the stop. The function, wake and three-period runs keep truncation-error control with trtol 1 but let the step grow to 1 ns in the idle time between pulses, which takes a function run of the 7-bit netlist from 27,512 to 12,004 time points and a three-period run from 7,958 to 3,320, in scratch runs at typical and slow_hot, with start-up unchanged, swing within 0.15% and energy within 0.04%. The slowest bench is pulse, about 25 ngspice runs a corner (trim pulses, the corner pulse with every terminal of the macro saved, the long and short PCLK high times and the three-period run). The CI run of 447800f on land7 (7-bit bank, 321 MOSFETs in the macro against 181) took 8,948 CPU seconds beside the same two simulations as the run of 0d095d9, 1.89 times as many.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
