@@ -230,5 +230,5 @@ The plan was reviewed before design work by readers who had only the specificati
    * - R44
      - minor
      - At 1.32 V and 0 C, t_hi + 0.2 ns gives 493.6 MHz (ss) and 489.9 MHz (ff, wcs passives).
-     - Not built: a kick independent of supply and resistor corners.
+     - Not built: a supply-independent kick proportional to absolute temperature.
      - Rows ``bw_long_high_ch1`` to ``_ch3`` (pending); ``make crossings``.

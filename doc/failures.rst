@@ -195,7 +195,9 @@ Split on the same pulses (4492.8 MHz, ss, 0 C, 1.08 against 1.32 V), A's width s
 Three levers were applied in the same way, with the codes held, at ss and tt at 1.32 V and 0 C and at ff with wcs passives at 1.32 V and 0 and 70 C for the longest high time, and at slow_hot and typ at 3.1 ns for the mask:
 
 - Kick capacitors 15% smaller on every channel: the long bandwidth came to at least 500.5 MHz but for 496.7 MHz on 4492.8 MHz at ff with wcs passives and 0 C, and on 3494.4 MHz the mask fell from -2.11 to -2.88 dB at slow_hot and from -0.57 to -1.43 dB at typ, because the slow corners grow slowest and lose most time to a smaller kick. Left out.
-- The kick held at its 1.2 V size at every supply (capacitors scaled by 1.2/VDD, an ideal drive): 3494.4 and 3993.6 MHz kept at least 500.8 MHz everywhere and the mask at slow_hot improved to -1.58 dB, but 4492.8 MHz stayed at 493.9 and 499.3 MHz (ff, wcs, 0 and 70 C) and 497.6 MHz (ss, 0 C). With the kick capacitors also 30% smaller on 4492.8 MHz alone, every channel kept at least 500.8 MHz in every case and the worst mask margin was -1.58 dB (3494.4 MHz, slow_hot).
+- The kick held at its 1.2 V size at every supply (capacitors scaled by 1.2/VDD, an ideal drive): 3494.4 and 3993.6 MHz kept at least 500.8 MHz everywhere and the mask at slow_hot improved to -1.58 dB, but 4492.8 MHz stayed at 493.9 and 499.3 MHz (ff, wcs, 0 and 70 C) and 497.6 MHz (ss, 0 C). With the kick capacitors also 30% smaller on 4492.8 MHz alone, every channel kept at least 500.8 MHz in every case, also at slow_cold and fast_hot, and the worst mask margin was -1.58 dB (3494.4 MHz, slow_hot), though fast_hot fell from -0.72 to -1.22 dB.
 - The same drive made real: the kick's swing taken from a copy of IBIAS through an rppd resistor, which holds it within 1.2% from 0 to 70 C but moves it with the kit's resistor corners (+9.9% at wcs and -9.9% at bcs in an operating point of 10 uA into 100 squares, taken as +9.6% and -10% in the emulation), with the 30% smaller kick on 4492.8 MHz. Emulated by scaling the kick capacitors and run also at slow_cold and fast_hot and at the longest high time at typ and fast_hot, it left 3494.4 and 3993.6 MHz at 496.6 and 496.9 MHz at ss, 1.32 V and 0 C with the kick at its 1.2 V size at typ, since the wcs resistor brings back the larger kick there. At 7% less kick they reached 500.3 and 500.0 MHz, while the mask at fast_hot fell from -0.72 to -2.11 dB and at typ from -0.57 to -0.96 dB (3494.4 MHz), because the bcs resistor shrinks the kick at fast_hot. No margin is left on either side, and it was not drawn.
 
-The resized kick capacitors move the centre by up to 11 MHz, which a trim takes back and these runs did not. The lever that works needs a kick whose charge follows neither the supply nor the resistor corners, scaled down on 4492.8 MHz by a kick capacitor that the coarse bits switch in the drawn core. Neither is built, so the rows ``bw_long_high_ch1`` to ``_ch3`` stand in ``signoff/pending`` at the figures above.
+A kick held at its 1.2 V size at 27 C, independent of supply and process and proportional to absolute temperature, with the same 30% less on 4492.8 MHz, was emulated on the same set of cases. Every channel kept at least 504.8 MHz at the longest high time (3993.6 MHz, ss, 1.32 V, 0 C), and the mask improved or held at every corner on 3494.4 MHz: -0.86 dB at slow_hot, -0.57 dB at typ, -0.50 dB at fast_hot and -0.12 dB at slow_cold, while the other channels stayed above 0 dB. A larger kick when hot starts the slow, hot pulse sooner, where the mask wants a narrower spectrum. That is the swing of a PTAT reference, a difference of two base-emitter voltages across a resistor ratio, driving larger kick capacitors, with a kick capacitor that the coarse bits switch on 4492.8 MHz. It needs a self-biased reference with its start-up shown, and it is not built.
+
+The resized kick capacitors move the centre by up to 11 MHz, which a trim takes back and these runs did not. The rows ``bw_long_high_ch1`` to ``_ch3`` stand in ``signoff/pending`` at the figures above.
