@@ -219,7 +219,7 @@ The droop is the largest fall of the macro's own supply, v(xfix.vddm) - v(xfix.v
 
 .. image:: supply_typ.png
 
-The supply current of one pulse at the ideal source and the macro's own VDD to VSS behind the network, from the three-period runs of the pulse bench at typical in the CI run (``scripts/plot_supply.py``). The current at the source peaks at 4 to 6 mA after the tail turns on, and the 2 nH of the loop and the 24 pF of decoupling ring at about 0.7 GHz for some 8 ns after each step.
+The supply current of one pulse at the ideal source and the macro's own VDD to VSS behind the network, from the three-period runs of the pulse bench at typical in the CI run of 0d095d9 (``scripts/plot_supply.py``). The current at the source peaks at 4 to 6 mA after the tail turns on, and the 2 nH of the loop and the 24 pF of decoupling ring at about 0.7 GHz for some 8 ns after each step.
 
 Tank rails and straps
 ---------------------
