@@ -28,8 +28,9 @@ def long_only(bench):
 
 
 def main():
-    if sys.argv[1:] not in ([], ["--long"]):
-        raise MeasurementError(f"unknown arguments {sys.argv[1:]}, expected none or --long")
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--long"]):
+        raise MeasurementError(f"unknown arguments {arguments}, expected none or --long")
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
@@ -37,7 +38,7 @@ def main():
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     bench = PulseBench(Simulator(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT),
                        vdd, temp)
-    if sys.argv[1:] == ["--long"]:
+    if arguments:
         long_only(bench)
         return
 

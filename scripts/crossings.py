@@ -41,8 +41,8 @@ FIGURES = {
 }
 LIMITS = {"symbol_errors": (None, 0), "startup_ns": (None, 2.5), "sleep_ua": (None, 1.0),
           "fc_error_mhz": (-60, 60), "bw_mhz": (500, None), "bw_long_mhz": (500, None),
-          "f_low_ch1_mhz": (3100, None), "vpp_mv": (120, None), "pwell_forward_v": (None, 0.3), "nsub_forward_v": (None, 0.3),
-          "stress_devices": (None, 0), "stress_worst_v": (None, 1.6)}
+          "f_low_ch1_mhz": (3100, None), "vpp_mv": (120, None), "pwell_forward_v": (None, 0.3),
+          "nsub_forward_v": (None, 0.3), "stress_devices": (None, 0), "stress_worst_v": (None, 1.6)}
 
 # tank-side nets with p+ diffusion in an n-well at VDD (SW1, bank pull-ups) and n+ in the substrate
 SW1_NETS = ("xa", "xb")

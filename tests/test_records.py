@@ -97,4 +97,3 @@ def test_distance_fails_without_a_limit_or_a_value():
         distance({"max": 1}, float("nan"))
     with pytest.raises(MeasurementError):
         worst_where({"max": 1}, {})
-
