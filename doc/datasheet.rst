@@ -495,6 +495,6 @@ Open items
 These stand in ``signoff/pending``, which CI prints:
 
 - ``hrp_mask``: the trimmed pulses miss the IEEE 802.15.4 HRP transmit mask, by 2.11 dB at slow_hot on the worst channel, on the high-side skirt (Transmit spectrum).
-- ``bw_long_high_ch1`` to ``_ch3``: at 1.32 V and 0 C the pulse starts sooner in the PCLK high time, and at 3.3 ns every channel has less than 500 MHz of bandwidth with slow transistors and wcs passives, down to 493.6 MHz, and 4492.8 MHz down to 489.9 MHz with fast transistors and wcs passives (``doc/crossings.rst``). The levers tried are in Design failures (Bandwidth at 1.32 V and 0 C).
+- ``bw_long_high_ch1`` to ``_ch3``: at 1.32 V and 0 C the pulse starts sooner in the PCLK high time, and at 3.3 ns every channel has less than 500 MHz of bandwidth with slow transistors and wcs passives, down to 493.6 MHz, and 4492.8 MHz down to 489.9 MHz with fast transistors and wcs passives (``doc/crossings.rst``). A kick from a PTAT reference, tried in transistors with two drives, met these rows at no kick size without the mask on 3494.4 MHz falling by more than a tenth, and the rows stand unmet after three recorded attempts (Design failures, Bandwidth at 1.32 V and 0 C).
 - ``fine_bank_7bit``: the 7-bit fine bank, its decoder and the 7-bit trim are on the branch land7. There the narrowed pull-ups mend tr_tf_top and model_fc, but its CI run of 447800f missed model_sidelobe at slow_cold and took 8,948 CPU seconds (Design failures, The 7-bit bank against the tail and model rows).
 - ``fll_calibration``: the 7-bit fine trim with on-chip frequency-locked calibration, which the specification names as later work, is not built.

@@ -229,6 +229,6 @@ The plan was reviewed before design work by readers who had only the specificati
      - ``make window-budget`` (``doc/window_budget.rst``) and ``make shape-levers`` (``doc/shape_levers.rst``); rows ``hrp_mask`` and ``bw_long`` at every corner; the levers tried are in ``doc/failures.rst``.
    * - R44
      - minor
-     - At 1.32 V and 0 C, t_hi + 0.2 ns gives 493.6 MHz (ss) and 489.9 MHz (ff, wcs passives).
-     - Not built: a supply-independent kick proportional to absolute temperature.
+     - At 1.32 V, 0 C and t_hi + 0.2 ns: 493.6 MHz (ss), 489.9 MHz (ff, wcs passives).
+     - PTAT kick in transistors (two drives) trades these rows against the 3494.4 MHz mask.
      - Rows ``bw_long_high_ch1`` to ``_ch3`` (pending); ``make crossings``.

@@ -198,6 +198,13 @@ Three levers were applied in the same way, with the codes held, at ss and tt at 
 - The kick held at its 1.2 V size at every supply (capacitors scaled by 1.2/VDD, an ideal drive): 3494.4 and 3993.6 MHz kept at least 500.8 MHz everywhere and the mask at slow_hot improved to -1.58 dB, but 4492.8 MHz stayed at 493.9 and 499.3 MHz (ff, wcs, 0 and 70 C) and 497.6 MHz (ss, 0 C). With the kick capacitors also 30% smaller on 4492.8 MHz alone, every channel kept at least 500.8 MHz in every case, also at slow_cold and fast_hot, and the worst mask margin was -1.58 dB (3494.4 MHz, slow_hot), though fast_hot fell from -0.72 to -1.22 dB.
 - The same drive made real: the kick's swing taken from a copy of IBIAS through an rppd resistor, which holds it within 1.2% from 0 to 70 C but moves it with the kit's resistor corners (+9.9% at wcs and -9.9% at bcs in an operating point of 10 uA into 100 squares, taken as +9.6% and -10% in the emulation), with the 30% smaller kick on 4492.8 MHz. Emulated by scaling the kick capacitors and run also at slow_cold and fast_hot and at the longest high time at typ and fast_hot, it left 3494.4 and 3993.6 MHz at 496.6 and 496.9 MHz at ss, 1.32 V and 0 C with the kick at its 1.2 V size at typ, since the wcs resistor brings back the larger kick there. At 7% less kick they reached 500.3 and 500.0 MHz, while the mask at fast_hot fell from -0.72 to -2.11 dB and at typ from -0.57 to -0.96 dB (3494.4 MHz), because the bcs resistor shrinks the kick at fast_hot. No margin is left on either side, and it was not drawn.
 
-A kick held at its 1.2 V size at 27 C, independent of supply and process and proportional to absolute temperature, with the same 30% less on 4492.8 MHz, was emulated on the same set of cases. Every channel kept at least 504.8 MHz at the longest high time (3993.6 MHz, ss, 1.32 V, 0 C), and the mask improved or held at every corner on 3494.4 MHz: -0.86 dB at slow_hot, -0.57 dB at typ, -0.50 dB at fast_hot and -0.12 dB at slow_cold, while the other channels stayed above 0 dB. A larger kick when hot starts the slow, hot pulse sooner, where the mask wants a narrower spectrum. That is the swing of a PTAT reference, a difference of two base-emitter voltages across a resistor ratio, driving larger kick capacitors, with a kick capacitor that the coarse bits switch on 4492.8 MHz. It needs a self-biased reference with its start-up shown, and it is not built.
+A kick held at its 1.2 V size at 27 C, independent of supply and process and proportional to absolute temperature, with the same 30% less on 4492.8 MHz, was emulated on the same set of cases. Every channel kept at least 504.8 MHz at the longest high time (3993.6 MHz, ss, 1.32 V, 0 C), and the mask improved or held at every corner on 3494.4 MHz: -0.86 dB at slow_hot, -0.57 dB at typ, -0.50 dB at fast_hot and -0.12 dB at slow_cold, while the other channels stayed above 0 dB. A larger kick when hot starts the slow, hot pulse sooner, where the mask wants a narrower spectrum.
 
-The resized kick capacitors move the centre by up to 11 MHz, which a trim takes back and these runs did not. The rows ``bw_long_high_ch1`` to ``_ch3`` stand in ``signoff/pending`` at the figures above.
+Two drives of such a kick were then built in transistors into copies of the same netlists. The production trim was rerun on each copy (12 trims at 1.2 V and 27 C on tt, on ss with wcs passives and on ff with wcs and with bcs passives), followed by the same 30 single pulses for each kick size. The swing comes from a PTAT reference fed from IBIAS, a stack of four self-cascode cells at 1 uA a cell (a narrow and a wide NMOS on a common gate, each cell adding U_T·ln(1 + K·I_1/I_2), with K the wide device's size over the narrow one's and I_1/I_2 the ratio of their currents), which needs no start-up circuit. The kick capacitors grow to keep the charge at the lower swing, the coarse capacitor shared by 3494.4 and 3993.6 MHz shrinks by the same capacitance so that these channels keep their codes, and 4492.8 MHz takes its swing from the third cell (0.81 of the top) through a switch on CB0. The stacks hold their output within 2.5% over the process corners, but their cells sit in moderate inversion and fall 4.5 to 8% short of proportional over 0 to 70 C.
+
+- Plates driven from one NMOS stack (0.505 V at tt, 1.2 V and 27 C) through transmission gates, with a pull-down on each plate, 24 MOSFETs. The gates pass a 0.5 V rail poorly at 1.08 V on slow transistors, so the TP plate rises over 200 to 400 ps and the kick shrinks and lags at the slow corners. With 44 fF kick capacitors the rows at 1.32 V and 0 C were met (507.6, 504.1 and 512.9 MHz), but the mask on 3494.4 MHz fell to -2.56 dB at slow_hot, -1.25 at slow_cold, -0.90 at typ and -1.69 at fast_hot. With 54 fF the mask held except at slow_cold (-0.57 dB), and the bandwidth fell to 496.2 and 494.5 MHz on 3494.4 and 3993.6 MHz. Left out.
+- Plates switched by full-swing devices, 38 MOSFETs. The TN plate is precharged to an NMOS stack's output (0.550 V) and pulled to VSS, and the TP plate is precharged to VDD less a PMOS stack's output (0.515 V, referred to VDD, 3.4% higher at 1.32 V than at 1.08 V on ss) and pulled to VDD, so both settle within 100 ps at every corner. With 47 fF kick capacitors 3993.6 MHz kept 497.6 MHz and the mask on 3494.4 MHz fell to -0.67 dB at typ and -1.30 dB at fast_hot. With 54 fF the mask held, but the three channels fell to 496.9, 491.5 and 498.0 MHz. Left out.
+
+With ideal PTAT sources in place of the two stacks in the second drive (47 and 52 fF), linear interpolation between the two runs puts 3494.4 MHz at 500 MHz or more and its mask within a tenth of the present figures at every corner only between about 51 and 54 fF, a window of about ±2.6% in kick charge, and 3993.6 MHz needs 48 fF or less. The stacks' shortfall over temperature alone is larger than that window. The kick lever cannot hold 3494.4 MHz between its mask, which already misses at every corner, and 500 MHz at the longest high time. Both limits follow from the spread of the pulse length over the corners (Bandwidth window).
+
+The circuit is unchanged. After these three recorded attempts (the 15% smaller kick and the two drives) the rows ``bw_long_high_ch1`` to ``_ch3`` stand in ``signoff/pending`` as unmet, at the figures of the CI run.

@@ -73,7 +73,7 @@ Every figure below comes from the `.ci/run` of d292ac6 on a clean clone, simulat
 | `stress_devices` | at most 0 | 0 | 0 (typ) | extracted |
 | `hrp_mask` | at least 0 dB | -0.57 | -2.11 (slow_hot) | extracted |
 
-Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot), and the project rows `bw_long_high_ch1` to `_ch3`, the bandwidth at the longest PCLK high time (3.3 ns) at 1.32 V and 0 C on typical and slow transistors, which every channel misses with slow transistors (496.4, 496.8 and 493.6 MHz) and 4492.8 MHz with typical ones (498.0 MHz). All four stand in `signoff/pending`. At 1.32 V and 0 C the pulse starts sooner after the enable rises, partly because the kick's charge follows the supply (8.6 of the 21.3 MHz that 4492.8 MHz loses from 1.08 to 1.32 V at ss and 0 C), and the fix that meets the rows in emulation needs a kick drive independent of supply and process and proportional to absolute temperature, which is not built (`doc/failures.rst`, Bandwidth at 1.32 V and 0 C). The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim are on the branch land7 and not yet in main (pending `fine_bank_7bit`): a clean-clone CI of 447800f there met every row but `hrp_mask` (-0.97 dB at slow_hot) and the project row `model_sidelobe` (-2.171 dB at slow_cold), and took 8,948 CPU seconds. No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
+Every row is met except the project row `hrp_mask`, the margin to the IEEE 802.15.4 HRP transmit mask, which misses by 0.18 to 2.11 dB on the worst channel (-2.11 dB at slow_hot), and the project rows `bw_long_high_ch1` to `_ch3`, the bandwidth at the longest PCLK high time (3.3 ns) at 1.32 V and 0 C on typical and slow transistors, which every channel misses with slow transistors (496.4, 496.8 and 493.6 MHz) and 4492.8 MHz with typical ones (498.0 MHz). All four stand in `signoff/pending`. At 1.32 V and 0 C the pulse starts sooner after the enable rises, partly because the kick's charge follows the supply (8.6 of the 21.3 MHz that 4492.8 MHz loses from 1.08 to 1.32 V at ss and 0 C), and a kick swing from a PTAT reference, tried in transistors with two drives, met these rows at no kick size without the mask on 3494.4 MHz falling by more than a tenth, so after three recorded attempts the rows stand unmet (Design failures, Bandwidth at 1.32 V and 0 C). The PCLK high time went from 2.9 to 3.1 ns for the mask, which narrowed every pulse by about 40 MHz and moved the worst margin from -4.56 to -2.11 dB, and costs about 6% of energy per pulse (14.62 pJ against 13.80 pJ on 3494.4 MHz at typ). The bandwidth window that the mask leaves between the corners is recorded in `doc/window_budget.rst`, and the levers that missed in `doc/failures.rst`. The production trim still uses the 3-bit fine bank. A 7-bit bank, its decoder and the 7-bit trim are on the branch land7 and not yet in main (pending `fine_bank_7bit`): a clean-clone CI of 447800f there met every row but `hrp_mask` (-0.97 dB at slow_hot) and the project row `model_sidelobe` (-2.171 dB at slow_cold), and took 8,948 CPU seconds. No MOSFET of the macro exceeds the kit's 1.6 V on any terminal pair at any corner of the run (`stress_devices`).
 
 The plots in `doc/` were drawn from the run of 0d095d9: the trimmed pulses and their spectra (`pulses_typ.png`, `scripts/plot_pulses.py`), the supply current and the macro's supply during a pulse (`supply_typ.png`, `scripts/plot_supply.py`), the model's PRBS PSD with the FCC indoor mask (`prbs_psd.png`, `scripts/plot_psd.py`), figures against corner (`corners.png`, `scripts/plot_corners.py`) and the layout (`tx_core_layout.png`, `make layout-plot`).
 
