@@ -200,7 +200,7 @@ Three levers were applied in the same way, with the codes held, at ss and tt at 
 
 A kick held at its 1.2 V size at 27 C, independent of supply and process and proportional to absolute temperature, with the same 30% less on 4492.8 MHz, was emulated on the same set of cases. Every channel kept at least 504.8 MHz at the longest high time (3993.6 MHz, ss, 1.32 V, 0 C), and the mask improved or held at every corner on 3494.4 MHz: -0.86 dB at slow_hot, -0.57 dB at typ, -0.50 dB at fast_hot and -0.12 dB at slow_cold, while the other channels stayed above 0 dB. A larger kick when hot starts the slow, hot pulse sooner, where the mask wants a narrower spectrum.
 
-Two drives of such a kick were then built in transistors into copies of the same netlists. The production trim was rerun on each copy (12 trims at 1.2 V and 27 C on tt, on ss with wcs passives and on ff with wcs and with bcs passives), followed by the same 30 single pulses for each kick size. The swing comes from a PTAT reference fed from IBIAS, a stack of four self-cascode cells at 1 uA a cell (a narrow and a wide NMOS on a common gate, each cell adding U_T·ln(1 + K·I_1/I_2), with K the wide device's size over the narrow one's and I_1/I_2 the ratio of their currents), which needs no start-up circuit. The kick capacitors grow to keep the charge at the lower swing, the coarse capacitor shared by 3494.4 and 3993.6 MHz shrinks by the same capacitance so that these channels keep their codes, and 4492.8 MHz takes its swing from the third cell (0.81 of the top) through a switch on CB0. The stacks hold their output within 2.5% over the process corners, but their cells sit in moderate inversion and fall 4.5 to 8% short of proportional over 0 to 70 C.
+Two drives of such a kick were then built in transistors into copies of the same netlists. The production trim was rerun on each copy (12 trims at 1.2 V and 27 C on tt, on ss with wcs passives and on ff with wcs and with bcs passives), followed by the same 30 single pulses for each kick size. The swing comes from a PTAT reference fed from IBIAS, a stack of four self-cascode cells at 1 uA a cell (a narrow and a wide NMOS on a common gate, each cell adding U_T·ln(1 + K·I_1/I_2), with K the wide device's size over the narrow one's and I_1/I_2 the ratio of their currents), which needs no start-up circuit. The kick capacitors grow to keep the charge at the lower swing, the coarse capacitor shared by 3494.4 and 3993.6 MHz shrinks by the same capacitance so that these channels keep their codes, and 4492.8 MHz takes its swing from the third cell (0.81 of the top) through a switch on CB0. The first sizing mirrored the cells' current with 20 of the tail mirror's 0.5 um units, which carry 200 uA and not 1 uA because the diode on IBIAS is a single unit. The operating point showed the PMOS bias at 12 mV and the stack at 0.70 V, and the runs below take it from one long NMOS (0.5 um by 10 um). The stacks hold their output within 2.5% over the process corners, but their cells sit in moderate inversion and fall 4.5 to 8% short of proportional over 0 to 70 C.
 
 - Plates driven from one NMOS stack (0.505 V at tt, 1.2 V and 27 C) through transmission gates, with a pull-down on each plate, 24 MOSFETs. The gates pass a 0.5 V rail poorly at 1.08 V on slow transistors, so the TP plate rises over 200 to 400 ps and the kick shrinks and lags at the slow corners. With 44 fF kick capacitors the rows at 1.32 V and 0 C were met (507.6, 504.1 and 512.9 MHz), but the mask on 3494.4 MHz fell to -2.56 dB at slow_hot, -1.25 at slow_cold, -0.90 at typ and -1.69 at fast_hot. With 54 fF the mask held except at slow_cold (-0.57 dB), and the bandwidth fell to 496.2 and 494.5 MHz on 3494.4 and 3993.6 MHz. Left out.
 - Plates switched by full-swing devices, 38 MOSFETs. The TN plate is precharged to an NMOS stack's output (0.550 V) and pulled to VSS, and the TP plate is precharged to VDD less a PMOS stack's output (0.515 V, referred to VDD, 3.4% higher at 1.32 V than at 1.08 V on ss) and pulled to VDD, so both settle within 100 ps at every corner. With 47 fF kick capacitors 3993.6 MHz kept 497.6 MHz and the mask on 3494.4 MHz fell to -0.67 dB at typ and -1.30 dB at fast_hot. With 54 fF the mask held, but the three channels fell to 496.9, 491.5 and 498.0 MHz. Left out.
